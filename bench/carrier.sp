@@ -1,0 +1,52 @@
+* Mahos whole-circuit OOK bursts
+
+.include spice/mahos.spice
+.include bench/coil.spice
+
+* supply through the package
+vsup vbat 0 {vdd}
+rsup vbat vl 0.2
+lsup vl vdd 0.5n
+iiref vbat iref 100u
+
+* top level with its coil, 50 ohm load and a logic load on ready
+xmahos vdd 0 en range_hi clk rst_n iref coil rfout ready mahos
+xcoil coil vdd coil_model
+rload rfout 0 50
+xready ready 0 0 vdd vdd ready_n sky130_fd_sc_hd__inv_1
+
+* Bursts: low range 20-330 ns, high range 380-690 ns, then low range
+* 720-1030 ns after a 30 ns gap. range_hi moves only while en is low.
+ven en_src 0 pwl(0 0 20n 0 20.2n {vdd} 330n {vdd} 330.2n 0 380n 0 380.2n {vdd}
++ 690n {vdd} 690.2n 0 720n 0 720.2n {vdd} 1030n {vdd} 1030.2n 0)
+vrange range_src 0 pwl(0 0 355n 0 355.2n {vdd} 705n {vdd} 705.2n 0)
+vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+* reset asserted until 10 ns
+vrst rst_src 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
+
+* drivers, each from a 100 ohm source through kit inverters
+ren en_src en_pad 100
+xen1 en_pad 0 0 vdd vdd en_n sky130_fd_sc_hd__inv_2
+xen2 en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
+rrange range_src range_pad 100
+xrange1 range_pad 0 0 vdd vdd range_n sky130_fd_sc_hd__inv_2
+xrange2 range_n 0 0 vdd vdd range_hi sky130_fd_sc_hd__inv_2
+rclk clk_src clk_pad 100
+xclk1 clk_pad 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_2
+xclk2 clk_n 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
+rrst rst_src rst_pad 100
+xrst rst_pad 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_2
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rfout) v(en) v(ready)
+
+* The step is bounded by the 1 ns print step alone, so the simulator takes
+* long steps while the carrier is off and truncation error sets them while
+* it runs.
+tran 1n 1200n
+wrdata carrier.txt v(rfout) v(en) v(ready)
+.endc
+
+.end

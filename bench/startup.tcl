@@ -1,0 +1,55 @@
+# Start-up bench measurements
+
+source [file join [file dirname [info script]] waveform.tcl]
+
+# Floor of the final amplitude: -18 dBm into 50 ohm, peak
+set floor 0.0398
+
+proc fail {message} {
+    puts stderr "startup: $message"
+    exit 1
+}
+
+if {![info exists env(SIGNOFF_DIR)]} {
+    fail "SIGNOFF_DIR is not set"
+}
+
+if {[catch {
+    set data [waveform::load [file join $env(SIGNOFF_DIR) startup.txt]]
+    set time [waveform::column $data time]
+    set rfout [waveform::column $data v(rfout)]
+    set enable [waveform::column $data v(en_pad)]
+
+    # Find the two enable edges
+    set level [expr {0.5 * [::tcl::mathfunc::max {*}$enable]}]
+    set highEdge [waveform::crossing $time $enable $level rise [lindex $time 0]]
+    set fall [waveform::crossing $time $enable $level fall $highEdge]
+    set lowEdge [waveform::crossing $time $enable $level rise $fall]
+} message]} {
+    fail $message
+}
+
+# Measure each burst over the 249 ns after its edge
+set failures {}
+foreach range {high low} edge [list $highEdge $lowEdge] {
+    set tend [expr {$edge + 249e-9}]
+    if {[catch {
+        set final [waveform::amplitude $time $rfout [expr {$tend - 25e-9}] $tend]
+    } message]} {
+        fail "$range range: $message"
+    }
+    puts "$range range"
+    waveform::figure final_mv [format %.2f [expr {1e3 * $final}]]
+    if {[catch {
+        set t90 [waveform::settle_time $time $rfout $edge $tend 0.9 $floor]
+    } message]} {
+        puts "$range range: no t90 ($message)"
+        lappend failures $range
+        continue
+    }
+    waveform::figure t90_ns [format %.2f [expr {1e9 * $t90}]]
+}
+
+if {[llength $failures] > 0} {
+    fail "carrier did not start in the [join $failures { and }] range"
+}

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below is a concrete failing case,
+worked by hand from the kit's model files. The table gives the fix that the
+plan took, the test or run in this project that covers it, and its status at
+the last run recorded in the README.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - With a quarter of c1/c2 on segment A and the high range's gate load,
+       the low range at slow_hot and 1.62 V has a loop gain of 0.4 to 0.85
+       and never starts.
+     - High
+     - c1/c2 whole on segment A's source, sb joined to sa by a MIM of at
+       least 5 c2, and a switched MIM shunt at rfout that lightens the gate
+       load in the low range. Segment A is sized for loop gain 2 at typical.
+     - STATUS_R1
+   * - R2
+     - With one shared load, the high range is swing-limited and the low
+       range cannot swing much less, so the ranges lie only 4.5 to 7 dB apart
+       and p_low exceeds -10 dBm at fast_cold.
+     - High
+     - The low range gets a lighter load as well as less current (the shunt
+       of R1). Budgets of -3.5 dBm and -14 dBm at typical.
+     - STATUS_R2
+   * - R3
+     - A yield bench of core and mirror alone sees a third of the real gate
+       load, so it starts where the product does not, and is measured away
+       from rfout.
+     - High
+     - The yield bench is the start-up bench's circuit with the transformer,
+       range switch, detector tap and 50 ohm load, measured at rfout.
+     - STATUS_R3
+   * - R4
+     - A 110 to 120 mV gate swing gives a detector output of 30 to 60 mV,
+       and the resistor corners with a 15 mV comparator offset leave no
+       threshold that works at both slow_hot and fast_cold. A single low
+       decision clears ready, which chatters.
+     - High
+     - Low-range gate swing of at least 0.25 V, tap ratio of at least 0.9,
+       comparator offset sigma of at most 3 mV, 50 mV threshold, and ready
+       clears on two low decisions.
+     - STATUS_R4
+   * - R5
+     - After a high-range burst and a 30 ns gap, the stale hold node sets
+       ready about 40 ns into the next burst, before its carrier exists.
+     - Medium
+     - The hold node is pulled to the replica level while en is low, and
+       decisions count only after en has been high for two clock cycles.
+     - STATUS_R5
+   * - R6
+     - An oscillator that never starts rings once at the enable edge, and a
+       t90 taken against a near-zero final amplitude reads about 1 ns.
+     - Medium
+     - t90 is measured only when the final amplitude at rfout exceeds
+       39.8 mV, and the final amplitude is printed.
+     - STATUS_R6
+   * - R7
+     - A source-grounded fixture leaves the body effect out, the coil's real
+       loss in position 3 is 1.5 to 1.8 times what the solver assumes, and
+       the published case in position 3 passes B·Q > 0 only with a negative
+       load.
+     - Medium
+     - The fixture biases the device as the oscillator does, the gate
+       branch is the coil in parallel with lossless capacitance, and the
+       solver rejects a non-positive load.
+     - STATUS_R7
+   * - R8
+     - MIM and junction corners leave only ±1.7% of the frequency window,
+       and a 20 pF decoupling capacitor in the coil's return path moves f by
+       3.7 to 5.2% with the bench's supply inductance.
+     - Medium
+     - The tank returns to vdd, tank MIM sides are at least 20 um, and the
+       remaining window is budgeted.
+     - STATUS_R8
+   * - R9
+     - A 1.6 us carrier run with a few hundred BSIM4 devices takes 10 to 50
+       CPU-minutes per corner, and faults and the extracted configuration
+       push CI toward its 120-minute limit.
+     - Medium
+     - Each bench is timed at typical and budgeted, the carrier record is at
+       most 1.2 us, and faults aim at the shortest bench.
+     - STATUS_R9
