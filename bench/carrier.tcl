@@ -12,24 +12,11 @@ namespace eval carrier {
     variable burstCount 3
 }
 
-# Enable bursts as a list of {rise fall}, from the rail level of en
+# Enable bursts as a list of {rise fall}
 proc carrier::bursts {time enable} {
-    set high [::tcl::mathfunc::max {*}$enable]
-    if {$high < 0.5} {
-        error "carrier: en never rises above 0.5 V"
-    }
-    set level [expr {0.5 * $high}]
-    if {[lindex $enable 0] >= $level} {
-        error "carrier: en is high at the start of the record"
-    }
-    set result {}
-    set t [lindex $time 0]
-    while {![catch {waveform::crossing $time $enable $level rise $t} rise]} {
-        if {[catch {waveform::crossing $time $enable $level fall $rise} fall]} {
-            error "carrier: en rises at $rise and never falls"
-        }
-        lappend result [list $rise $fall]
-        set t $fall
+    set result [waveform::pulses $time $enable]
+    if {[lindex $result end 1] eq ""} {
+        error "carrier: en rises at [lindex $result end 0] and never falls"
     }
     return $result
 }

@@ -7,10 +7,6 @@ proc fail {message} {
     exit 1
 }
 
-if {![info exists env(SIGNOFF_DIR)]} {
-    fail "SIGNOFF_DIR is not set"
-}
-
 # Measure the last 100 ns of a 300 ns burst
 proc burst {data edge} {
     set time [waveform::column $data time]
@@ -33,22 +29,16 @@ proc burst {data edge} {
         supply $supplyWatts]
 }
 
+# Rising enable edges of a run
 proc edges {data} {
-    set time [waveform::column $data time]
-    set enable [waveform::column $data v(en_pad)]
-    set level [expr {0.5 * [::tcl::mathfunc::max {*}$enable]}]
-    set first [waveform::crossing $time $enable $level rise [lindex $time 0]]
-    set result [list $first]
-    if {![catch {waveform::crossing $time $enable $level fall $first} fall]} {
-        lappend result [waveform::crossing $time $enable $level rise $fall]
-    }
-    return $result
+    set pulses [waveform::pulses [waveform::column $data time] [waveform::column $data v(en_pad)]]
+    return [lmap pulse $pulses {lindex $pulse 0}]
 }
 
 if {[catch {
     # Read both runs
-    set nominal [waveform::load [file join $env(SIGNOFF_DIR) power_l0p5n.txt]]
-    set pulled [waveform::load [file join $env(SIGNOFF_DIR) power_l1n.txt]]
+    set nominal [waveform::run_data power_l0p5n.txt]
+    set pulled [waveform::run_data power_l1n.txt]
 
     set nominalEdges [edges $nominal]
     if {[llength $nominalEdges] != 2} {

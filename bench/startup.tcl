@@ -10,21 +10,19 @@ proc fail {message} {
     exit 1
 }
 
-if {![info exists env(SIGNOFF_DIR)]} {
-    fail "SIGNOFF_DIR is not set"
-}
-
 if {[catch {
-    set data [waveform::load [file join $env(SIGNOFF_DIR) startup.txt]]
+    set data [waveform::run_data startup.txt]
     set time [waveform::column $data time]
     set rfout [waveform::column $data v(rfout)]
     set enable [waveform::column $data v(en_pad)]
 
     # Find the two enable edges
-    set level [expr {0.5 * [::tcl::mathfunc::max {*}$enable]}]
-    set highEdge [waveform::crossing $time $enable $level rise [lindex $time 0]]
-    set fall [waveform::crossing $time $enable $level fall $highEdge]
-    set lowEdge [waveform::crossing $time $enable $level rise $fall]
+    set pulses [waveform::pulses $time $enable]
+    if {[llength $pulses] != 2} {
+        error "expected two enable pulses, found [llength $pulses]"
+    }
+    set highEdge [lindex $pulses 0 0]
+    set lowEdge [lindex $pulses 1 0]
 } message]} {
     fail $message
 }

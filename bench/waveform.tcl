@@ -1,7 +1,7 @@
 # Waveform measurements
 
 namespace eval waveform {
-    namespace export load mean amplitude frequency power envelope settle_time start_time crossing figure
+    namespace export load run_data mean amplitude frequency power envelope settle_time start_time crossing pulses figure
 }
 
 # Read a wrdata file written with wr_singlescale and wr_vecnames
@@ -50,6 +50,15 @@ proc waveform::load {file} {
     foreach name $names {dict set result $name $columns($name)}
     CheckTime [dict get $result time]
     return $result
+}
+
+# Read NAME from the folder of the current signoff run
+proc waveform::run_data {name} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "waveform: SIGNOFF_DIR is not set"
+    }
+    return [load [file join $env(SIGNOFF_DIR) $name]]
 }
 
 # Return the column NAME of a loaded file, or fail
@@ -251,6 +260,32 @@ proc waveform::crossing {time values level direction t0} {
         error "waveform: no $direction crossing of $level after $t0"
     }
     return [lindex $edges 0]
+}
+
+# Pulses of a logic signal as a list of {rise fall}, at half its highest level
+#
+# The last fall is empty when the record ends with the signal high.
+proc waveform::pulses {time values} {
+    Window $time $values [lindex $time 0] [lindex $time end]
+    set high [::tcl::mathfunc::max {*}$values]
+    if {$high < 0.5} {
+        error "waveform: the signal never rises above 0.5 V"
+    }
+    set level [expr {0.5 * $high}]
+    if {[lindex $values 0] >= $level} {
+        error "waveform: the signal is high at the start of the record"
+    }
+    set result {}
+    set t [lindex $time 0]
+    while {![catch {crossing $time $values $level rise $t} rise]} {
+        if {[catch {crossing $time $values $level fall $rise} fall]} {
+            lappend result [list $rise {}]
+            break
+        }
+        lappend result [list $rise $fall]
+        set t $fall
+    }
+    return $result
 }
 
 # Print a figure for signoff

@@ -10,17 +10,11 @@ proc fail {message} {
     exit 1
 }
 
-if {![info exists env(SIGNOFF_DIR)]} {
-    fail "SIGNOFF_DIR is not set"
-}
-
 if {[catch {
-    set data [waveform::load [file join $env(SIGNOFF_DIR) yield.txt]]
+    set data [waveform::run_data yield.txt]
     set time [waveform::column $data time]
     set rfout [waveform::column $data v(rfout)]
-    set enable [waveform::column $data v(en_pad)]
-    set threshold [expr {0.5 * [::tcl::mathfunc::max {*}$enable]}]
-    set edge [waveform::crossing $time $enable $threshold rise [lindex $time 0]]
+    set edge [lindex [waveform::pulses $time [waveform::column $data v(en_pad)]] 0 0]
 } message]} {
     fail $message
 }

@@ -256,6 +256,47 @@ test start-after-ring {a ring above the level before a late start is not taken f
     near $value [expr {50e-9 - $tau * log(1 - 0.398)}] 0.5e-9
 } -result 1
 
+# Pulses of a logic signal
+
+# en high from 20.5 to 120.5 ns, then from 150.5 ns to the end, with 200 ps edges
+set logicTime {0 20e-9 20.2e-9 120e-9 120.2e-9 150e-9 150.2e-9 200e-9}
+set logicValues {0 0 1.8 1.8 0 0 1.8 1.8}
+
+test pulses-known {pulses give each rise and fall at half the rail, the last fall empty} -body {
+    set result {}
+    foreach pulse [waveform::pulses $logicTime $logicValues] {
+        lappend result [lmap t $pulse {if {$t eq ""} {string cat open} else {format %.2f [expr {1e9 * $t}]}}]
+    }
+    set result
+} -result {{20.10 120.10} {150.10 open}}
+
+test pulses-high-start {a signal already high at the start fails} -body {
+    waveform::pulses {0 1e-9 2e-9} {1.8 1.8 0}
+} -returnCodes error -match glob -result {*high at the start*}
+
+test pulses-never {a signal that never rises fails} -body {
+    waveform::pulses {0 1e-9 2e-9} {0 0.1 0}
+} -returnCodes error -match glob -result {*never rises*}
+
+test run-data-unset {reading run data with no run folder set fails} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+} -body {
+    waveform::run_data power.txt
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -match glob -result {*SIGNOFF_DIR is not set*}
+
+test run-data-folder {run data comes from the run folder} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $cases
+} -body {
+    dict keys [waveform::run_data wave_three_rows.txt]
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -match glob -result {time *}
+
 # Figures
 
 test figure-print {a figure prints as name = value} -body {
