@@ -2,10 +2,7 @@
 
 source [file join [file dirname [info script]] waveform.tcl]
 
-proc fail {message} {
-    puts stderr "power: $message"
-    exit 1
-}
+interp alias {} fail {} waveform::fail power
 
 # Measure the last 100 ns of a 300 ns burst
 proc burst {data edge} {

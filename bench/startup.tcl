@@ -5,10 +5,7 @@ source [file join [file dirname [info script]] waveform.tcl]
 # Floor of the final amplitude: -18 dBm into 50 ohm, peak
 set floor 0.0398
 
-proc fail {message} {
-    puts stderr "startup: $message"
-    exit 1
-}
+interp alias {} fail {} waveform::fail startup
 
 if {[catch {
     set data [waveform::run_data startup.txt]

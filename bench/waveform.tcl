@@ -288,6 +288,12 @@ proc waveform::pulses {time values} {
     return $result
 }
 
+# Print why a bench's measurement failed, and exit non-zero
+proc waveform::fail {bench message} {
+    puts stderr "$bench: $message"
+    exit 1
+}
+
 # Print a figure for signoff
 proc waveform::figure {name value} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {

@@ -5,10 +5,7 @@ source [file join [file dirname [info script]] waveform.tcl]
 # Start level: -18 dBm into 50 ohm, peak
 set level 0.0398
 
-proc fail {message} {
-    puts stderr "yield: $message"
-    exit 1
-}
+interp alias {} fail {} waveform::fail yield
 
 if {[catch {
     set data [waveform::run_data yield.txt]
