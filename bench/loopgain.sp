@@ -4,8 +4,10 @@
 .include bench/coil.spice
 .include bench/drive.spice
 
-* Both copies below run from a quiet supply (vq), so their gate admittances
-* are taken against an AC ground, as the decoupling makes vdd at 2.4 GHz. The
+* Both copies below run from an ideal quiet supply (vq), the one exception to
+* feeding the supply through the package's R and L. Fed that way, vq
+* resonates near 1.6 GHz with the decoupling, the two copies' ac currents
+* meet there, and the gate admittances are no longer taken against vdd. The
 * kit-cell drivers keep the bench supply.
 vquiet vq 0 {vdd}
 
