@@ -35,76 +35,27 @@ rclk clk_src clk_pad 100
 xclk1 clk_pad 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_2
 xclk2 clk_n 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
-.csparam vsupply={vdd}
-
 .control
-save v(coil) v(det) v(ref) v(cmp) v(clk) v(xdet.hold)
-let half = vsupply / 2
+set wr_singlescale
+set wr_vecnames
 
-* Decisions are taken on clk edges at 5 ns + k x 20 ns and hold from about
-* 1 ns after their edge to 1 ns after the next, so the integral of cmp over
-* whole periods counts the high ones. Margins are worst over the window,
-* carrier ripple and kickback included.
+* Write two records for bench/detector.tcl, which takes every figure from
+* them. Decisions come on clk edges at 5 ns + k x 20 ns.
 
-* run without carrier, 18 decisions from 45 ns
+* run without carrier
+save v(det) v(ref) v(cmp) v(clk) v(xdet.hold)
 alterparam carrier=0
 reset
 tran 200p 412n
-let diff = v(det) - v(ref)
-meas tran quiet_max max diff from=45n to=405n
-meas tran quiet_mean avg diff from=45n to=405n
-meas tran quiet_high integ v(cmp) from=46n to=406n
-let held = v(xdet.hold) - v(ref)
-meas tran quiet_held avg held from=45n to=405n
-set quiet_max = "$&quiet_max"
-set quiet_mean = "$&quiet_mean"
-set quiet_high = "$&quiet_high"
-set quiet_held = "$&quiet_held"
+wrdata detector_quiet.txt v(det) v(ref) v(cmp) v(clk) v(xdet.hold)
 
-* run with carrier, ramped to full amplitude, then 17 decisions from 1065 ns
+* run with the carrier ramped to full amplitude at tfull
+delete all
+save v(coil) v(det) v(ref) v(cmp) v(clk)
 alterparam carrier=1
 reset
 tran 20p 1412n
-let diff = v(det) - v(ref)
-meas tran gate_pp pp v(coil) from=1065n to=1405n
-meas tran signal_min min diff from=1065n to=1405n
-meas tran signal_high integ v(cmp) from=1066n to=1406n
-
-* Take the trip point midway between the input difference at the first high
-* decision on the ramp and at the low one before it, each averaged over one
-* carrier cycle after its clk edge.
-meas tran first_high when v(cmp)=half rise=1 td=30n
-let edge_high = 5n + 20n * floor((first_high - 5n) / 20n)
-let edge_high_end = edge_high + 0.42n
-let edge_low = edge_high - 20n
-let edge_low_end = edge_low + 0.42n
-meas tran trip_high avg diff from=$&edge_high to=$&edge_high_end
-meas tran trip_low avg diff from=$&edge_low to=$&edge_low_end
-
-* print the figures
-let quiet_max = $quiet_max
-let quiet_mean = $quiet_mean
-let quiet_high = $quiet_high
-let quiet_held = $quiet_held
-let trip = (trip_high + trip_low) / 2
-let signal_margin_mv = 1000 * (signal_min - trip)
-let quiet_margin_mv = 1000 * (trip - quiet_max)
-let false_decisions = floor(quiet_high / (vsupply * 20n) + 0.5)
-let missed_decisions = 17 - floor(signal_high / (vsupply * 20n) + 0.5)
-let threshold_mv = -1000 * quiet_mean
-let offset_mv = 1000 * (quiet_held - trip)
-let trip_mv = 1000 * trip
-let trip_step_mv = 1000 * (trip_high - trip_low)
-let gate_amplitude_mv = 500 * gate_pp
-echo "signal_margin_mv = $&signal_margin_mv"
-echo "quiet_margin_mv = $&quiet_margin_mv"
-echo "false_decisions = $&false_decisions"
-echo "missed_decisions = $&missed_decisions"
-echo "threshold_mv = $&threshold_mv"
-echo "offset_mv = $&offset_mv"
-echo "trip_mv = $&trip_mv"
-echo "trip_step_mv = $&trip_step_mv"
-echo "gate_amplitude_mv = $&gate_amplitude_mv"
+wrdata detector_ramp.txt v(coil) v(det) v(ref) v(cmp) v(clk)
 .endc
 
 .end

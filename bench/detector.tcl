@@ -1,0 +1,230 @@
+# Detector bench measurements
+
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+
+namespace eval detector {
+    # Windows of the deck's stimulus, in seconds. The carrier ramps from 20 ns
+    # to 1020 ns, decisions come every 20 ns from 5 ns, and both records end
+    # 7 ns after their last window.
+    variable windows [dict create \
+        quiet {45e-9 405e-9} \
+        ramp {30e-9 1405e-9} \
+        signal {1065e-9 1405e-9} \
+        cycle [expr {1 / 2.39e9}]]
+}
+
+# Elementwise difference of two equal-length lists
+proc detector::difference {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "detector: [llength $first] values against [llength $second]"
+    }
+    set result {}
+    foreach a $first b $second {lappend result [expr {$a - $b}]}
+    return $result
+}
+
+# Value at time T, linearly interpolated
+proc detector::sample {time values t} {
+    if {$t < [lindex $time 0] || $t > [lindex $time end]} {
+        error "detector: time $t lies outside the record [lindex $time 0]..[lindex $time end]"
+    }
+    set i [lsearch -sorted -real -bisect $time $t]
+    if {$i >= [llength $time] - 1} {
+        return [lindex $values end]
+    }
+    set ta [lindex $time $i]
+    set tb [lindex $time $i+1]
+    set va [lindex $values $i]
+    if {$tb == $ta} {return $va}
+    return [expr {$va + ([lindex $values $i+1] - $va) * ($t - $ta) / ($tb - $ta)}]
+}
+
+# Lowest (min) or highest (max) value over T0..T1, window ends interpolated
+proc detector::extreme {time values t0 t1 which} {
+    if {$which ni {min max}} {
+        error "detector: extreme takes min or max, got '$which'"
+    }
+    if {[llength $time] != [llength $values]} {
+        error "detector: [llength $time] time points against [llength $values] values"
+    }
+    if {$t1 <= $t0} {
+        error "detector: empty window $t0..$t1"
+    }
+    set result [sample $time $values $t0]
+    set end [sample $time $values $t1]
+    set result [expr {$which eq "min" ? min($result, $end) : max($result, $end)}]
+    foreach t $time v $values {
+        if {$t <= $t0} continue
+        if {$t >= $t1} break
+        set result [expr {$which eq "min" ? min($result, $v) : max($result, $v)}]
+    }
+    return $result
+}
+
+# Rising crossings of half the clock's high level, over the whole record
+proc detector::edges {time clock} {
+    set high [::tcl::mathfunc::max {*}$clock]
+    if {$high < 0.5} {
+        error "detector: clk never rises above 0.5 V"
+    }
+    set level [expr {0.5 * $high}]
+    set result {}
+    set ta [lindex $time 0]
+    set va [lindex $clock 0]
+    foreach tb [lrange $time 1 end] vb [lrange $clock 1 end] {
+        if {$va < $level && $vb >= $level} {
+            lappend result [expr {$ta + ($tb - $ta) * ($level - $va) / ($vb - $va)}]
+        }
+        set ta $tb
+        set va $vb
+    }
+    return $result
+}
+
+# Decisions of the clk edges in T0..T1, as a list of {edge high}
+#
+# Each decision is read from cmp halfway between its clk edge and the next,
+# where the latch has long settled and the next decision has not started.
+# cmp is high above half the clock's high level.
+proc detector::decisions {time clock cmp t0 t1} {
+    if {$t0 < [lindex $time 0] || $t1 > [lindex $time end]} {
+        error "detector: window $t0..$t1 lies outside the record [lindex $time 0]..[lindex $time end]"
+    }
+    set all [edges $time $clock]
+    set starts {}
+    foreach edge $all {
+        if {$edge >= $t0 && $edge < $t1} {lappend starts $edge}
+    }
+    if {[llength $starts] < 2} {
+        error "detector: fewer than two clk edges between $t0 and $t1"
+    }
+
+    # Reject a clock that stops inside the window
+    set periods {}
+    foreach a [lrange $starts 0 end-1] b [lrange $starts 1 end] {lappend periods [expr {$b - $a}]}
+    set longest [expr {1.5 * [::tcl::mathfunc::min {*}$periods]}]
+    foreach gap [list {*}$periods [expr {[lindex $starts 0] - $t0}] [expr {$t1 - [lindex $starts end]}]] {
+        if {$gap > $longest} {
+            error "detector: clk stops for [format %.3g $gap] s between $t0 and $t1"
+        }
+    }
+
+    # Read each decision
+    set level [expr {0.5 * [::tcl::mathfunc::max {*}$clock]}]
+    set result {}
+    set index [lsearch -exact -real $all [lindex $starts 0]]
+    foreach edge $starts {
+        set next [lindex $all [incr index]]
+        if {$next eq ""} {
+            error "detector: the record ends before the decision of the clk edge at $edge can be read"
+        }
+        lappend result [list $edge [expr {[sample $time $cmp [expr {0.5 * ($edge + $next)}]] > $level}]]
+    }
+    return $result
+}
+
+# Number of decisions in a list that are high (1) or low (0)
+proc detector::count {decisions high} {
+    set result 0
+    foreach decision $decisions {
+        if {[lindex $decision 1] == $high} {incr result}
+    }
+    return $result
+}
+
+# Input difference at the first high decision and at the low one before it
+#
+# Each is the mean over one carrier cycle from its clk edge, so the carrier's
+# ripple on det drops out. Returns {low high}.
+proc detector::trip {time difference decisions cycle} {
+    set index 0
+    foreach decision $decisions {
+        if {[lindex $decision 1]} break
+        incr index
+    }
+    if {$index == [llength $decisions]} {
+        error "detector: no high decision on the ramp"
+    }
+    if {$index == 0} {
+        error "detector: the first decision on the ramp, at [lindex $decisions 0 0], is already high"
+    }
+    set result {}
+    foreach decision [lrange $decisions $index-1 $index] {
+        set edge [lindex $decision 0]
+        lappend result [waveform::mean $time $difference $edge [expr {$edge + $cycle}]]
+    }
+    return $result
+}
+
+# Every figure from the two records, in mV or as counts
+proc detector::measure {quiet ramp {settings {}}} {
+    variable windows
+    set settings [dict merge $windows $settings]
+    lassign [dict get $settings quiet] quietStart quietStop
+    lassign [dict get $settings ramp] rampStart rampStop
+    lassign [dict get $settings signal] signalStart signalStop
+    set cycle [dict get $settings cycle]
+
+    # Read the run without carrier
+    set time [waveform::column $quiet time]
+    set reference [waveform::column $quiet v(ref)]
+    set quietDifference [difference [waveform::column $quiet v(det)] $reference]
+    set held [difference [waveform::column $quiet v(xdet.hold)] $reference]
+    set quietDecisions [decisions $time [waveform::column $quiet v(clk)] \
+        [waveform::column $quiet v(cmp)] $quietStart $quietStop]
+    set quietHighest [extreme $time $quietDifference $quietStart $quietStop max]
+    set quietMean [waveform::mean $time $quietDifference $quietStart $quietStop]
+    set heldMean [waveform::mean $time $held $quietStart $quietStop]
+
+    # Read the run with the carrier ramp
+    set time [waveform::column $ramp time]
+    set clock [waveform::column $ramp v(clk)]
+    set cmp [waveform::column $ramp v(cmp)]
+    set rampDifference [difference [waveform::column $ramp v(det)] [waveform::column $ramp v(ref)]]
+    lassign [trip $time $rampDifference [decisions $time $clock $cmp $rampStart $rampStop] $cycle] tripLow tripHigh
+    set signalDecisions [decisions $time $clock $cmp $signalStart $signalStop]
+    set signalLowest [extreme $time $rampDifference $signalStart $signalStop min]
+    set gate [waveform::amplitude $time [waveform::column $ramp v(coil)] $signalStart $signalStop]
+
+    set tripPoint [expr {0.5 * ($tripLow + $tripHigh)}]
+    return [dict create \
+        signal_margin_mv [expr {1e3 * ($signalLowest - $tripPoint)}] \
+        quiet_margin_mv [expr {1e3 * ($tripPoint - $quietHighest)}] \
+        false_decisions [count $quietDecisions 1] \
+        missed_decisions [count $signalDecisions 0] \
+        threshold_mv [expr {-1e3 * $quietMean}] \
+        offset_mv [expr {1e3 * ($heldMean - $tripPoint)}] \
+        trip_mv [expr {1e3 * $tripPoint}] \
+        trip_step_mv [expr {1e3 * ($tripHigh - $tripLow)}] \
+        gate_amplitude_mv [expr {1e3 * $gate}]]
+}
+
+# Print the figures
+proc detector::report {figures} {
+    dict for {name value} $figures {
+        if {[string match *_decisions $name]} {
+            waveform::figure $name $value
+        } else {
+            waveform::figure $name [format %.4f $value]
+        }
+    }
+}
+
+# Load both records from a run folder, measure and print
+proc detector::main {folder} {
+    puts "detector: reading records in $folder"
+    set quiet [waveform::load [file join $folder detector_quiet.txt]]
+    set ramp [waveform::load [file join $folder detector_ramp.txt]]
+    report [measure $quiet $ramp]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "detector: SIGNOFF_DIR is not set"
+        exit 1
+    }
+    if {[catch {detector::main $env(SIGNOFF_DIR)} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
