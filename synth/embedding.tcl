@@ -1,0 +1,190 @@
+# Embedding helpers shared by synthesis, check and tests
+
+namespace eval mim {
+    # Typical cap_mim_m3_1: 2 fF/um2 with 0.15 um added to each side
+    variable density 2e-15
+    variable grow 0.15
+
+    proc capacitance {w l} {
+        variable density; variable grow
+        expr {$density*($w+$grow)*($l+$grow)}
+    }
+
+    # Drawn sides for capacitance c, square when that gives sides of at
+    # least minside, else minside wide. Sides are rounded to 0.01 um.
+    proc size {c {minside 0}} {
+        variable density; variable grow
+        set side [expr {sqrt($c/$density) - $grow}]
+        if {$side >= $minside} {
+            set side [expr {round($side*100)/100.0}]
+            return [list $side $side]
+        }
+        set w [expr {double($minside)}]
+        set l [expr {round(($c/$density/($w+$grow) - $grow)*100)/100.0}]
+        if {$l <= 0} {error "capacitance $c is too small for a MIM $w um wide"}
+        return [list $w $l]
+    }
+}
+
+namespace eval xfmr {
+    # Admittance at the gate of cc in series with cl and the load resistance
+    proc yin {cc cl w {rload 50.0}} {
+        set zshunt [cx::div [cx::new 1 0] [cx::new [expr {1.0/$rload}] [expr {$w*$cl}]]]
+        set zin [cx::add $zshunt [cx::new 0 [expr {-1.0/($w*$cc)}]]]
+        cx::div [cx::new 1 0] $zin
+    }
+
+    # Solve cc for gate conductance g with the shunt arm equal to ratio*cc
+    proc design {g w {ratio 1.0} {rload 50.0}} {
+        set lo 1e-15; set hi 20e-12
+        for {set i 0} {$i < 200} {incr i} {
+            set mid [expr {sqrt($lo*$hi)}]
+            set gm [cx::re [yin $mid [expr {$ratio*$mid}] $w $rload]]
+            if {$gm < $g} {set lo $mid} else {set hi $mid}
+        }
+        set cc [expr {sqrt($lo*$hi)}]
+        set y [yin $cc [expr {$ratio*$cc}] $w $rload]
+        if {abs([cx::re $y]/$g - 1) > 1e-6} {error "no transformer reaches [format %.3g $g] S at ratio $ratio"}
+        return [list $cc [expr {$ratio*$cc}] [expr {[cx::im $y]/$w}]]
+    }
+
+    # Added shunt at rfout that lowers the gate conductance to g
+    proc shunt {cc cl g w {rload 50.0}} {
+        set lo 0.0; set hi 100e-12
+        if {[cx::re [yin $cc $cl $w $rload]] <= $g} {error "the shunt cannot lower the load to $g S"}
+        for {set i 0} {$i < 200} {incr i} {
+            set mid [expr {0.5*($lo+$hi)}]
+            if {[cx::re [yin $cc [expr {$cl+$mid}] $w $rload]] > $g} {set lo $mid} else {set hi $mid}
+        }
+        set extra [expr {0.5*($lo+$hi)}]
+        set y [yin $cc [expr {$cl+$extra}] $w $rload]
+        return [list $extra [expr {[cx::im $y]/$w}]]
+    }
+}
+
+namespace eval netlist {
+    # Instance lines of a SPICE file as a dict from instance name to
+    # {nodes params}, continuation lines joined
+    proc instances {path} {
+        if {![file readable $path]} {error "cannot read $path"}
+        set fh [open $path]
+        set text [read $fh]
+        close $fh
+        set text [regsub -all {\n\+} $text " "]
+        set result {}
+        foreach line [split $text \n] {
+            set line [string trim $line]
+            if {$line eq "" || [string match {[*.]*} $line]} continue
+            set fields [regexp -all -inline {\S+} $line]
+            set name [string tolower [lindex $fields 0]]
+            set nodes {}
+            set params {}
+            foreach field [lrange $fields 1 end] {
+                if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $field -> key value]} {
+                    dict set params [string tolower $key] $value
+                } else {
+                    lappend nodes $field
+                }
+            }
+            dict set result $name [list $nodes $params]
+        }
+        return $result
+    }
+
+    # Typical capacitance of a MIM instance
+    proc mim {instances name} {
+        if {![dict exists $instances $name]} {error "instance $name not found"}
+        lassign [dict get $instances $name] nodes params
+        if {[lindex $nodes end] ne "sky130_fd_pr__cap_mim_m3_1"} {error "$name is not a cap_mim_m3_1"}
+        foreach key {w l} {
+            if {![dict exists $params $key] || ![string is double -strict [dict get $params $key]]} {
+                error "$name has no numeric $key"
+            }
+        }
+        mim::capacitance [dict get $params w] [dict get $params l]
+    }
+
+    # Value of a plain element such as a capacitor, inductor or resistor
+    proc value {instances name} {
+        if {![dict exists $instances $name]} {error "instance $name not found"}
+        lassign [dict get $instances $name] nodes params
+        spice_number [lindex $nodes end]
+    }
+}
+
+# SPICE number with an optional scale suffix
+proc spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*$} $text -> number suffix]} {
+        error "not a SPICE number: '$text'"
+    }
+    if {$suffix eq ""} {return [expr {double($number)}]}
+    return [expr {$number*[dict get $scales [string tolower $suffix]]}]
+}
+
+namespace eval yfile {
+    # Y-parameters from text lines "yIJ real imag" (siemens); exactly the
+    # four of y11 y12 y21 y22, each once
+    proc parse {text {source "Y-parameter text"}} {
+        set found {}
+        set lineno 0
+        foreach line [split $text \n] {
+            incr lineno
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} continue
+            set fields [regexp -all -inline {\S+} $line]
+            set name [string tolower [lindex $fields 0]]
+            if {![regexp {^y[12][12]$} $name]} {error "$source line $lineno: unknown entry '[lindex $fields 0]'"}
+            if {[llength $fields] != 3} {error "$source line $lineno: $name needs a real and an imaginary part"}
+            foreach value [lrange $fields 1 2] {
+                if {![string is double -strict $value]} {error "$source line $lineno: '$value' is not a number"}
+            }
+            if {[dict exists $found $name]} {error "$source line $lineno: $name given twice"}
+            dict set found $name [cx::new [lindex $fields 1] [lindex $fields 2]]
+        }
+        if {[dict size $found] != 4} {
+            error "$source: found [dict size $found] Y-parameters, expected 4 (y11 y12 y21 y22)"
+        }
+        return [list [dict get $found y11] [dict get $found y12] [dict get $found y21] [dict get $found y22]]
+    }
+
+    proc read {path} {
+        if {![file readable $path]} {error "cannot read $path"}
+        set fh [open $path]
+        set text [::read $fh]
+        close $fh
+        parse $text $path
+    }
+}
+
+namespace eval report {
+    # Values of "key = number" lines in the report
+    proc values {path} {
+        if {![file readable $path]} {error "cannot read $path"}
+        set fh [open $path]
+        set text [read $fh]
+        close $fh
+        set result {}
+        foreach line [split $text \n] {
+            if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> key value]} {
+                dict set result $key $value
+            }
+        }
+        dict set result _text $text
+        return $result
+    }
+
+    proc number {values key} {
+        if {![dict exists $values $key]} {error "report has no '$key'"}
+        set value [dict get $values $key]
+        if {![string is double -strict $value]} {error "report value $key = '$value' is not a number"}
+        return $value
+    }
+
+    # Y-parameter block between "begin yparams" and "end yparams"
+    proc yparams {values} {
+        set text [dict get $values _text]
+        if {![regexp {begin yparams\n(.*?)\nend yparams} $text -> block]} {error "report has no Y-parameter block"}
+        yfile::parse $block "report Y-parameters"
+    }
+}
