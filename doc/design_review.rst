@@ -94,3 +94,53 @@ First review
      - Each bench is timed at typical and budgeted, the carrier record is at
        most 1.2 us, and faults aim at the shortest bench.
      - STATUS_R9
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave three more cases.
+Each was run in the shortest simulation that shows it, and all three held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Held
+     - Fix
+     - Covered by, status
+   * - S1
+     - ``ready`` clears only through the two-flop synchroniser, so it stays
+       high into the first 29 ns of a burst after a 30 ns gap, and 47 ns
+       after a 10 ns gap that no clock edge sees (Icarus, clock edges every
+       20 ns). The carrier row checks only that ``ready`` rises after half
+       amplitude, so it passes.
+     - Yes
+     - The decision history, the en-high count and ``ready`` clear
+       asynchronously while ``en`` is low, and are released through the
+       synchroniser.
+     - Carrier bench, ``ready_lead_ns`` from half amplitude to the first
+       moment that ``ready`` is high, held at 0 or more by the project's
+       ``ready_lead`` row at every corner. STATUS_S1
+   * - S2
+     - With a coil Q of 10, the lossless Aopt has too small an angle for an
+       inductive gate-drain branch with a positive load: Im A must exceed
+       (1 - Re A)/Q. All eight L/C choices are rejected, so there is no
+       embedding to simulate before the swarm.
+     - Yes
+     - Both particles start above that line with a positive load, and the
+       better start is the pre-swarm embedding. The report gives the
+       lossless Aopt and its eight rejected choices separately.
+     - Synthesis report, step 4 (lossless Aopt -1.969-0.056j against a
+       bound of 0.297, every choice rejected) and step 5. STATUS_S2
+   * - S3
+     - With the bulk at vss and the source at RF ground, the fixture has no
+       RF voltage between bulk and source, so Y22 misses gmb, and the loss
+       that it stands for is assigned to the load.
+     - Yes
+     - The fixture takes the device in common drain, with drain and bulk
+       both at RF ground, and the report converts it to source-referred
+       Y-parameters through the indefinite admittance matrix.
+     - Synthesis report, step 2: Re y22 with the bulk moving with the
+       drain against the bulk at the source's RF ground. STATUS_S3

@@ -37,19 +37,29 @@ namespace eval check {
         lassign [pi::solve $y $a $qcap $qcap [expr {-$qcoil}] 3 [expr {$w*$fixed}]] g b1 b2 bl
         puts "Pi re-solved from the report's Y-parameters at A = [cx::fmt $a 6]"
         require "B*Q > 0 in every branch" [expr {$b1 > 0 && $b2 > 0 && $bl < 0}]
-        require "load conductance positive" [expr {$g > 0}]
-        compare "load conductance (S)" [report::number $r load_s] $g 0.001
+        require "load conductance positive" [expr {$g - [report::number $r det_g_s] > 0}]
+        compare "branch 3 conductance (S)" [report::number $r branch3_g_s] $g 0.001
+        set load [expr {$g - [report::number $r det_g_s]}]
+        compare "load conductance (S)" [report::number $r load_s] $load 0.001
         compare "c1 (F)" [report::number $r c1_f] [expr {$b1/$w}] 0.001
         compare "c2 (F)" [report::number $r c2_f] [expr {$b2/$w - [report::number $r source_wire_f]}] 0.001
-        compare "coil (H)" [report::number $r coil_h] [expr {-1.0/($w*$bl)}] 0.001
+        set coil [expr {-1.0/($w*$bl)}]
+        compare "coil from the Pi (H)" [report::number $r coil_pi_h] $coil 0.001
+        compare "coil aligned (H)" [report::number $r coil_h] [expr {$coil*[report::number $r coil_align]}] 0.001
 
-        # transformer realising that load at 50 ohm
-        lassign [xfmr::design $g $w] cc cl cin
+        # transformer realising that load at 50 ohm in both ranges
+        set yoff [cx::new [report::number $r switch_off_re_s] [report::number $r switch_off_im_s]]
+        set yon [cx::new [report::number $r switch_on_re_s] [report::number $r switch_on_im_s]]
+        set shunt [expr {[report::number $r pad_f] + [report::number $r rfout_wire_f]}]
+        lassign [xfmr::design_ranges $load [expr {$load/[report::number $r low_ratio]}] $shunt $yoff $yon $w] cc cl cllow cin
         compare "cc (F)" [report::number $r cc_f] $cc 0.001
-        compare "cl MIM (F)" [report::number $r cl_f] [expr {$cl - [report::number $r pad_f]}] 0.001
-        compare "gate fixed capacitance (F)" $fixed [expr {$cin + [report::number $r gate_wire_f]}] 0.001
-        lassign [xfmr::shunt $cc $cl [expr {$g/[report::number $r low_ratio]}] $w] cllow
+        if {[report::number $r cl_f] == 0 || $cl == 0} {
+            require "cl MIM left out in the report and in the re-solve" [expr {[report::number $r cl_f] == 0 && $cl == 0}]
+        } else {
+            compare "cl MIM (F)" [report::number $r cl_f] $cl 0.001
+        }
         compare "cl_low (F)" [report::number $r cl_low_f] $cllow 0.001
+        compare "gate fixed capacitance (F)" $fixed [expr {$cin + [report::number $r gate_wire_f] + [report::number $r det_c_f]}] 0.001
         return $r
     }
 
@@ -68,10 +78,17 @@ namespace eval check {
             require "osc_core $name sides at least 20 um" [expr {[dict get $params w] >= 20 && [dict get $params l] >= 20}]
         }
         compare "cap_match xcc" [report::number $r cc_f] [netlist::mim $match xcc] 0.02
-        compare "cap_match xcl" [report::number $r cl_f] [netlist::mim $match xcl] 0.02
+        if {[report::number $r cl_f] == 0} {
+            require "cap_match has no xcl, as the report has no cl MIM" [expr {![dict exists $match xcl]}]
+        } else {
+            compare "cap_match xcl" [report::number $r cl_f] [netlist::mim $match xcl] 0.02
+        }
         compare "cap_match cpad" [report::number $r pad_f] [netlist::value $match cpad] 0.02
         compare "cap_match xcllow" [report::number $r cl_low_f] [netlist::mim $match xcllow] 0.02
         compare "coil_model lcoil" [report::number $r coil_h] [netlist::value $coil lcoil] 0.02
+        lassign [netlist::mirror_legs [file join $root spice/tail_mirror.spice] 100e-6] tail_a tail_b
+        compare "tail_mirror leg A (A)" [report::number $r tail_a_a] $tail_a 0.001
+        compare "tail_mirror leg B (A)" [report::number $r tail_b_a] $tail_b 0.001
         set rq [expr {2*acos(-1)*2.4e9*[netlist::value $coil lcoil]/[report::number $r qcoil]}]
         compare "coil_model rcoil (Q at 2.4 GHz)" $rq [netlist::value $coil rcoil] 0.02
     }

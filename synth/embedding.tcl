@@ -27,38 +27,68 @@ namespace eval mim {
 }
 
 namespace eval xfmr {
-    # Admittance at the gate of cc in series with cl and the load resistance
-    proc yin {cc cl w {rload 50.0}} {
-        set zshunt [cx::div [cx::new 1 0] [cx::new [expr {1.0/$rload}] [expr {$w*$cl}]]]
-        set zin [cx::add $zshunt [cx::new 0 [expr {-1.0/($w*$cc)}]]]
-        cx::div [cx::new 1 0] $zin
+    # Series connection of two admittances
+    proc series {ya yb} {
+        set sum [cx::add $ya $yb]
+        if {[cx::abs $sum] == 0} {return [cx::new 0 0]}
+        cx::div [cx::mul $ya $yb] $sum
     }
 
-    # Solve cc for gate conductance g with the shunt arm equal to ratio*cc
-    proc design {g w {ratio 1.0} {rload 50.0}} {
-        set lo 1e-15; set hi 20e-12
-        for {set i 0} {$i < 200} {incr i} {
-            set mid [expr {sqrt($lo*$hi)}]
-            set gm [cx::re [yin $mid [expr {$ratio*$mid}] $w $rload]]
-            if {$gm < $g} {set lo $mid} else {set hi $mid}
-        }
-        set cc [expr {sqrt($lo*$hi)}]
-        set y [yin $cc [expr {$ratio*$cc}] $w $rload]
-        if {abs([cx::re $y]/$g - 1) > 1e-6} {error "no transformer reaches [format %.3g $g] S at ratio $ratio"}
-        return [list $cc [expr {$ratio*$cc}] [expr {[cx::im $y]/$w}]]
+    # Admittance at rfout: the load, the fixed capacitance (pad and wire),
+    # the cl MIM, and cl_low in series with the switch's admittance
+    proc shunt_admittance {cfixed cl cllow yswitch w {rload 50.0}} {
+        set y [cx::new [expr {1.0/$rload}] [expr {$w*($cfixed + $cl)}]]
+        if {$cllow > 0} {set y [cx::add $y [series [cx::new 0 [expr {$w*$cllow}]] $yswitch]]}
+        return $y
     }
 
-    # Added shunt at rfout that lowers the gate conductance to g
-    proc shunt {cc cl g w {rload 50.0}} {
-        set lo 0.0; set hi 100e-12
-        if {[cx::re [yin $cc $cl $w $rload]] <= $g} {error "the shunt cannot lower the load to $g S"}
-        for {set i 0} {$i < 200} {incr i} {
-            set mid [expr {0.5*($lo+$hi)}]
-            if {[cx::re [yin $cc [expr {$cl+$mid}] $w $rload]] > $g} {set lo $mid} else {set hi $mid}
+    # Admittance at the gate: cc in series with the admittance at rfout
+    proc gate_admittance {cc yshunt w} {
+        series [cx::new 0 [expr {$w*$cc}]] $yshunt
+    }
+
+    # Transformer for gate conductance g in the high range (switch open,
+    # admittance yoff) and glow in the low range (switch closed, yon). The
+    # cl MIM brings the high range's whole shunt capacitance up to cc; it is
+    # left out when the pad, the wire and the open switch branch already
+    # reach that, or leave less than 20 fF. Returns cc, cl, cl_low and the
+    # gate capacitance of each range.
+    proc design_ranges {g glow cfixed yoff yon w {rload 50.0}} {
+        set cllow 1e-12
+        for {set pass 0} {$pass < 50} {incr pass} {
+            set cbranch [expr {[cx::im [series [cx::new 0 [expr {$w*$cllow}]] $yoff]]/$w}]
+            set lo 1e-15; set hi 20e-12
+            for {set i 0} {$i < 200} {incr i} {
+                set mid [expr {sqrt($lo*$hi)}]
+                set cl [MimShunt $mid $cfixed $cbranch]
+                if {[cx::re [gate_admittance $mid [shunt_admittance $cfixed $cl $cllow $yoff $w $rload] $w]] < $g} {set lo $mid} else {set hi $mid}
+            }
+            set cc [expr {sqrt($lo*$hi)}]
+            set cl [MimShunt $cc $cfixed $cbranch]
+            if {[cx::re [gate_admittance $cc [shunt_admittance $cfixed $cl 0 $yon $w $rload] $w]] <= $glow} {
+                error "no cl_low lowers the gate load to [format %.3g $glow] S"
+            }
+            set lo 0.0; set hi 100e-12
+            for {set i 0} {$i < 200} {incr i} {
+                set mid [expr {0.5*($lo+$hi)}]
+                if {[cx::re [gate_admittance $cc [shunt_admittance $cfixed $cl $mid $yon $w $rload] $w]] > $glow} {set lo $mid} else {set hi $mid}
+            }
+            set next [expr {0.5*($lo+$hi)}]
+            set done [expr {abs($next - $cllow) < 1e-18}]
+            set cllow $next
+            if {$done} break
         }
-        set extra [expr {0.5*($lo+$hi)}]
-        set y [yin $cc [expr {$cl+$extra}] $w $rload]
-        return [list $extra [expr {[cx::im $y]/$w}]]
+        set yhigh [gate_admittance $cc [shunt_admittance $cfixed $cl $cllow $yoff $w $rload] $w]
+        set ylow [gate_admittance $cc [shunt_admittance $cfixed $cl $cllow $yon $w $rload] $w]
+        if {abs([cx::re $yhigh]/$g - 1) > 1e-4 || abs([cx::re $ylow]/$glow - 1) > 1e-4} {
+            error "no transformer reaches [format %.3g $g] S and [format %.3g $glow] S"
+        }
+        list $cc $cl $cllow [expr {[cx::im $yhigh]/$w}] [expr {[cx::im $ylow]/$w}]
+    }
+
+    proc MimShunt {cc cfixed cbranch} {
+        set cl [expr {$cc - $cfixed - $cbranch}]
+        expr {$cl >= 20e-15 ? $cl : 0.0}
     }
 }
 
@@ -89,6 +119,32 @@ namespace eval netlist {
             dict set result $name [list $nodes $params]
         }
         return $result
+    }
+
+    # Leg currents of a mirror: the reference diode (drain and gate on
+    # iref) carries iref, and legs A and B (drains drain_a and drain_b)
+    # carry iref times their finger count over the reference's. Every
+    # finger must match the reference's width and length.
+    proc mirror_legs {path iref} {
+        set counts [dict create iref 0 drain_a 0 drain_b 0]
+        set unit {}
+        dict for {name entry} [instances $path] {
+            lassign $entry nodes params
+            if {[lindex $nodes end] ne "sky130_fd_pr__nfet_01v8"} continue
+            lassign $nodes drain gate
+            if {$gate ne "iref" || ![dict exists $counts $drain]} continue
+            set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+            set finger [list [expr {[dict get $params w]/double($nf)}] [expr {double([dict get $params l])}]]
+            if {$unit eq ""} {
+                set unit $finger
+            } elseif {abs([lindex $finger 0] - [lindex $unit 0]) > 1e-9 || [lindex $finger 1] != [lindex $unit 1]} {
+                error "$path: $name has fingers of [join $finger { by }] um, the reference [join $unit { by }] um"
+            }
+            dict incr counts $drain $nf
+        }
+        set reference [dict get $counts iref]
+        if {$reference == 0} {error "$path has no reference diode on iref"}
+        list [expr {$iref*[dict get $counts drain_a]/double($reference)}] [expr {$iref*[dict get $counts drain_b]/double($reference)}]
     }
 
     # Typical capacitance of a MIM instance

@@ -9,24 +9,48 @@ source synth/embedding.tcl
 set freq 2.4e9
 set w [expr {2*acos(-1)*$freq}]
 set vdd 1.8
-set tail_a 1.1e-3
-set tail_b 2.3e-3
+set iref 100e-6
 set qcoil 10.0
 set qcap 50.0
 set work build/synth
 set seed 7
-set pso_iterations 12
+set pso_iterations 24
 set search_iterations 8
 set pdk /opt/pdk/sky130A/libs.tech/combined
 file mkdir $work
 
-# Known lossless capacitance beside the Pi branches (wire estimates of
-# spice/mahos_core.spice)
-set wire_gate 20e-15
-set wire_source 10e-15
-set wire_sb 10e-15
+# Carrier frequency that the coil is aligned to, at typical
+set ftarget 2.39e9
+
+# Tails from the finger counts of spice/tail_mirror.spice
+lassign [netlist::mirror_legs spice/tail_mirror.spice $iref] tail_a tail_b
+
+# Wire estimates and pad of the core level (spice/mahos_core.spice)
+set core_cells [netlist::instances spice/mahos_core.spice]
+set wire_gate [netlist::value $core_cells cwire_coil]
+set wire_source [netlist::value $core_cells cwire_sa]
+set wire_sb [netlist::value $core_cells cwire_sb]
+set wire_rfout [netlist::value $core_cells cwire_rfout]
 set pad 150e-15
-set low_ratio 3.0
+
+# Gate load of the high range over the low range's, set by cl_low. The
+# low range runs leg A alone at 2.6 mA, so only a light load keeps its
+# power near -14 dBm, and the light load also raises its loop gain.
+set low_ratio 10.0
+
+# Candidate limits beside the loop gain at slow_hot: a low-range loop gain
+# of at least 2 at typical, the two ranges within 1.5% of each other (the
+# coil alignment centres them on the target, so each stays within 1%), and
+# the low range inside -16 to -12 dBm at typical
+set lg_typical_min 2.0
+set gap_limit 0.015
+set plow_min -16.0
+set plow_max -12.0
+
+# Fitness credit for loop-gain margin at slow_hot (dB for each unit of
+# margin, and the margin counted at most)
+set margin_weight 10.0
+set margin_cap 0.1
 
 # Gate swing limit of the search. Added power of this device keeps rising
 # with drive far past any swing that the oscillator may have, so states
@@ -69,22 +93,27 @@ proc device_lines {} {
     return $text
 }
 
-# Run decks, two ngspice processes at a time; returns each deck's output
+# Run decks, two ngspice processes at a time; returns each deck's output.
+# ngspice starts in the work folder, so that its model-check files stay
+# out of the project root.
 proc run_decks {decks} {
     global work
     set outputs {}
     set index 0
     while {$index < [llength $decks]} {
         set pipes {}
+        set here [pwd]
+        cd $work
         foreach slot {0 1} {
             if {$index >= [llength $decks]} break
-            set path $work/deck$slot.sp
+            set path deck$slot.sp
             set fh [open $path w]
             puts $fh [lindex $decks $index]
             close $fh
             lappend pipes [open "|ngspice -b $path 2>@1" r]
             incr index
         }
+        cd $here
         foreach pipe $pipes {
             set text [read $pipe]
             if {[catch {close $pipe} message]} {
@@ -102,15 +131,20 @@ proc run_decks {decks} {
 # Load-pull fixture: gate through ZS from a source at vdd, source port
 # (sa) through ZL, drain and bulk both at RF ground, so the two-port is
 # taken in common drain and the source swings against the bulk as in the
-# oscillator
+# oscillator. The tails are ideal current sources, with leg A's own
+# small-signal admittance at sa as linear elements. Leg B's admittance and
+# the range trim are left out, because they load sb in the high range only:
+# the trim is there to pull the high range's frequency down to the low
+# range's, which it would not do if the Pi absorbed it into c2.
 proc fixture_deck {points} {
-    global vdd freq w tail_a tail_b wire_sb
+    global vdd freq w tail_a tail_b wire_sb ytail
     set text "[header tt nom nom 27 $vdd]"
     append text "vdd d 0 $vdd\n"
     append text "vin src 0 dc $vdd sin($vdd 0 $freq)\n"
     append text "rs src n1 50\nls n1 n2 1p\ncs n2 gx 20p\nrbias gx d 1meg\nvmg gx g 0\n"
     append text [device_lines]
     append text "cwire_sb sb 0 $wire_sb\nita sa 0 $tail_a\nitb sb 0 $tail_b\n"
+    append text "ctail sa 0 [expr {[cx::im $ytail]/$w}]\nrtail sa 0 [expr {1.0/[cx::re $ytail]}]\n"
     append text "vml sa x1 0\nrl x1 x2 50\nll x2 x3 1p\ncl x3 x4 20p\nvinj x4 0 dc 0 sin(0 0 $freq 0 0 0)\n"
     append text ".control\nset num_threads=1\nlet w = [expr {$w}]\n"
     set period [expr {1.0/$freq}]
@@ -215,17 +249,45 @@ proc m_sub {a b} {lmap x $a y $b {cx::sub $x $y}}
 proc m_diag {x y} {list $x {0 0} {0 0} $y}
 proc m_unit {} {m_diag {1 0} {1 0}}
 
+# Run one small-signal deck and return the COUNT numbers that it echoes
+# after TAG at the start of a line; with POSITIVE, each must be above zero
+proc echoed {deck tag count what {positive 0}} {
+    set text [lindex [run_decks [list $deck]] 0]
+    if {![regexp -line "^$tag (.*)\$" $text -> rest]} {error "$what run printed nothing"}
+    set values [regexp -all -inline {\S+} $rest]
+    if {[llength $values] != $count} {error "$what run printed '$rest'"}
+    foreach value $values {
+        if {![string is double -strict $value] || ($positive && $value <= 0)} {error "$what run printed '$value'"}
+    }
+    return $values
+}
+
+# Small-signal output admittance of mirror leg A at the design frequency,
+# leg A on and leg B off, with sa held at a typical source level
+proc tail_admittance {} {
+    global vdd freq root iref tail_level
+    set deck "[header tt nom nom 27 $vdd].include $root/spice/tail_mirror.spice\n"
+    append deck "vdd vdd 0 $vdd\niiref vdd iref $iref\nxtail iref vdd 0 ta tb vdd vdd vdd 0 tail_mirror\n"
+    append deck "va ta 0 dc $tail_level ac 1\nvb tb 0 dc $tail_level\n"
+    append deck ".control\nset num_threads=1\nac lin 1 $freq $freq\nlet ga = real(-i(va))\nlet ba = imag(-i(va))\necho \"T \$&ga \$&ba\"\n.endc\n.end\n"
+    lassign [echoed $deck T 2 "tail admittance" 1] g b
+    cx::new $g $b
+}
+set tail_level 1.2
+set ytail [tail_admittance]
+
 # ---------------------------------------------------------------------
 say "synth/embedding.report, generated by synth/synth.tcl (make synth); do not edit"
 say ""
 say "Embedding synthesis of the Mahos core at [expr {$freq/1e9}] GHz, typical corner, $vdd V, 27 C"
-say "Device: segments MA and MB of spice/osc_core.spice with the sa-sb MIM, tails [expr {$tail_a*1e3}] mA and [expr {$tail_b*1e3}] mA (high range)"
+say "Device: segments MA and MB of spice/osc_core.spice with the sa-sb MIM, tails [format %.2f [expr {$tail_a*1e3}]] mA and [format %.2f [expr {$tail_b*1e3}]] mA (high range) from spice/tail_mirror.spice"
 say "Fixture: common drain; gate port to vdd, source port (sa) to RF ground; drain at vdd and bulk at vss, both RF ground"
-say "Tuners: ideal series R, L and C (synthesis fixture only); gate DC from the source at vdd, source DC from the ideal tails"
+say "Tuners: ideal series R, L and C (synthesis fixture only); gate DC from the source at vdd, source DC from ideal tails"
+say [format "Leg A's admittance beside its ideal tail (AC of spice/tail_mirror.spice, leg B off, sa at %.2f V): %.2f fF with %.4f mS" \
+    $tail_level [expr {[cx::im $ytail]/$w*1e15}] [expr {[cx::re $ytail]*1e3}]]
 say "Gate-drain amplitude limit: $gate_limit V (points above it are rejected)"
 say "Phasors: fundamental DFT over 12 whole cycles (25 to 30 ns) after 25 ns; a point whose gate phasor moves more than 1% from the 12 cycles before is rejected"
 say ""
-
 # Step 1: power sweep, source-pull and load-pull
 say "Step 1: power sweep, source-pull and load-pull (maximum added power)"
 set best [dict create pavs -6.0 rs 50.0 xs 0.0 rl 50.0 xl 0.0]
@@ -401,44 +463,79 @@ foreach copy {p q} bulk {0 bq} {
 append deck "vbulk bq 0 dc 0 ac 1\n"
 append deck ".control\nset num_threads=1\nop\nlet vsa = v(sa2)\nalter vsrcp dc = vsa\nalter vsrcq dc = vsa\nac lin 1 $freq $freq\n"
 append deck "let gfixed = real(-i(vdrainp))\nlet gmoving = real(-i(vdrainq))\necho \"B \$&gfixed \$&gmoving\"\n.endc\n.end\n"
-set text [lindex [run_decks [list $deck]] 0]
-if {![regexp -line {^B (\S+) (\S+)} $text -> gfixed gmoving]} {error "body-effect check printed nothing"}
+lassign [echoed $deck B 2 "body-effect check"] gfixed gmoving
 say [format "  Re y22 with the bulk at the source's RF ground: %.3f mS; with the bulk moving with the drain: %.3f mS" [expr {$gfixed*1e3}] [expr {$gmoving*1e3}]]
 say [format "  The difference, %.3f mS, is the body-effect conductance that a source-grounded fixture with the bulk at vss leaves out;" [expr {($gmoving-$gfixed)*1e3}]]
 say "  the common-drain fixture above keeps it, because its bulk and drain are both at RF ground."
 say ""
 
+# Gate-side admittances at the design frequency, small signal at typical:
+# the detector at the gate (tap and bias, followers with their 20 uA
+# sinks) and the range switch of spice/cap_match.spice open and closed,
+# with its wire estimate
+proc gate_side {} {
+    global vdd freq root core_cells
+    set match [netlist::instances spice/cap_match.spice]
+    lassign [dict get $match xsw] nodes params
+    set model [lindex $nodes end]
+    set sizes ""
+    dict for {key value} $params {append sizes " $key=$value"}
+    set wire [netlist::value $match cwire_lowsw]
+    set deck "[header tt nom nom 27 $vdd].include $root/spice/peak_detector.spice\n"
+    append deck "vdd vdd 0 $vdd\nvgate g 0 dc $vdd ac 1\nvhold hold 0 0\n"
+    append deck "xdet g hold det ref vdd 0 peak_detector\nidet det 0 20u\niref ref 0 20u\n"
+    append deck "cwire_det det 0 [netlist::value $core_cells cwire_det]\ncwire_ref ref 0 [netlist::value $core_cells cwire_ref]\n"
+    append deck "voff noff 0 dc 0 ac 1\nxoff noff 0 0 0 $model$sizes\ncoff noff 0 $wire\n"
+    append deck "von non 0 dc 0 ac 1\nxon non vdd 0 0 $model$sizes\ncon non 0 $wire\n"
+    append deck ".control\nset num_threads=1\nac lin 1 $freq $freq\n"
+    set line "echo \"G"
+    foreach {name source} {d vgate f voff n von} {
+        append deck "let g$name = real(-i($source))\nlet b$name = imag(-i($source))\n"
+        append line " \$&g$name \$&b$name"
+    }
+    append deck "$line\"\n.endc\n.end\n"
+    lassign [echoed $deck G 6 "gate-side"] a b c d e f
+    list [cx::new $a $b] [cx::new $c $d] [cx::new $e $f]
+}
+
 # Step 4: finite-Q Pi, load between gate and drain (position 3). Branch 1
-# is c1, branch 2 is c2, branch 3 is the coil beside the lossless input
-# capacitance of the transformer and the gate wire, so the coil's Q
-# applies to the coil's own susceptance.
+# is c1, branch 2 is c2, branch 3 is the coil beside lossless capacitance
+# (the transformer, the detector tap and the gate wire), so the coil's Q
+# applies to the coil's own susceptance. The detector's conductance is part
+# of branch 3's conductance, so the load is what remains.
 set vgs_opt [cx::abs [cx::sub $v1 $v2]]
+lassign [gate_side] ydet yoff yon
+set cdet [expr {[cx::im $ydet]/$w}]
+set gdet [cx::re $ydet]
 proc solve_embedding {a} {
-    global y qcap qcoil w wire_gate wire_source pad low_ratio
+    global y qcap qcoil w wire_gate wire_source wire_rfout pad low_ratio cdet gdet yoff yon
     set cin 0.3e-12
+    set reasons {}
     for {set pass 0} {$pass < 8} {incr pass} {
-        set cfix [expr {$wire_gate + $cin}]
+        set cfix [expr {$wire_gate + $cdet + $cin}]
         set rows [pi::enumerate $y $a $qcap $qcoil 3 [expr {$w*$cfix}]]
         set mahos {}
         foreach row $rows {if {[dict get $row choice] eq "CCL"} {set mahos $row}}
         if {![dict get $mahos kept]} break
-        lassign [dict get $mahos solution] g b1 b2 bl
-        if {[catch {xfmr::design $g $w} design]} {dict set mahos kept 0; dict lappend mahos reasons "no transformer"; break}
-        lassign $design cc cl cinnew
+        set load [expr {[lindex [dict get $mahos solution] 0] - $gdet}]
+        if {$load <= 0} {lappend reasons "no conductance left for the load"; break}
+        if {[catch {xfmr::design_ranges $load [expr {$load/$low_ratio}] [expr {$pad + $wire_rfout}] $yoff $yon $w} design]} {
+            lappend reasons $design
+            break
+        }
+        set cinnew [lindex $design 3]
         if {abs($cinnew - $cin) < 1e-18} {set cin $cinnew; break}
         set cin $cinnew
     }
-    set result [dict create rows $rows mahos $mahos cfix $cfix kept [dict get $mahos kept]]
-    if {![dict get $mahos kept]} {return $result}
+    set result [dict create rows $rows mahos $mahos cfix $cfix kept [expr {[dict get $mahos kept] && ![llength $reasons]}] reasons $reasons]
+    if {![dict get $result kept]} {return $result}
     lassign [dict get $mahos solution] g b1 b2 bl
-    lassign [xfmr::design $g $w] cc cl cin
+    lassign $design cc cl cllow cin cinlow
     set c2 [expr {$b2/$w - $wire_source}]
-    if {$c2 <= 0 || $cl - $pad <= 0} {dict set result kept 0; return $result}
-    if {[catch {xfmr::shunt $cc $cl [expr {$g/$low_ratio}] $w} shunt]} {dict set result kept 0; return $result}
-    lassign $shunt cllow cinlow
+    if {$c2 <= 0} {dict set result kept 0; dict lappend result reasons "c2 below the source wire"; return $result}
     set coil [expr {-1.0/($w*$bl)}]
-    dict set result values [dict create g $g c1 [expr {$b1/$w}] c2 $c2 coil $coil rcoil [expr {$w*$coil/$qcoil}] \
-        cc $cc cl [expr {$cl - $pad}] cllow $cllow cin $cin cinlow $cinlow]
+    dict set result values [dict create g $g load [expr {$g - $gdet}] c1 [expr {$b1/$w}] c2 $c2 coil $coil \
+        rcoil [expr {$w*$coil/$qcoil}] cc $cc cl $cl cllow $cllow cin $cin cinlow $cinlow]
     return $result
 }
 proc predicted_power {a g} {
@@ -454,14 +551,19 @@ proc table {result} {
             lassign [pi::element $b $w] kind value
             lappend parts [expr {$kind eq "C" ? [format "%8.1f fF" [expr {$value*1e15}]] : [format "%8.3f nH" [expr {$value*1e9}]]}]
         }
+        set notes [dict get $row reasons]
+        if {[dict get $row choice] eq "CCL" && [dict get $row kept]} {set notes [dict get $result reasons]}
         say [format "  %s  Q %5s %5s %5s  G %9.4f mS  %s %s %s  %s" [dict get $row choice] {*}[dict get $row q] [expr {$g*1e3}] {*}$parts \
-            [expr {[dict get $row kept] ? "kept" : "rejected: [join [dict get $row reasons] {, }]"}]]
+            [expr {[llength $notes] ? "rejected: [join $notes {, }]" : "kept"}]]
     }
 }
 
 say "Step 4: finite-Q Pi, load gate-drain (position 3)"
 say "  Coil Q $qcoil on its own susceptance; capacitor Q $qcap assumed for the MIMs (the kit's MIM model is lossless, so the simulation has no capacitor loss)"
-say "  Columns: choice of branches 1 2 3 (C or L), signed Q, load conductance, B1 B2 B3 as elements; the Mahos network is CCL"
+say [format "  Detector at the gate (AC, typical): %.2f fF beside the coil, %.4f mS taken from branch 3's conductance before the load" [expr {$cdet*1e15}] [expr {$gdet*1e3}]]
+say [format "  Range switch with its wire (AC, typical): open %.2f fF with %.4f mS, closed %.3f mS with %.2f fF" \
+    [expr {[cx::im $yoff]/$w*1e15}] [expr {[cx::re $yoff]*1e3}] [expr {[cx::re $yon]*1e3}] [expr {[cx::im $yon]/$w*1e15}]]
+say "  Columns: choice of branches 1 2 3 (C or L), signed Q, branch 3 conductance (load and detector), B1 B2 B3 as elements; the Mahos network is CCL"
 say "  Lossless Aopt [cx::fmt $aopt8 4]:"
 set lossless [solve_embedding $aopt8]
 table $lossless
@@ -469,172 +571,268 @@ set margin [expr {(1 - [cx::re $aopt8])/$qcoil}]
 say [format "  Im A must exceed (1 - Re A)/Q = %.3f for a positive load with an inductive gate-drain branch; the lossless Aopt has %.3f" $margin [cx::im $aopt8]]
 say ""
 
-# Oscillator decks for a candidate embedding
-proc core_lines {values range} {
-    global tail_a tail_b wire_gate wire_source wire_sb pad
-    set cells [netlist::instances spice/osc_core.spice]
+# Candidate cells: osc_core and cap_match with the candidate's MIMs, the
+# coil model, the mirror and detector of spice/, and the core level of
+# spice/mahos_core.spice without its comparator
+proc candidate_cells {values} {
+    global root pad
+    set core [netlist::instances spice/osc_core.spice]
     set match [netlist::instances spice/cap_match.spice]
-    set text ""
-    foreach {name nodes} {xma {vdd coil sa 0} xmb {vdd coil sb 0}} {
-        lassign [dict get $cells $name] old params
-        set line "$name $nodes [lindex $old end]"
-        dict for {key value} $params {append line " $key=$value"}
-        append text "$line\n"
-    }
-    lassign [dict get $match xsw] old params
-    set line "xsw lowsw lo 0 0 [lindex $old end]"
-    dict for {key value} $params {append line " $key=$value"}
-    append text "$line\n"
+    set text ".subckt osc_core coil sa sb vdd vss\n"
+    foreach name {xma xmb} {append text "[instance_line $core $name]\n"}
     dict with values {
-        foreach {name nodes c minside} [list xc1 {coil sa} $c1 20 xc2 {sa vdd} $c2 20 xcab {sa sb} [expr {5*$c2}] 20 \
-                xcc {coil rfout} $cc 20 xcl {rfout 0} $cl 0 xcllow {rfout lowsw} $cllow 0] {
-            lassign [mim::size $c $minside] mw ml
+        foreach {name nodes c} [list xc1 {coil sa} $c1 xc2 {sa vdd} $c2 xcab {sa sb} [expr {5*$c2}]] {
+            lassign [mim::size $c 20] mw ml
             append text "$name $nodes sky130_fd_pr__cap_mim_m3_1 w=$mw l=$ml\n"
         }
-        append text "lcoil coil mid $coil\nrcoil mid vdd $rcoil\n"
+        append text ".ends osc_core\n.subckt cap_match coil rfout low_on vss\n"
+        lassign [mim::size $cc 20] mw ml
+        append text "xcc coil rfout sky130_fd_pr__cap_mim_m3_1 w=$mw l=$ml\n"
+        if {$cl > 0} {
+            lassign [mim::size $cl] mw ml
+            append text "xcl rfout vss sky130_fd_pr__cap_mim_m3_1 w=$mw l=$ml\n"
+        }
+        lassign [mim::size $cllow] mw ml
+        append text "cpad rfout vss $pad\nxcllow rfout lowsw sky130_fd_pr__cap_mim_m3_1 w=$mw l=$ml\n"
+        append text "[instance_line $match xsw]\n[instance_line $match cwire_lowsw]\n.ends cap_match\n"
+        append text ".subckt coil_model coil vdd\nlcoil coil mid $coil\nrcoil mid vdd $rcoil\n.ends coil_model\n"
     }
-    append text "cpad rfout 0 $pad\ncwire_coil coil 0 $wire_gate\ncwire_sa sa 0 $wire_source\ncwire_sb sb 0 $wire_sb\ncwire_rfout rfout 0 15f\ncwire_lowsw lowsw 0 5f\n"
-    append text "rload rfout 0 50\nrleak sb 0 1g\n"
+    append text ".include $root/spice/tail_mirror.spice\n.include $root/spice/peak_detector.spice\n"
+    set fh [open spice/mahos_core.spice]
+    foreach line [split [read $fh] \n] {
+        if {[regexp -nocase {^\s*(\.include|xcmp)} $line]} continue
+        append text "$line\n"
+    }
+    close $fh
     return $text
 }
-proc transient_deck {values tag} {
-    global vdd tail_a tail_b work
-    set text "[header tt nom nom 27 $vdd]vdd vdd 0 $vdd\n[core_lines $values high]"
-    append text ".param hi=1\nita sa 0 pwl(0 0 1n $tail_a)\nitb sb 0 pwl(0 0 1n {$tail_b*hi})\nvlo lo 0 {$vdd*(1-hi)}\n"
-    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nsave coil rfout\n"
-    foreach range {1 0} {
-        append text "alterparam hi=$range\nreset\ntran 2p 50n 0 2p\nwrdata [file normalize $work]/${tag}_$range.txt v(coil) v(rfout)\ndestroy all\n"
-    }
-    append text ".endc\n.end\n"
+proc instance_line {cells name} {
+    if {![dict exists $cells $name]} {error "no instance $name"}
+    lassign [dict get $cells $name] nodes params
+    set line "$name [join $nodes]"
+    dict for {key value} $params {append line " $key=$value"}
+    return $line
 }
-proc loopgain_deck {values} {
-    set text "[header ss high high 125 1.62]vq vq 0 1.62\nvcore gcore vq dc 0 ac 1\n"
-    set core [core_lines $values low]
-    # active half: devices and divider driven at the gate; passive half:
-    # coil, transformer with the switch closed and the load
-    foreach line [split $core \n] {
-        switch -glob -- $line {
-            "xma *" - "xmb *" {append text "[string map {{ vdd coil } { vq gcore }} $line]\n"}
-            "xc1 *" {append text "[string map {{coil sa} {gcore sa}} $line]\n"}
-            "xc2 *" {append text "[string map {{sa vdd} {sa vq}} $line]\n"}
-            "xcab *" - "cwire_sa *" - "cwire_sb *" - "rleak *" {append text "$line\n"}
-            "xcc *" - "xcl *" - "xcllow *" - "xsw *" - "cpad *" - "cwire_rfout *" - "cwire_lowsw *" - "rload *" - "cwire_coil *" {
-                append text "[string map {coil gtank} $line]\n"
-            }
-            "lcoil *" {append text "[string map {coil gtank} $line]\n"}
-            "rcoil *" {append text "[string map {vdd vq} $line]\n"}
-        }
+
+# Supply, reference and kit-cell drivers of the benches (bench/drive.spice)
+# with the kit's own netlists of the cells that it uses. Ideal range
+# controls moved the carrier 0.5% up against the benches, because the
+# drivers' output resistance sits behind the range switches' gates.
+proc drive_text {} {
+    global pdk
+    set fh [open bench/drive.spice]
+    set text [read $fh]
+    close $fh
+    set library [file join [file dirname [file dirname $pdk]] libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
+    set fh [open $library]
+    set kit [read $fh]
+    close $fh
+    foreach name [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} $text]] {
+        if {![regexp "\n(\\.subckt $name .*?\n\\.ends)" $kit -> cell]} {error "the kit has no $name"}
+        append text "$cell\n"
     }
-    append text "ita sa 0 1.1e-3\nvlo lo 0 1.62\nitank 0 gtank dc 0 ac 1\n"
-    append text ".control\nset num_threads=1\nac lin 321 1.6g 3.2g\nlet ycore = -i(vcore)\nlet ytank = 1/v(gtank)\n"
+    return $text
+}
+
+# One range on typical, with the core level, the detector, the 50 ohm load
+# and the benches' supply and drivers
+proc transient_deck {values range tag} {
+    global vdd work
+    set high [expr {$range eq "high"}]
+    set text "[header tt nom nom 27 $vdd][candidate_cells $values][drive_text]"
+    append text "ven en_src 0 pwl(0 0 1n 0 1.2n $vdd)\nvrange range_src 0 [expr {$high*$vdd}]\nvclk clk_src 0 0\n"
+    append text "xcore vdd 0 iref on_a on_b low_on hold_rst clk coil rfout cmp mahos_core\nxcoil coil vdd coil_model\nrload rfout 0 50\n"
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nsave v(coil) v(rfout) i(vsup)\n"
+    append text "tran 5p 70n 0 5p\nwrdata [file normalize $work]/$tag.txt v(coil) v(rfout) i(vsup)\n.endc\n.end\n"
+}
+
+# Low-range loop gain at the gate, small signal, as the loopgain bench
+# takes it: core copy with its mirror driven against a quiet supply, tank
+# copy (coil, transformer with the switch closed, 50 ohm, detector with
+# its own bias mirror) driven by a current, controls from the benches'
+# drivers
+proc loopgain_deck {values corner} {
+    global iref core_cells
+    set settings [dict get {typical {tt nom nom 27 1.8} slow_hot {ss high high 125 1.62}} $corner]
+    lassign $settings process cap res temp supply
+    set text "[header $process $cap $res $temp $supply][candidate_cells $values][drive_text]"
+    append text "vq vq 0 $supply\nven en_src 0 $supply\nvrange range_src 0 0\nvclk clk_src 0 0\n"
+    append text "xosc gcore sa sb vq 0 osc_core\nxtail iref on_a on_b sa sb vq vq vq 0 tail_mirror\nvcore gcore vq dc 0 ac 1\n"
+    append text "xcoil gtank vq coil_model\nxmatch gtank rftank low_on 0 cap_match\nrload rftank 0 50\n"
+    append text "xdet gtank hold_rst dettank reftank vq 0 peak_detector\nxbias ireftank 0 0 vq vq dettank reftank vq 0 tail_mirror\niireftank vq ireftank $iref\n"
+    foreach {name node} {cwire_sa sa cwire_sb sb cwire_coil gtank cwire_rfout rftank cwire_det dettank cwire_ref reftank} {
+        append text "$name $node 0 [netlist::value $core_cells $name]\n"
+    }
+    append text "itank 0 gtank dc 0 ac 1\n"
+    append text ".control\nset num_threads=1\nac lin 401 1.6g 3.2g\nlet ycore = -i(vcore)\nlet ytank = 1/v(gtank)\n"
     append text "let btotal = imag(ycore+ytank)\nlet gc = real(ycore)\nlet gt = real(ytank)\n"
     append text "meas ac fzero when btotal=0 rise=1\nmeas ac gcz find gc at=fzero\nmeas ac gtz find gt at=fzero\n"
     append text "let lg = -gcz/gtz\necho \"LG \$&lg \$&fzero\"\n.endc\n.end\n"
 }
+
+# Power, frequency, gate amplitude and supply current from 45 ns to the
+# end of a run; a run without a carrier has zero power
 proc analyse_run {path} {
-    set fh [open $path]; set header [gets $fh]; set names [regexp -all -inline {\S+} $header]
-    set t {}; set vg {}; set vr {}
+    set fh [open $path]; gets $fh
+    set t {}; set vg {}; set vr {}; set is {}
     while {[gets $fh line] >= 0} {
         set f [regexp -all -inline {\S+} $line]
-        if {[llength $f] != 3} continue
-        lappend t [lindex $f 0]; lappend vg [lindex $f 1]; lappend vr [lindex $f 2]
+        if {[llength $f] != 4} continue
+        lassign $f a b c d
+        lappend t $a; lappend vg $b; lappend vr $c; lappend is $d
     }
     close $fh
     if {[llength $t] < 100} {error "$path is too short"}
     set crossings {}
     for {set i 1} {$i < [llength $t]} {incr i} {
         set a [lindex $vr [expr {$i-1}]]; set b [lindex $vr $i]
-        if {$a < 0 && $b >= 0 && [lindex $t $i] > 30e-9} {
+        if {$a < 0 && $b >= 0 && [lindex $t $i] > 45e-9} {
             set ta [lindex $t [expr {$i-1}]]; set tb [lindex $t $i]
             lappend crossings [expr {$ta - $a*($tb-$ta)/($b-$a)}]
         }
     }
-    if {[llength $crossings] < 10} {return [dict create power -1e-12 freq 0 gate 0]}
+    if {[llength $crossings] < 10} {return [dict create power -1e-12 freq 0 gate 0 idd 0]}
     set t0 [lindex $crossings 0]; set t1 [lindex $crossings end]
     set f [expr {([llength $crossings]-1)/($t1-$t0)}]
     set wf [expr {2*acos(-1)*$f}]
     set result {}
-    foreach {name values} [list rf $vr gate $vg] {
-        set re 0; set im 0; set span 0
+    foreach {name values} [list rf $vr gate $vg supply $is] {
+        set re 0; set im 0; set sum 0; set span 0
         for {set i 1} {$i < [llength $t]} {incr i} {
             set ta [lindex $t [expr {$i-1}]]; set tb [lindex $t $i]
             if {$ta < $t0 || $tb > $t1} continue
             set tm [expr {0.5*($ta+$tb)}]; set ym [expr {0.5*([lindex $values $i]+[lindex $values [expr {$i-1}]])}]
             set re [expr {$re + $ym*cos($wf*$tm)*($tb-$ta)}]; set im [expr {$im + $ym*sin($wf*$tm)*($tb-$ta)}]
+            set sum [expr {$sum + $ym*($tb-$ta)}]
             set span [expr {$span + $tb - $ta}]
         }
         dict set result $name [expr {2*hypot($re,$im)/$span}]
+        dict set result mean_$name [expr {$sum/$span}]
     }
-    dict create power [expr {[dict get $result rf]**2/100.0}] freq $f gate [dict get $result gate]
+    dict create power [expr {[dict get $result rf]**2/100.0}] freq $f gate [dict get $result gate] idd [expr {-[dict get $result mean_supply]}]
 }
 
-# Simulate candidates: high- and low-range power at typical, low-range
-# loop gain at slow_hot (ss, 125 C, 1.62 V)
+# Simulate candidates: both ranges at typical and the low-range loop gain
+# at slow_hot (ss, 125 C, 1.62 V) and at typical. Decks are ordered so that
+# the two processes running together do similar work.
 set evaluation 0
 proc evaluate {candidates} {
     global work evaluation
-    set decks {}
     set tags {}
-    foreach values $candidates {
-        set tag eval[incr evaluation]
-        lappend tags $tag
-        lappend decks [transient_deck $values $tag] [loopgain_deck $values]
-    }
+    foreach values $candidates {lappend tags eval[incr evaluation]}
+    set decks {}
+    foreach values $candidates tag $tags {lappend decks [transient_deck $values high ${tag}_high]}
+    foreach values $candidates tag $tags {lappend decks [transient_deck $values low ${tag}_low]}
+    foreach values $candidates {lappend decks [loopgain_deck $values slow_hot] [loopgain_deck $values typical]}
     set outputs [run_decks $decks]
+    set count [llength $candidates]
     set results {}
-    set index 0
-    foreach tag $tags {
-        set lgtext [lindex $outputs [expr {2*$index+1}]]
-        incr index
-        if {![regexp -line {^LG (\S+) (\S+)} $lgtext -> lg fzero] || ![string is double -strict $lg]} {set lg 0; set fzero 0}
-        set high [analyse_run $work/${tag}_1.txt]
-        set low [analyse_run $work/${tag}_0.txt]
-        lappend results [dict create lg $lg lgfreq $fzero high $high low $low]
-        file delete $work/${tag}_1.txt $work/${tag}_0.txt
+    foreach tag $tags {slow typical} [lrange $outputs [expr {2*$count}] end] {
+        set result [dict create high [analyse_run $work/${tag}_high.txt] low [analyse_run $work/${tag}_low.txt]]
+        foreach key {lg lgtyp} text [list $slow $typical] {
+            if {![regexp -line {^LG (\S+) (\S+)} $text -> lg fzero] || ![string is double -strict $lg]} {set lg 0; set fzero 0}
+            dict set result $key $lg
+            dict set result ${key}freq $fzero
+        }
+        lappend results $result
+        file delete $work/${tag}_high.txt $work/${tag}_low.txt
     }
     return $results
 }
 proc dbm {p} {expr {$p > 0 ? 10*log10($p/1e-3) : -200.0}}
 
+# Coil alignment. The Pi is solved with small-signal parasitics at 2.4 GHz,
+# while the carrier runs at the large-signal operating point, so the coil
+# of every simulated candidate is the Pi's coil times a factor that puts
+# the mean of the two ranges' simulated frequencies on the target.
+set align 1.0
+proc aligned {values} {
+    global align w qcoil
+    set coil [expr {[dict get $values coil]*$align}]
+    dict merge $values [dict create coil $coil rcoil [expr {$w*$coil/$qcoil}]]
+}
+proc realign {sim} {
+    global align ftarget
+    set mean [expr {0.5*([dict get $sim high freq] + [dict get $sim low freq])}]
+    if {$mean <= 0} {error "no carrier to align the coil to"}
+    set align [expr {$align*($mean/$ftarget)**2}]
+}
+
 # Step 5: two-particle PSO of A. Both particles start where Im A exceeds
 # (1 - Re A)/Q and the load is positive, because the lossless Aopt lies
-# below that line. Fitness is the simulated high-range power; a candidate
-# without a valid CCL network or with a low-range loop gain below 1.5 at
-# slow_hot is rejected. Rejected candidates keep their loop gain as a
-# fitness far below any accepted one, so that when none meets the limit
-# the swarm still moves toward the highest loop gain.
+# below that line: one at 1.5 times that bound at the lossless Re A, and
+# one at four times it with Re A raised by 0.6, where the load is lighter
+# and the low range's loop gain higher. Fitness is the simulated
+# high-range power in dBm plus 10 times the low-range loop gain's margin
+# over 1.5 at slow_hot, counted up to 0.1, so that up to 1 dB of power is
+# traded for that margin. A candidate is rejected without a valid CCL
+# network, with a low-range loop gain below 1.5 at slow_hot or below 2 at
+# typical, with ranges more than 1.5% apart in frequency, or with a
+# low-range power outside -16 to -12 dBm. A rejected candidate's fitness
+# lies far below any accepted one and falls with the size of its misses,
+# so that when none is accepted the swarm still moves toward the limits.
 say "Step 5: two-particle PSO of A (seed $seed, $pso_iterations iterations)"
 expr {srand($seed)}
 set are [cx::re $aopt8]
-set starts [list [cx::new $are [expr {1.5*(1-$are)/$qcoil}]] [cx::new [expr {$are+0.15}] [expr {2.0*(1-$are-0.15)/$qcoil}]]]
+set starts [list [cx::new $are [expr {1.5*(1-$are)/$qcoil}]] [cx::new [expr {$are+0.6}] [expr {4.0*(1-$are-0.6)/$qcoil}]]]
+proc judge {sim} {
+    global gap_limit plow_min plow_max lg_typical_min margin_weight margin_cap
+    set phigh [dbm [dict get $sim high power]]
+    set plow [dbm [dict get $sim low power]]
+    set fhigh [dict get $sim high freq]
+    set flow [dict get $sim low freq]
+    set gap [expr {$flow > 0 ? abs($fhigh/$flow - 1) : 1.0}]
+    set lg [dict get $sim lg]
+    set misses {}
+    set penalty 0.0
+    if {$lg < 1.5} {lappend misses "loop gain"; set penalty [expr {$penalty + 1.5 - $lg}]}
+    if {[dict get $sim lgtyp] < $lg_typical_min} {
+        lappend misses "typical loop gain"
+        set penalty [expr {$penalty + $lg_typical_min - [dict get $sim lgtyp]}]
+    }
+    if {$gap > $gap_limit} {lappend misses "range gap"; set penalty [expr {$penalty + 50*($gap - $gap_limit)}]}
+    if {$plow < $plow_min || $plow > $plow_max} {
+        lappend misses "low-range power"
+        set penalty [expr {$penalty + 0.1*max($plow_min - $plow, $plow - $plow_max)}]
+    }
+    set note [format "P %.2f dBm at %.4f GHz, low %.2f dBm at %.4f GHz, LG low slow_hot %.2f typical %.2f" $phigh [expr {$fhigh/1e9}] \
+        $plow [expr {$flow/1e9}] $lg [dict get $sim lgtyp]]
+    if {[llength $misses]} {append note " (rejected: [join $misses {, }])"}
+    set fit [expr {$phigh + $margin_weight*min($lg - 1.5, $margin_cap)}]
+    dict create fit [expr {[llength $misses] ? -1e6 - $penalty : $fit}] note $note accepted [expr {![llength $misses]}]
+}
 proc fitness {positions} {
     set embeds {}
     set valid {}
     foreach a $positions {
         set e [solve_embedding $a]
         lappend embeds $e
-        if {[dict get $e kept]} {lappend valid [dict get $e values]}
+        if {[dict get $e kept]} {lappend valid [aligned [dict get $e values]]}
     }
     set sims [expr {[llength $valid] ? [evaluate $valid] : {}}]
     set out {}
     set k 0
     foreach a $positions e $embeds {
         if {![dict get $e kept]} {
-            lappend out [dict create a $a fit -1e9 note "no valid CCL network" embed $e]
+            lappend out [dict create a $a fit -1e9 note "no valid CCL network" embed $e accepted 0]
             continue
         }
         set sim [lindex $sims $k]; incr k
-        set phigh [dbm [dict get $sim high power]]
-        set note [format "P %.2f dBm at %.3f GHz, low %.2f dBm, LG low slow_hot %.2f" $phigh [expr {[dict get $sim high freq]/1e9}] \
-            [dbm [dict get $sim low power]] [dict get $sim lg]]
-        set fit $phigh
-        if {[dict get $sim lg] < 1.5} {set fit [expr {-1e6 + [dict get $sim lg]}]; append note " (rejected)"}
-        lappend out [dict create a $a fit $fit note $note embed $e sim $sim]
+        lappend out [dict merge [judge $sim] [dict create a $a embed $e sim $sim]]
     }
     return $out
 }
-set particles {}
+
+# Evaluate the starts with the Pi's coil, align the coil to the better
+# start, and evaluate the starts again with the aligned coil
 set results [fitness $starts]
+foreach r $results a $starts {say "  start [cx::fmt $a 4], Pi's coil: [dict get $r note]"}
+set prepso [lindex $results [expr {[dict get [lindex $results 1] fit] > [dict get [lindex $results 0] fit]}]]
+if {![dict exists $prepso sim]} {error "neither start has a valid embedding"}
+realign [dict get $prepso sim]
+say [format "  coil aligned to %.3f GHz: factor %.4f" [expr {$ftarget/1e9}] $align]
+set results [fitness $starts]
+set particles {}
 foreach r $results a $starts {
     say "  start [cx::fmt $a 4]: [dict get $r note]"
     lappend particles [dict create x $a v [cx::new [expr {0.05*(rand()-0.5)}] [expr {0.05*(rand()-0.5)}]] best $a bestfit [dict get $r fit] bestresult $r]
@@ -645,8 +843,8 @@ say "  pre-PSO embedding: start [cx::fmt $gbest 4]"
 if {[dict exists $prepso sim]} {
     set pv [dict get $prepso embed values]
     say [format "  predicted by the lossy equations: %.2f dBm at the load; simulated with the same embedding: %.2f dBm into 50 ohm" \
-        [dbm [predicted_power $gbest [dict get $pv g]]] [dbm [dict get $prepso sim high power]]]
-    say "predicted_prepso_dbm = [format %.3f [dbm [predicted_power $gbest [dict get $pv g]]]]"
+        [dbm [predicted_power $gbest [dict get $pv load]]] [dbm [dict get $prepso sim high power]]]
+    say "predicted_prepso_dbm = [format %.3f [dbm [predicted_power $gbest [dict get $pv load]]]]"
     say "simulated_prepso_dbm = [format %.3f [dbm [dict get $prepso sim high power]]]"
 }
 for {set iteration 1} {$iteration <= $pso_iterations} {incr iteration} {
@@ -672,55 +870,83 @@ for {set iteration 1} {$iteration <= $pso_iterations} {incr iteration} {
     say "  iteration $iteration gBest: A [cx::fmt $gbest 4]"
 }
 say ""
-# Final embedding, drawn MIM sizes and the report
+
+# Final embedding: align the coil once more to the chosen embedding, then
+# simulate it with the loop gain at slow_hot and at typical
 set final [dict get $gresult embed]
 if {![dict get $final kept]} {error "no valid embedding found"}
 set values [dict get $final values]
+realign [dict get $gresult sim]
+lassign [evaluate [list [aligned $values]]] sim
+set verdict [judge $sim]
+
 say "Final embedding at A = [cx::fmt $gbest 5]"
 table $final
 say "aopt_final_re = [format %.6f [cx::re $gbest]]"
 say "aopt_final_im = [format %.6f [cx::im $gbest]]"
 say "freq_hz = $freq"
+say "ftarget_hz = $ftarget"
 say "qcap = $qcap"
 say "qcoil = $qcoil"
 say "load_position = 3"
+say "tail_a_a = [format %.6g $tail_a]"
+say "tail_b_a = [format %.6g $tail_b]"
 say "gate_fixed_cap_f = [format %.6e [dict get $final cfix]]"
-say "gate_wire_f = $wire_gate"
-say "source_wire_f = $wire_source"
+say "gate_wire_f = [format %.6g $wire_gate]"
+say "source_wire_f = [format %.6g $wire_source]"
+say "rfout_wire_f = [format %.6g $wire_rfout]"
 say "pad_f = $pad"
+say "det_c_f = [format %.6e $cdet]"
+say "det_g_s = [format %.6e $gdet]"
+say "switch_off_re_s = [format %.6e [cx::re $yoff]]"
+say "switch_off_im_s = [format %.6e [cx::im $yoff]]"
+say "switch_on_re_s = [format %.6e [cx::re $yon]]"
+say "switch_on_im_s = [format %.6e [cx::im $yon]]"
 say "low_ratio = $low_ratio"
-say "load_s = [format %.6e [dict get $values g]]"
-say "load_at_gate_ohm = [format %.2f [expr {1.0/[dict get $values g]}]]"
-foreach {key name} {c1 c1_f c2 c2_f coil coil_h rcoil coil_r_ohm cc cc_f cl cl_f cllow cl_low_f cin cin_high_f cinlow cin_low_f} {
+say "branch3_g_s = [format %.6e [dict get $values g]]"
+say "load_s = [format %.6e [dict get $values load]]"
+say "load_at_gate_ohm = [format %.2f [expr {1.0/[dict get $values load]}]]"
+foreach {key name} {c1 c1_f c2 c2_f coil coil_pi_h cc cc_f cl cl_f cllow cl_low_f cin cin_high_f cinlow cin_low_f} {
     say "$name = [format %.6e [dict get $values $key]]"
 }
 say "cab_f = [format %.6e [expr {5*[dict get $values c2]}]]"
-say [format "predicted_final_dbm = %.3f" [dbm [predicted_power $gbest [dict get $values g]]]]
+say "coil_align = [format %.6f $align]"
+set coil [dict get [aligned $values] coil]
+say "coil_h = [format %.6e $coil]"
+say "coil_r_ohm = [format %.6e [expr {$w*$coil/$qcoil}]]"
+say [format "predicted_final_dbm = %.3f" [dbm [predicted_power $gbest [dict get $values load]]]]
 say ""
 say "Drawn MIM sizes (cap_mim_m3_1, typical 2 fF/um2 with 0.15 um added to each side; tank sides at least 20 um)"
-set drawn {}
 foreach {key name minside} {c1 c1 20 c2 c2 20 cab cab 20 cc cc 20 cl cl 0 cllow cl_low 0} {
     set c [expr {$key eq "cab" ? 5*[dict get $values c2] : [dict get $values $key]}]
+    if {$c == 0} {
+        say "  $name: none, as the pad, the wire and the open switch branch exceed the shunt that it would complete"
+        continue
+    }
     lassign [mim::size $c $minside] mw ml
     say "${name}_w = $mw"
     say "${name}_l = $ml"
     say [format "  %s: %.1f fF as w = %.2f um, l = %.2f um (drawn %.1f fF)" $name [expr {$c*1e15}] $mw $ml [expr {[mim::capacitance $mw $ml]*1e15}]]
 }
-set sim [dict get $gresult sim]
-if {[dict get $sim lg] < 1.5} {
+if {![dict get $verdict accepted]} {
     say ""
-    say [format "No candidate met the low-range loop-gain limit of 1.5 at slow_hot; the final A is the candidate with the highest loop gain (%.2f)." [dict get $sim lg]]
+    say "No candidate met every limit of the search; the final A is the candidate that missed them by the least."
 }
 say ""
-say "Simulated with the final embedding (ideal tails, typical corner):"
-say [format "  high range %.2f dBm at %.4f GHz, gate amplitude %.3f V" [dbm [dict get $sim high power]] [expr {[dict get $sim high freq]/1e9}] [dict get $sim high gate]]
-say [format "  low range %.2f dBm at %.4f GHz, gate amplitude %.3f V" [dbm [dict get $sim low power]] [expr {[dict get $sim low freq]/1e9}] [dict get $sim low gate]]
-say [format "  low-range loop gain at slow_hot (ss, 125 C, 1.62 V): %.2f at %.3f GHz" [dict get $sim lg] [expr {[dict get $sim lgfreq]/1e9}]]
+say "Simulated with the final embedding (typical corner, with the mirror, the detector and the benches' supply and drivers):"
+say [format "  high range %.2f dBm at %.4f GHz, gate amplitude %.3f V, supply current %.3f mA" [dbm [dict get $sim high power]] \
+    [expr {[dict get $sim high freq]/1e9}] [dict get $sim high gate] [expr {[dict get $sim high idd]*1e3}]]
+say [format "  low range %.2f dBm at %.4f GHz, gate amplitude %.3f V, supply current %.3f mA" [dbm [dict get $sim low power]] \
+    [expr {[dict get $sim low freq]/1e9}] [dict get $sim low gate] [expr {[dict get $sim low idd]*1e3}]]
+say [format "  low-range loop gain: %.2f at %.3f GHz at slow_hot (ss, 125 C, 1.62 V), %.2f at %.3f GHz at typical" \
+    [dict get $sim lg] [expr {[dict get $sim lgfreq]/1e9}] [dict get $sim lgtyp] [expr {[dict get $sim lgtypfreq]/1e9}]]
 say "sim_p_high_dbm = [format %.3f [dbm [dict get $sim high power]]]"
 say "sim_p_low_dbm = [format %.3f [dbm [dict get $sim low power]]]"
 say "sim_f_high_ghz = [format %.4f [expr {[dict get $sim high freq]/1e9}]]"
 say "sim_f_low_ghz = [format %.4f [expr {[dict get $sim low freq]/1e9}]]"
+say "sim_idd_high_ma = [format %.3f [expr {[dict get $sim high idd]*1e3}]]"
 say "sim_lg_low_slow_hot = [format %.3f [dict get $sim lg]]"
+say "sim_lg_low_typical = [format %.3f [dict get $sim lgtyp]]"
 
 set fh [open synth/embedding.report w]
 puts $fh [join $log \n]

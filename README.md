@@ -22,10 +22,11 @@ simulated output power.
          │             │               │
          │        sa–sb MIM            │   tail_mirror ◄── iref
          │             │               │
-         │             sb ◄── leg B ◄──┘   (leg B in the high range only)
+         │             sb ◄── leg B ◄──┘   (leg B and its range trim
+         │                                  in the high range only)
          │
          ├── cc ──┬── rfout ── 50 ohm
-         │        ├── cl
+         │        ├── pad (no cl MIM in this embedding)
          │        └── cl_low ── switch (low range)
          │
          └── ctap ── peak_detector ── det ──┐
@@ -46,7 +47,7 @@ You need the tools below on your PATH and the SKY130 PDK under `$PDK_ROOT`
 |---|---|
 | `make` | The main job: the synthesis check, the logic netlist, then the whole circuit (carrier bench) and the power bench at the typical corner, printing their figures |
 | `make test` | Continuous integration: builds everything from source, runs the tests, then `signoff run signoff/mahos.toml` whole, and prints `signoff/pending` |
-| `make synth` | The full embedding synthesis, which rewrites `synth/embedding.report` (about 5 minutes) |
+| `make synth` | The full embedding synthesis, which rewrites `synth/embedding.report` (15 minutes of wall time on two ngspice processes, 27 CPU-minutes) |
 | `make logic` | Synthesizes the control logic and rewrites `spice/mahos_ctrl.spice` |
 
 `signoff` is the project's sign-off command. It runs every bench at the

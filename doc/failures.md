@@ -22,3 +22,24 @@ At 1.62 V and typical, sb's low point in the high range is 0.52 V, and a leg wit
 
 ## Low range at the -18 dBm edge
 With the first hand-sized core, the low range settled at 37.7 to 39.4 mV at rfout, just under the 39.8 mV start level, so the startup and yield benches printed no figure at typical. The cause was the weak low range above, and the synthesized core replaced it.
+
+## Retuned core
+Fix of the three entries above. Leg A went from 1.1 mA to 2.6 mA and leg B from 2.3 mA to 3.5 mA (6.1 mA in the high range, inside the 6.5 mA limit). The low range's gate load went from a third to a tenth of the high range's (`low_ratio` 10), which lowers its power and raises its loop gain. A 0.8 pF range trim on leg B's side, closed with leg B and returned to vdd, pulls the high range down onto the low range. The synthesis now simulates each candidate with the mirror, the detector, the range switch and the benches' drivers, rejects candidates whose loop gain, range gap or low-range power miss, and scales the Pi's coil so that the two ranges centre on 2.39 GHz. Segment B was cut from 120 um to 80 um, because its gate capacitance lowers the low range's loop gain (2.01 at 200 um against 2.17 at 80 um in one embedding, loopgain bench, typical). The figures are in the README's table.
+
+## Range trim returned to vss
+Returned to vss, the trim's RF current crossed the decoupling, and the carrier moved 0.53% when the supply inductance doubled (power bench, fast_cold), above the 0.5% frequency-pull limit. Fix: the trim returns to vdd through a PMOS in triode, as c2 does.
+
+## Ready carried into the next burst
+`ready` was cleared through the two-flop synchroniser, so after a 30 ns gap it stayed high for the first 29 ns of the next burst, and after a 10 ns gap, which no clock edge may see, for 47 ns, while the carrier was not yet up (Icarus, `rtl/mahos_ctrl.sv`, clock edges every 20 ns). The carrier row only checked that `ready` rose after half amplitude. Fix: the decision history, the en-high count and `ready` clear asynchronously while `en` is low, and are released through the synchroniser; the carrier bench prints `ready_lead_ns`, the time from half amplitude to the first moment that `ready` is high, and the project's `ready_lead` row needs it at least 0.
+
+## Comparator hysteresis
+A NAND SR latch behind the StrongARM gave about 15 mV of hysteresis, because the latch loaded the comparator's outputs unequally in its two states (detector bench, typical). Fix: inverter buffers between the StrongARM and a NOR latch.
+
+## Comparator offset
+The first sizing gave an offset sigma of 3.7 mV (40 mismatch samples, fast_cold), above the 3 mV of the plan. Fix: larger input pair and latch devices, 1.7 mV.
+
+## Kickback at the detector output
+The StrongARM's clock edges kicked the detector output by several millivolts. Fix: 1 pF at the detector output.
+
+## Weak rectification
+The first detector follower rectified too little of the gate swing. Fix: a follower of W/L 16/0.15 and a 0.4 pF tap.
