@@ -27,7 +27,7 @@ First review
      - c1/c2 whole on segment A's source, sb joined to sa by a MIM of at
        least 5 c2, and a switched MIM shunt at rfout that lightens the gate
        load in the low range. Segment A is sized for loop gain 2 at typical.
-     - STATUS_R1
+     - Loopgain bench and the project's ``loopgain_low`` row: 1.685 at slow_hot, 2.156 at typical. Met in the CI run of 2026-12-20 on commit c6d5c17.
    * - R2
      - With one shared load, the high range is swing-limited and the low
        range cannot swing much less, so the ranges lie only 4.5 to 7 dB apart
@@ -35,7 +35,7 @@ First review
      - High
      - The low range gets a lighter load as well as less current (the shunt
        of R1). Budgets of -3.5 dBm and -14 dBm at typical.
-     - STATUS_R2
+     - Power bench: -3.32 and -13.74 dBm at typical, 10.4 dB apart; p_low from -15.44 dBm (slow_hot) to -12.86 dBm (fast_cold). Met in the CI run of 2026-12-20 on commit c6d5c17.
    * - R3
      - A yield bench of core and mirror alone sees a third of the real gate
        load, so it starts where the product does not, and is measured away
@@ -43,7 +43,7 @@ First review
      - High
      - The yield bench is the start-up bench's circuit with the transformer,
        range switch, detector tap and 50 ohm load, measured at rfout.
-     - STATUS_R3
+     - Yield bench, the start-up circuit with transformer, range switch, detector tap and 50 ohm, measured at rfout: 80 of 80 samples start, the slowest in 3.36 ns. Met in the CI run of 2026-12-20 on commit c6d5c17.
    * - R4
      - A 110 to 120 mV gate swing gives a detector output of 30 to 60 mV,
        and the resistor corners with a 15 mV comparator offset leave no
@@ -53,21 +53,21 @@ First review
      - Low-range gate swing of at least 0.25 V, tap ratio of at least 0.9,
        comparator offset sigma of at most 3 mV, 50 mV threshold, and ready
        clears on two low decisions.
-     - STATUS_R4
+     - Detector bench and the project's detector rows: signal margin 54.49 mV at slow_hot with the weakest carrier, quiet margin at least 27.01 mV in 40 samples at fast_cold, offset 3 sigma 13.25 mV; ``ready`` clears on two low decisions in ``rtl/mahos_ctrl.sv``. Met in the CI run of 2026-12-20 on commit c6d5c17.
    * - R5
      - After a high-range burst and a 30 ns gap, the stale hold node sets
        ready about 40 ns into the next burst, before its carrier exists.
      - Medium
      - The hold node is pulled to the replica level while en is low, and
        decisions count only after en has been high for two clock cycles.
-     - STATUS_R5
+     - Carrier bench, third burst after the 30 ns gap, and the ``ready_lead`` row: ``ready`` is high at least 60.13 ns after half amplitude at every corner. Met in the CI run of 2026-12-20 on commit c6d5c17.
    * - R6
      - An oscillator that never starts rings once at the enable edge, and a
        t90 taken against a near-zero final amplitude reads about 1 ns.
      - Medium
      - t90 is measured only when the final amplitude at rfout exceeds
        39.8 mV, and the final amplitude is printed.
-     - STATUS_R6
+     - Start-up, yield and carrier measurements print t90 only above 39.8 mV and print the final amplitude; the tests ``settle-weak``, ``no-start`` and ``start-ring`` cover it. The tests pass in the CI run of 2026-12-20 on commit c6d5c17.
    * - R7
      - A source-grounded fixture leaves the body effect out, the coil's real
        loss in position 3 is 1.5 to 1.8 times what the solver assumes, and
@@ -77,7 +77,7 @@ First review
      - The fixture biases the device as the oscillator does, the gate
        branch is the coil in parallel with lossless capacitance, and the
        solver rejects a non-positive load.
-     - STATUS_R7
+     - Synthesis report (common-drain fixture with the oscillator's bias, see S3), and the solver tests ``reject_negative_bq`` and ``reject_non_positive_load``. The tests pass in the CI run of 2026-12-20 on commit c6d5c17.
    * - R8
      - MIM and junction corners leave only ±1.7% of the frequency window,
        and a 20 pF decoupling capacitor in the coil's return path moves f by
@@ -85,7 +85,7 @@ First review
      - Medium
      - The tank returns to vdd, tank MIM sides are at least 20 um, and the
        remaining window is budgeted.
-     - STATUS_R8
+     - Power bench: 2.2538 to 2.5429 GHz over the corners, inside 2.2 to 2.6 GHz; the ``freq_pull`` row, at most 0.222% when the supply inductance doubles; ``make synth-check`` holds the tank MIM sides at 20 um or more. Met in the CI run of 2026-12-20 on commit c6d5c17. The corners' spread of the MIMs is not budgeted separately yet.
    * - R9
      - A 1.6 us carrier run with a few hundred BSIM4 devices takes 10 to 50
        CPU-minutes per corner, and faults and the extracted configuration
@@ -93,7 +93,7 @@ First review
      - Medium
      - Each bench is timed at typical and budgeted, the carrier record is at
        most 1.2 us, and faults aim at the shortest bench.
-     - STATUS_R9
+     - README, CPU time of each bench: the carrier record is 1.2 us and takes 221 to 247 s a run; the whole CI run took 1348 s. No planted fault is built yet (listed in ``signoff/pending``). Met in the CI run of 2026-12-20 on commit c6d5c17.
 
 Second review
 -------------
@@ -122,7 +122,7 @@ Each was run in the shortest simulation that shows it, and all three held.
        synchroniser.
      - Carrier bench, ``ready_lead_ns`` from half amplitude to the first
        moment that ``ready`` is high, held at 0 or more by the project's
-       ``ready_lead`` row at every corner. STATUS_S1
+       ``ready_lead`` row at every corner. Met in the CI run of 2026-12-20 on commit c6d5c17.
    * - S2
      - With a coil Q of 10, the lossless Aopt has too small an angle for an
        inductive gate-drain branch with a positive load: Im A must exceed
@@ -133,7 +133,7 @@ Each was run in the shortest simulation that shows it, and all three held.
        better start is the pre-swarm embedding. The report gives the
        lossless Aopt and its eight rejected choices separately.
      - Synthesis report, step 4 (lossless Aopt -1.969-0.056j against a
-       bound of 0.297, every choice rejected) and step 5. STATUS_S2
+       bound of 0.297, every choice rejected) and step 5. Done; the report is rebuilt by ``make synth`` and checked by ``make synth-check`` in CI.
    * - S3
      - With the bulk at vss and the source at RF ground, the fixture has no
        RF voltage between bulk and source, so Y22 misses gmb, and the loss
@@ -143,4 +143,4 @@ Each was run in the shortest simulation that shows it, and all three held.
        both at RF ground, and the report converts it to source-referred
        Y-parameters through the indefinite admittance matrix.
      - Synthesis report, step 2: Re y22 with the bulk moving with the
-       drain against the bulk at the source's RF ground. STATUS_S3
+       drain against the bulk at the source's RF ground. Done; 4.110 mS against 8.103 mS in the report.

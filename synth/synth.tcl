@@ -16,7 +16,7 @@ set work build/synth
 set seed 7
 set pso_iterations 24
 set search_iterations 8
-set pdk /opt/pdk/sky130A/libs.tech/combined
+set pdk [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A/libs.tech/combined]
 file mkdir $work
 
 # Carrier frequency that the coil is aligned to, at typical
