@@ -77,16 +77,24 @@ proc header {process cap res temp vdd} {
     return $text
 }
 
+# Line of instance NAME of parsed CELLS. With NODES, the instance is
+# connected to them instead of its own nodes (its model kept); with AS, it
+# takes that name.
+proc instance_line {cells name {nodes {}} {as {}}} {
+    if {![dict exists $cells $name]} {error "no instance $name"}
+    lassign [dict get $cells $name] own params
+    if {[llength $nodes]} {lappend nodes [lindex $own end]} else {set nodes $own}
+    set line "[expr {$as eq {} ? $name : $as}] [join $nodes]"
+    dict for {key value} $params {append line " $key=$value"}
+    return $line
+}
+
 # Device lines of the core, with the fixture's nodes
 proc device_lines {} {
     set cells [netlist::instances spice/osc_core.spice]
     set text ""
     foreach {name nodes} {xma {d g sa 0} xmb {d g sb 0}} {
-        if {![dict exists $cells $name]} {error "spice/osc_core.spice has no $name"}
-        lassign [dict get $cells $name] old params
-        set line "$name $nodes [lindex $old end]"
-        dict for {key value} $params {append line " $key=$value"}
-        append text "$line\n"
+        append text "[instance_line $cells $name $nodes]\n"
     }
     lassign [dict get $cells xcab] old params
     append text "xcab sa sb sky130_fd_pr__cap_mim_m3_1 w=[dict get $params w] l=[dict get $params l]\n"
@@ -476,17 +484,13 @@ say ""
 proc gate_side {} {
     global vdd freq root core_cells
     set match [netlist::instances spice/cap_match.spice]
-    lassign [dict get $match xsw] nodes params
-    set model [lindex $nodes end]
-    set sizes ""
-    dict for {key value} $params {append sizes " $key=$value"}
     set wire [netlist::value $match cwire_lowsw]
     set deck "[header tt nom nom 27 $vdd].include $root/spice/peak_detector.spice\n"
     append deck "vdd vdd 0 $vdd\nvgate g 0 dc $vdd ac 1\nvhold hold 0 0\n"
     append deck "xdet g hold det ref vdd 0 peak_detector\nidet det 0 20u\niref ref 0 20u\n"
     append deck "cwire_det det 0 [netlist::value $core_cells cwire_det]\ncwire_ref ref 0 [netlist::value $core_cells cwire_ref]\n"
-    append deck "voff noff 0 dc 0 ac 1\nxoff noff 0 0 0 $model$sizes\ncoff noff 0 $wire\n"
-    append deck "von non 0 dc 0 ac 1\nxon non vdd 0 0 $model$sizes\ncon non 0 $wire\n"
+    append deck "voff noff 0 dc 0 ac 1\n[instance_line $match xsw {noff 0 0 0} xoff]\ncoff noff 0 $wire\n"
+    append deck "von non 0 dc 0 ac 1\n[instance_line $match xsw {non vdd 0 0} xon]\ncon non 0 $wire\n"
     append deck ".control\nset num_threads=1\nac lin 1 $freq $freq\n"
     set line "echo \"G"
     foreach {name source} {d vgate f voff n von} {
@@ -605,13 +609,6 @@ proc candidate_cells {values} {
     }
     close $fh
     return $text
-}
-proc instance_line {cells name} {
-    if {![dict exists $cells $name]} {error "no instance $name"}
-    lassign [dict get $cells $name] nodes params
-    set line "$name [join $nodes]"
-    dict for {key value} $params {append line " $key=$value"}
-    return $line
 }
 
 # Supply, reference and kit-cell drivers of the benches (bench/drive.spice)
