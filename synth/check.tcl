@@ -37,9 +37,9 @@ namespace eval check {
         lassign [pi::solve $y $a $qcap $qcap [expr {-$qcoil}] 3 [expr {$w*$fixed}]] g b1 b2 bl
         puts "Pi re-solved from the report's Y-parameters at A = [cx::fmt $a 6]"
         require "B*Q > 0 in every branch" [expr {$b1 > 0 && $b2 > 0 && $bl < 0}]
-        require "load conductance positive" [expr {$g - [report::number $r det_g_s] > 0}]
-        compare "branch 3 conductance (S)" [report::number $r branch3_g_s] $g 0.001
         set load [expr {$g - [report::number $r det_g_s]}]
+        require "load conductance positive" [expr {$load > 0}]
+        compare "branch 3 conductance (S)" [report::number $r branch3_g_s] $g 0.001
         compare "load conductance (S)" [report::number $r load_s] $load 0.001
         compare "c1 (F)" [report::number $r c1_f] [expr {$b1/$w}] 0.001
         compare "c2 (F)" [report::number $r c2_f] [expr {$b2/$w - [report::number $r source_wire_f]}] 0.001
