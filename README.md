@@ -38,7 +38,8 @@ simulated output power.
 
 All figures are from the schematic (no layout is drawn yet), in the
 `signoff run signoff/mahos.toml` of the CI run of 2026-12-20 on commit
-c6d5c17 (`bash .ci/run` in a fresh clone). The Where column names the
+c6d5c17 (`bash .ci/run` in a fresh clone). The CI runs of 2026-12-20 on
+commits 5be3fe8 and 96e01dc gave the same figures, value for value. The Where column names the
 corner of the worst figure; the Typical column is the typical corner (tt,
 1.8 V, 27 C).
 
