@@ -4,9 +4,11 @@ SHELL := /bin/bash
 export TMPDIR := /tmp
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG := signoff/mahos.toml
+CORE_CONFIG := signoff/mahos_core.toml
 
-.PHONY: all synth synth-check logic logic-check unit test typical clean
+.PHONY: all synth synth-check logic logic-check layout unit test typical crossings clean
 
 # Synthesis check, logic netlist and the whole circuit at typical
 all: synth-check logic-check
@@ -31,14 +33,40 @@ logic-check:
 	$(TCLSH) rtl/netlist.tcl build/logic/mahos_ctrl.spice
 	cmp spice/mahos_ctrl.spice build/logic/mahos_ctrl.spice
 
+# Drawn core: GDS, merged extraction and the layout picture
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && MAHOS_GDS=mahos_core.gds $(MAGIC) ../../layout/mahos_core.tcl
+	cd build/layout && $(MAGIC) ../../layout/extract.tcl mahos_core.gds mahos_core.spice
+	$(PYTHON_EXE) layout/plot.py build/layout/mahos_core.gds doc/mahos_core_layout.png
+
 unit:
 	$(TCLSH) tests/all.tcl
 
 # Continuous integration: everything from source, the tests, then sign-off
-test: synth-check logic-check unit
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+# of the drawn core and of the whole
+test: synth-check logic-check unit layout
+	status=0; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# outside CI. Two benches run at a time; one bench's corners run in turn,
+# because a second sim of a bench empties its run folder.
+CROSSINGS := slow_cold_rc_typical fast_hot_low_supply slow_hot_rc_low fast_cold_rc_high
+CROSSING_BENCHES := power startup detector yield detector_quiet loopgain
+crossings:
+	mkdir -p build/crossings
+	printf '%s\n' $(CROSSING_BENCHES) | xargs -P 2 -I{} sh -c \
+		'status=0; for corner in $(CROSSINGS); do \
+			$(SIGNOFF) sim bench/crossings.toml {} --corner $$corner --samples 0 \
+				> build/crossings/{}.$$corner.log 2>&1 || status=1; \
+			echo "== {} at $$corner"; cat build/crossings/{}.$$corner.log; \
+		done; exit $$status'
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-* Mahos carrier detector margins
+* Mahos detector with the weakest low-range carrier
 
 * supply through the package
 vsup vbat 0 {vdd}
@@ -22,8 +22,8 @@ xload cmp 0 0 vdd vdd cmp_n sky130_fd_sc_hd__inv_1
 * Carrier at the gate from a 50 ohm source, weakest low-range amplitude. The
 * amplitude ramps up from en to tfull so the comparator's trip point can be
 * found, then holds.
-.param carrier=1 amplitude=0.25 frequency=2.39g ten=20n tfull=1020n
-brf rf_src 0 v = {vdd} + {carrier * amplitude} * min(max((time - ten) / (tfull - ten), 0), 1) * sin(2 * pi * {frequency} * time)
+.param amplitude=0.25 frequency=2.39g ten=20n tfull=1020n
+brf rf_src 0 v = {vdd} + {amplitude} * min(max((time - ten) / (tfull - ten), 0), 1) * sin(2 * pi * {frequency} * time)
 rrf rf_src coil 50
 
 * en and clk through kit inverters, 100 ohm source impedance
@@ -39,21 +39,10 @@ xclk2 clk_n 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 set wr_singlescale
 set wr_vecnames
 
-* Write two records for bench/detector.tcl, which takes every figure from
-* them. Decisions come on clk edges at 5 ns + k x 20 ns.
-
-* run without carrier
-save v(det) v(ref) v(cmp) v(clk) v(xdet.hold)
-alterparam carrier=0
-reset
-tran 200p 412n
-wrdata detector_quiet.txt v(det) v(ref) v(cmp) v(clk) v(xdet.hold)
-
-* run with the carrier ramped to full amplitude at tfull
-delete all
+* Write the record for bench/detector.tcl, which takes every figure from it.
+* Decisions come on clk edges at 5 ns + k x 20 ns. The run without a carrier
+* is the detector_quiet bench.
 save v(coil) v(det) v(ref) v(cmp) v(clk)
-alterparam carrier=1
-reset
 tran 20p 1412n
 wrdata detector_ramp.txt v(coil) v(det) v(ref) v(cmp) v(clk)
 .endc

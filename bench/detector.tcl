@@ -3,11 +3,14 @@
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 
 namespace eval detector {
-    # Windows of the deck's stimulus, in seconds. The carrier ramps from 20 ns
-    # to 1020 ns, decisions come every 20 ns from 5 ns, and both records end
-    # 7 ns after their last window.
+    # Windows of the decks' stimuli, in seconds. In the detector bench the
+    # carrier ramps from 20 ns to 1020 ns and the record ends at 1412 ns. In
+    # the quiet bench the quiet window ends at 412 ns, a current into det
+    # ramps from 430 ns to 830 ns, and the record ends at 832 ns. Decisions
+    # come every 20 ns from 5 ns.
     variable windows [dict create \
         quiet {45e-9 405e-9} \
+        trip {425e-9 825e-9} \
         ramp {30e-9 1405e-9} \
         signal {1065e-9 1405e-9} \
         cycle [expr {1 / 2.39e9}]]
@@ -156,16 +159,50 @@ proc detector::trip {time difference decisions cycle} {
     return $result
 }
 
-# Every figure from the two records, in mV or as counts
-proc detector::measure {quiet ramp {settings {}}} {
+# Trip point of the comparator from a rising input difference, as {low high}
+proc detector::trip_points {record window cycle} {
+    set time [waveform::column $record time]
+    set difference [difference [waveform::column $record v(det)] [waveform::column $record v(ref)]]
+    lassign $window start stop
+    set decisions [decisions $time [waveform::column $record v(clk)] [waveform::column $record v(cmp)] $start $stop]
+    return [trip $time $difference $decisions $cycle]
+}
+
+# Figures with the weakest carrier, from the carrier ramp, in mV or as counts
+proc detector::signal {ramp {settings {}}} {
+    variable windows
+    set settings [dict merge $windows $settings]
+    lassign [dict get $settings signal] signalStart signalStop
+    lassign [trip_points $ramp [dict get $settings ramp] [dict get $settings cycle]] tripLow tripHigh
+
+    # Read the held carrier after the ramp
+    set time [waveform::column $ramp time]
+    set rampDifference [difference [waveform::column $ramp v(det)] [waveform::column $ramp v(ref)]]
+    set signalDecisions [decisions $time [waveform::column $ramp v(clk)] [waveform::column $ramp v(cmp)] \
+        $signalStart $signalStop]
+    set signalLowest [extreme $time $rampDifference $signalStart $signalStop min]
+    set gate [waveform::amplitude $time [waveform::column $ramp v(coil)] $signalStart $signalStop]
+
+    set tripPoint [expr {0.5 * ($tripLow + $tripHigh)}]
+    return [dict create \
+        signal_margin_mv [expr {1e3 * ($signalLowest - $tripPoint)}] \
+        missed_decisions [count $signalDecisions 0] \
+        trip_mv [expr {1e3 * $tripPoint}] \
+        trip_step_mv [expr {1e3 * ($tripHigh - $tripLow)}] \
+        gate_amplitude_mv [expr {1e3 * $gate}]]
+}
+
+# Figures with no carrier, in mV or as counts
+#
+# The trip point comes from the rise of TRIPRECORD over the trip window; the
+# quiet bench writes one record that holds both windows.
+proc detector::quiet {quiet tripRecord {settings {}}} {
     variable windows
     set settings [dict merge $windows $settings]
     lassign [dict get $settings quiet] quietStart quietStop
-    lassign [dict get $settings ramp] rampStart rampStop
-    lassign [dict get $settings signal] signalStart signalStop
-    set cycle [dict get $settings cycle]
+    lassign [trip_points $tripRecord [dict get $settings trip] [dict get $settings cycle]] tripLow tripHigh
 
-    # Read the run without carrier
+    # Read the quiet window
     set time [waveform::column $quiet time]
     set reference [waveform::column $quiet v(ref)]
     set quietDifference [difference [waveform::column $quiet v(det)] $reference]
@@ -176,27 +213,14 @@ proc detector::measure {quiet ramp {settings {}}} {
     set quietMean [waveform::mean $time $quietDifference $quietStart $quietStop]
     set heldMean [waveform::mean $time $held $quietStart $quietStop]
 
-    # Read the run with the carrier ramp
-    set time [waveform::column $ramp time]
-    set clock [waveform::column $ramp v(clk)]
-    set cmp [waveform::column $ramp v(cmp)]
-    set rampDifference [difference [waveform::column $ramp v(det)] [waveform::column $ramp v(ref)]]
-    lassign [trip $time $rampDifference [decisions $time $clock $cmp $rampStart $rampStop] $cycle] tripLow tripHigh
-    set signalDecisions [decisions $time $clock $cmp $signalStart $signalStop]
-    set signalLowest [extreme $time $rampDifference $signalStart $signalStop min]
-    set gate [waveform::amplitude $time [waveform::column $ramp v(coil)] $signalStart $signalStop]
-
     set tripPoint [expr {0.5 * ($tripLow + $tripHigh)}]
     return [dict create \
-        signal_margin_mv [expr {1e3 * ($signalLowest - $tripPoint)}] \
         quiet_margin_mv [expr {1e3 * ($tripPoint - $quietHighest)}] \
         false_decisions [count $quietDecisions 1] \
-        missed_decisions [count $signalDecisions 0] \
         threshold_mv [expr {-1e3 * $quietMean}] \
         offset_mv [expr {1e3 * ($heldMean - $tripPoint)}] \
         trip_mv [expr {1e3 * $tripPoint}] \
-        trip_step_mv [expr {1e3 * ($tripHigh - $tripLow)}] \
-        gate_amplitude_mv [expr {1e3 * $gate}]]
+        trip_step_mv [expr {1e3 * ($tripHigh - $tripLow)}]]
 }
 
 # Print the figures
@@ -210,12 +234,22 @@ proc detector::report {figures} {
     }
 }
 
-# Load both records from a run folder, measure and print
-proc detector::main {folder} {
-    puts "detector: reading records in $folder"
-    set quiet [waveform::load [file join $folder detector_quiet.txt]]
-    set ramp [waveform::load [file join $folder detector_ramp.txt]]
-    report [measure $quiet $ramp]
+# Load the bench's record from a run folder, measure and print
+proc detector::main {bench folder} {
+    switch -- $bench {
+        signal {
+            puts "detector: reading the carrier ramp in $folder"
+            report [signal [waveform::load [file join $folder detector_ramp.txt]]]
+        }
+        quiet {
+            puts "detector: reading the quiet record in $folder"
+            set record [waveform::load [file join $folder detector_quiet.txt]]
+            report [quiet $record $record]
+        }
+        default {
+            error "detector: the bench must be signal or quiet, got '$bench'"
+        }
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -223,7 +257,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "detector: SIGNOFF_DIR is not set"
         exit 1
     }
-    if {[catch {detector::main $env(SIGNOFF_DIR)} message]} {
+    if {[llength $argv] != 1} {
+        puts stderr "detector: give the bench, signal or quiet"
+        exit 1
+    }
+    if {[catch {detector::main [lindex $argv 0] $env(SIGNOFF_DIR)} message]} {
         puts stderr $message
         exit 1
     }

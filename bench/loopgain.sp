@@ -21,20 +21,23 @@ vclk clk_src 0 0
 * against vq
 xosc gcore sa sb vq 0 osc_core
 xtail iref on_a on_b sa sb vq vq vq 0 tail_mirror
-cwire_sa sa 0 10f
-cwire_sb sb 0 10f
+* wiring of the drawn core, as in synth/estimates.txt
+cwire_sa sa 0 40f
+cwire_sb sb 0 148f
 vcore gcore vq dc 0 ac 1
 
-* Tank copy: coil, transformer with 50 ohm and range switch, detector tap,
-* driven by a current so the coil keeps the gate's DC level
+* Tank copy: coil, transformer with its pad, 50 ohm and range switch,
+* detector tap, driven by a current so the coil keeps the gate's DC level
 xcoil gtank vq coil_model
 xmatch gtank rftank low_on 0 cap_match
 rload rftank 0 50
+cpad rftank 0 150f
 xdet gtank hold_rst dettank reftank vq 0 peak_detector
 xbias ireftank 0 0 vq vq dettank reftank vq 0 tail_mirror
 iireftank vq ireftank 100u
-cwire_coil gtank 0 20f
-cwire_rfout rftank 0 15f
+* wiring of the drawn core
+cwire_coil gtank 0 47f
+cwire_rfout rftank 0 47f
 cwire_det dettank 0 3f
 cwire_ref reftank 0 3f
 itank 0 gtank dc 0 ac 1

@@ -24,10 +24,10 @@ if {[catch {
     fail $message
 }
 
-# Measure each burst over the 249 ns after its edge
+# Measure each burst over the 149 ns after its edge
 set failures {}
 foreach range {high low} edge [list $highEdge $lowEdge] {
-    set tend [expr {$edge + 249e-9}]
+    set tend [expr {$edge + 149e-9}]
     if {[catch {
         set final [waveform::amplitude $time $rfout [expr {$tend - 25e-9}] $tend]
     } message]} {
@@ -43,8 +43,17 @@ foreach range {high low} edge [list $highEdge $lowEdge] {
         continue
     }
     waveform::figure t90_ns [format %.2f [expr {1e9 * $t90}]]
+    if {[catch {
+        set settling [waveform::settling $time $rfout $edge $tend $waveform::settleBandDb $floor]
+    } message]} {
+        puts "$range range: no settling time ($message)"
+        lappend failures $range
+        continue
+    }
+    waveform::figure overshoot_db [format %.2f [dict get $settling overshoot_db]]
+    waveform::figure settle_ns [format %.2f [expr {1e9 * [dict get $settling settle]}]]
 }
 
 if {[llength $failures] > 0} {
-    fail "carrier did not start in the [join $failures { and }] range"
+    fail "carrier did not start or settle in the [join $failures { and }] range"
 }

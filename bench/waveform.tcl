@@ -1,7 +1,11 @@
 # Waveform measurements
 
 namespace eval waveform {
-    namespace export load run_data mean amplitude frequency power envelope settle_time start_time crossing pulses figure
+    namespace export load run_data mean amplitude frequency power fundamental envelope settle_time settling require_settled start_time crossing pulses figure
+
+    # Power is measured only where the envelope stays within this many dB of
+    # its final amplitude
+    variable settleBandDb 1.0
 }
 
 # Read a wrdata file written with wr_singlescale and wr_vecnames
@@ -133,8 +137,7 @@ proc waveform::frequency {time values t0 t1} {
 # Fundamental power in W into RLOAD
 #
 # The Fourier integral runs over the whole cycles between the first and last
-# rising crossings and treats the samples as piecewise linear, which is exact
-# for any time step.
+# rising crossings.
 proc waveform::power {time values t0 t1 rload} {
     CheckNumberArgument rload $rload
     if {$rload <= 0} {
@@ -148,31 +151,24 @@ proc waveform::power {time values t0 t1 rload} {
     set start [lindex $edges 0]
     set stop [lindex $edges end]
     set omega [expr {2.0 * acos(-1) * ([llength $edges] - 1) / ($stop - $start)}]
-
-    set cosine 0.0
-    set sine 0.0
-    set n [llength $time]
-    for {set i 1} {$i < $n} {incr i} {
-        set ta [lindex $time [expr {$i - 1}]]
-        set tb [lindex $time $i]
-        if {$tb <= $start || $ta >= $stop || $tb == $ta} continue
-        set va [lindex $values [expr {$i - 1}]]
-        set vb [lindex $values $i]
-        set slope [expr {($vb - $va) / ($tb - $ta)}]
-        set a [expr {max($ta, $start)}]
-        set b [expr {min($tb, $stop)}]
-        set v1 [expr {$va + $slope * ($a - $ta)}]
-        set v2 [expr {$va + $slope * ($b - $ta)}]
-        set x1 [expr {$omega * ($a - $start)}]
-        set x2 [expr {$omega * ($b - $start)}]
-        set cosine [expr {$cosine + ($v2 * sin($x2) - $v1 * sin($x1)) / $omega
-                          + $slope * (cos($x2) - cos($x1)) / ($omega * $omega)}]
-        set sine [expr {$sine - ($v2 * cos($x2) - $v1 * cos($x1)) / $omega
-                        + $slope * (sin($x2) - sin($x1)) / ($omega * $omega)}]
-    }
-    set span [expr {$stop - $start}]
-    set peak [expr {2.0 * hypot($cosine, $sine) / $span}]
+    set peak [Fourier $time $values $omega $start $stop]
     return [expr {$peak * $peak / (2.0 * $rload)}]
+}
+
+# Peak amplitude of the component at FREQUENCY, over the whole periods that
+# fit in T0..T1 from T0
+proc waveform::fundamental {time values frequency t0 t1} {
+    CheckNumberArgument frequency $frequency
+    if {$frequency <= 0} {
+        error "waveform: frequency must be positive, got $frequency"
+    }
+    Window $time $values $t0 $t1
+    set periods [expr {int(floor(($t1 - $t0) * $frequency * (1 + 1e-12)))}]
+    if {$periods < 1} {
+        error "waveform: no whole period of $frequency Hz between $t0 and $t1"
+    }
+    set stop [expr {min($t1, $t0 + $periods / $frequency)}]
+    return [Fourier $time $values [expr {2.0 * acos(-1) * $frequency}] $t0 $stop]
 }
 
 # Time from TEDGE until the envelope first reaches FRACTION of its final value
@@ -219,6 +215,84 @@ proc waveform::settle_time {time values tedge tend fraction floor} {
         set previous $cycle
     }
     error "waveform: envelope never reaches $target"
+}
+
+# Overshoot and settling of the envelope after an enable edge at TEDGE
+#
+# Returns a dict of final and peak (V), overshoot_db, and settle (s from
+# TEDGE, after which the envelope stays within BAND dB of its final value).
+# The final amplitude is the mean envelope over the last tenth of
+# TEDGE..TEND. A slow drift can stay inside the band over that tenth alone, so
+# the tenth before it must agree within a quarter of the band.
+proc waveform::settling {time values tedge tend band floor} {
+    CheckNumberArgument band $band
+    CheckNumberArgument floor $floor
+    if {$band <= 0} {
+        error "waveform: settling band must be positive, got $band"
+    }
+    set cycles [envelope $time $values $tedge $tend]
+    set span [expr {0.1 * ($tend - $tedge)}]
+    set tail [expr {$tend - $span}]
+    set final [EnvelopeMean $cycles $tail $tend]
+    if {$final eq ""} {
+        error "waveform: no whole cycle in the last tenth of $tedge..$tend, so the carrier has not started"
+    }
+    if {$final < $floor} {
+        error "waveform: final amplitude $final is below the floor $floor, so the carrier has not started"
+    }
+
+    # Reject an envelope that still drifts
+    set before [EnvelopeMean $cycles [expr {$tail - $span}] $tail]
+    if {$before eq "" || $before <= 0} {
+        error "waveform: no whole cycle in the second last tenth of $tedge..$tend"
+    }
+    set drift [expr {20 * log10($final / $before)}]
+    if {abs($drift) > 0.25 * $band} {
+        error "waveform: the envelope moves [format %.3f $drift] dB over the last two tenths of $tedge..$tend, so it has not settled"
+    }
+
+    # Find the last cycle outside the band
+    set lower [expr {$final * pow(10, -$band / 20.0)}]
+    set upper [expr {$final * pow(10, $band / 20.0)}]
+    set peak 0.0
+    set last -1
+    set index 0
+    foreach cycle $cycles {
+        set amplitude [lindex $cycle 1]
+        set peak [expr {max($peak, $amplitude)}]
+        if {$amplitude < $lower || $amplitude > $upper} {set last $index}
+        incr index
+    }
+    if {$last < 0} {
+        set settle [expr {[lindex $cycles 0 0] - $tedge}]
+    } else {
+        lassign [lindex $cycles $last] tp ap
+        if {$tp >= $tail || $last == [llength $cycles] - 1} {
+            error "waveform: the envelope leaves the $band dB band at [format %.4g $tp] s, inside the last tenth of $tedge..$tend, so it has not settled"
+        }
+        lassign [lindex $cycles [expr {$last + 1}]] t amplitude
+        set edge [expr {$ap > $upper ? $upper : $lower}]
+        set settle [expr {[Interpolate $ap $tp $amplitude $t $edge] - $tedge}]
+    }
+    return [dict create final $final peak $peak \
+        overshoot_db [expr {20 * log10($peak / $final)}] settle $settle]
+}
+
+# Fail unless the envelope from TEDGE has settled before a window at T0..T1
+#
+# The settling is taken over TEDGE..T1 within settleBandDb; returns its dict.
+proc waveform::require_settled {time values tedge t0 t1 floor} {
+    variable settleBandDb
+    CheckNumberArgument t0 $t0
+    if {$t0 < $tedge || $t0 >= $t1} {
+        error "waveform: window $t0..$t1 does not follow the edge at $tedge"
+    }
+    set result [settling $time $values $tedge $t1 $settleBandDb $floor]
+    set settled [expr {$tedge + [dict get $result settle]}]
+    if {$settled > $t0} {
+        error "waveform: the window starts at [format %.4g $t0] s, before the envelope settles within $settleBandDb dB at [format %.4g $settled] s"
+    }
+    return $result
 }
 
 # Time from TEDGE after which the envelope stays at or above LEVEL until TEND
@@ -351,6 +425,49 @@ proc waveform::Window {time values t0 t1} {
     if {$t0 < [lindex $time 0] || $t1 > [lindex $time end]} {
         error "waveform: window $t0..$t1 lies outside the data [lindex $time 0]..[lindex $time end]"
     }
+}
+
+# Peak amplitude at OMEGA over START..STOP
+#
+# Treats the samples as piecewise linear, which is exact for any time step.
+proc waveform::Fourier {time values omega start stop} {
+    set cosine 0.0
+    set sine 0.0
+    set n [llength $time]
+    for {set i 1} {$i < $n} {incr i} {
+        set ta [lindex $time [expr {$i - 1}]]
+        set tb [lindex $time $i]
+        if {$tb <= $start || $ta >= $stop || $tb == $ta} continue
+        set va [lindex $values [expr {$i - 1}]]
+        set vb [lindex $values $i]
+        set slope [expr {($vb - $va) / ($tb - $ta)}]
+        set a [expr {max($ta, $start)}]
+        set b [expr {min($tb, $stop)}]
+        set v1 [expr {$va + $slope * ($a - $ta)}]
+        set v2 [expr {$va + $slope * ($b - $ta)}]
+        set x1 [expr {$omega * ($a - $start)}]
+        set x2 [expr {$omega * ($b - $start)}]
+        set cosine [expr {$cosine + ($v2 * sin($x2) - $v1 * sin($x1)) / $omega
+                          + $slope * (cos($x2) - cos($x1)) / ($omega * $omega)}]
+        set sine [expr {$sine - ($v2 * cos($x2) - $v1 * cos($x1)) / $omega
+                        + $slope * (sin($x2) - sin($x1)) / ($omega * $omega)}]
+    }
+    return [expr {2.0 * hypot($cosine, $sine) / ($stop - $start)}]
+}
+
+# Mean amplitude of the envelope cycles centred in T0..T1, or {} if none
+proc waveform::EnvelopeMean {cycles t0 t1} {
+    set sum 0.0
+    set count 0
+    foreach cycle $cycles {
+        set t [lindex $cycle 0]
+        if {$t >= $t0 && $t < $t1} {
+            set sum [expr {$sum + [lindex $cycle 1]}]
+            incr count
+        }
+    }
+    if {$count == 0} {return {}}
+    return [expr {$sum / $count}]
 }
 
 proc waveform::Interpolate {xa ya xb yb x} {

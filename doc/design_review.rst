@@ -144,3 +144,130 @@ Each was run in the shortest simulation that shows it, and all three held.
        Y-parameters through the indefinite admittance matrix.
      - Synthesis report, step 2: Re y22 with the bulk moving with the
        drain against the bulk at the source's RF ground. Done; 4.110 mS against 8.103 mS in the report.
+
+Review of the first landing
+---------------------------
+
+The first landing's netlists, benches and waveforms were read, and four
+runs were made on a copy of it. Each finding below is a case from those
+runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - F1
+     - At fast_cold the bench's 0.5 nH supply inductance carries 13.5 mA
+       peak to peak at the carrier in the high range and 14.6 mA in the low
+       range, and vdd ripples by 105 to 114 mV. The load current and
+       cl_low's current return to vdd through the package, because the
+       20 pF decoupling resonates with it near 1.6 GHz.
+     - High
+     - 131 pF of decoupling inside mahos_core: 102 pF of MOS capacitors
+       with 2 um gates under 29 pF of MIM. cl_low keeps its NMOS switch
+       (G3).
+     - Power bench, ``supply_carrier_ma``, held at 1 mA by the project's
+       ``supply_carrier`` row at every corner. STATUS_F1
+   * - F2
+     - The pad and seven wire estimates are ideal capacitors inside the
+       cells that are to be drawn, which LVS refuses, and the pad is no
+       part of the core.
+     - Medium
+     - The pad moved to ``mahos`` and the benches, the wire estimates to
+       the synthesis input ``synth/estimates.txt``, and the drawn cell's
+       schematic holds kit devices only.
+     - LVS of mahos_core in ``signoff/mahos_core.toml``, and
+       ``make synth-check``, which fails a cell that holds an estimate
+       capacitor. STATUS_F2
+   * - F3
+     - cab (61.12 um), cl_low (53.04 um) and the decoupling MIM (70 um)
+       exceed the 30 um side that the MIM generator draws.
+     - Medium
+     - Arrays of equal units of at most 30 um, listed the same way in the
+       schematic.
+     - ``make synth-check`` compares each array's total with the report
+       and requires equal units of at most 30 um; LVS. STATUS_F3
+   * - F4
+     - The first landing's signoff run used 166 CPU-minutes, about
+       85 minutes on two cores before any extraction or fault.
+     - Medium
+     - The detector's 40 quiet samples run in their own bench; the yield
+       run stops at 40 ns once a start is shown and reruns 200 ns only
+       where it is not; the power and start-up bursts are 150 ns; the
+       extracted core merges parallel fingers, which leaves 81 devices
+       instead of 1586.
+     - The README's table of CPU time per bench. STATUS_F4
+   * - F5
+     - The high range overshoots its final amplitude by 3.7 dB at typical
+       and settles in about 100 ns, and t90 takes the first crossing, so a
+       receiver sees the power move early in each burst.
+     - Low
+     - The start-up bench prints the overshoot and the time to settle
+       within 1 dB in both ranges, and every power measurement fails when
+       its window opens before the envelope has settled.
+     - Start-up bench (``overshoot_db``, ``settle_ns``); the tests
+       ``core-overshoot`` and the settling tests of the power bench.
+       STATUS_F5
+   * - F6
+     - The schematic leaves 0.82 dB above -6 dBm at slow_hot and 2.4% of
+       the frequency window, and drawn wiring lowers both.
+     - Medium
+     - The RF cluster is drawn compact and symmetric, and where the
+       extracted figure misses, the circuit is mended.
+     - ``core_p_high`` in ``signoff/mahos_core.toml``, and p_high and
+       frequency on the extracted core. STATUS_F6
+
+Review of plan revision 3
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - G1
+     - The kit's MOS models have no channel or gate resistance, so a MOS
+       decoupling with 8 um gates passes the supply row in simulation and
+       lets 1.5 to 1.7 mA reach the package in silicon.
+     - High
+     - Gates of 2 um (about 0.1 ohm of channel), fixed in the schematic so
+       that LVS holds them; no damping is claimed from the channel. The
+       package resonance near 0.7 GHz is left undamped, because an enable
+       edge rings it by about 12 mV for 5 ns. Return straps are drawn wide
+       and their resistance is stated in ``layout/README.md``.
+     - LVS of the decoupling's gate length; ``supply_carrier``. STATUS_G1
+   * - G2
+     - A short power window inside the high range's overshoot passes an
+       extracted core that fails ``core_p_high``.
+     - High
+     - Power is measured only on the settled envelope, and a window that
+       opens before it has settled within 1 dB fails the bench. The core
+       bench carries the pad.
+     - Core and power benches; the test ``core-overshoot``. STATUS_G2
+   * - G3
+     - Moving the pad out of cap_match breaks the synthesis and its check,
+       and a PMOS return of cl_low would add 150 to 260 fF at rfout, which
+       the check never compares.
+     - Medium
+     - Pad and wire estimates in one synthesis input; the check compares
+       the range switch's model, width and length with the report; cl_low
+       keeps its NMOS switch.
+     - ``make synth-check`` in CI and the tests of ``tests/embedding.test``.
+       STATUS_G3
+   * - G4
+     - The model's error row cannot catch a leg's finger count, and the
+       extracted core's blocks cannot be simulated apart.
+     - Medium
+     - Own rows on the model's figures, and parameters from runs at the
+       extracted core's ports.
+     - Not built yet: the model comes with the next part of the work, and
+       is listed in ``signoff/pending``.

@@ -5,8 +5,6 @@
 * gate tap
 * 0.40 pF against the follower's bootstrapped gate: tap ratio 0.96 at typical
 xctap tap coil sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* wire estimate
-cwire_tap tap vss 3f
 * 20 kohm holds tap at vdd, corner 20 MHz, about 1 uW taken from the gate
 xrbias tap vdd vss sky130_fd_pr__res_high_po w=0.35 l=19
 

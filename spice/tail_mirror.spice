@@ -6,22 +6,50 @@
 *
 *   D  B1  A1  R1  SD1  SR1  SR2  SD2  R2  A2  B2  D
 *
-* Junction areas follow the kit's finger formulas (0.29 um diffusion).
+* The row is drawn five times over, so the reference and the legs have one
+* instance per drawn row; the sinks and dummies are in the middle row only.
+* Junction areas follow the kit's finger formulas (0.29 um diffusion), with
+* the drains on the inner stripes.
 
 .subckt tail_mirror iref on_a on_b tail_a tail_b sink_det sink_ref vdd vss
 
 * reference diode, 10 fingers for 100 uA
-xr1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=1 nf=5 ad=2.175 as=2.175 pd=16.74 ps=16.74
-xr2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=1 nf=5 ad=2.175 as=2.175 pd=16.74 ps=16.74
+xr1_1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xr1_2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xr1_3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xr1_4 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xr1_5 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xr2_1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xr2_2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xr2_3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xr2_4 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xr2_5 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* Leg A, 260 fingers for 2.6 mA. The low range runs on this leg alone, and
-* its loop gain needs the current: 1.1 mA left it at 1.3 at slow_hot.
-xa1 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=325 l=1 nf=130 ad=47.125 as=47.85 pd=362.7 ps=368.28
-xa2 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=325 l=1 nf=130 ad=47.125 as=47.85 pd=362.7 ps=368.28
+* Leg A, 300 fingers for 3.0 mA. The low range runs on this leg alone, and
+* its loop gain and power at slow_hot need the current: 1.1 mA left the loop
+* gain at 1.3, and 2.6 mA left the extracted core's p_low at -18.0 dBm.
+xa1_1 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
+xa1_2 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
+xa1_3 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
+xa1_4 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
+xa1_5 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
+xa2_1 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
+xa2_2 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
+xa2_3 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
+xa2_4 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
+xa2_5 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
 
 * leg B, 350 fingers for 3.5 mA
-xb1 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=437.5 l=1 nf=175 ad=63.8 as=63.8 pd=491.04 ps=491.04
-xb2 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=437.5 l=1 nf=175 ad=63.8 as=63.8 pd=491.04 ps=491.04
+xb1_1 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb1_2 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb1_3 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb1_4 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb1_5 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb2_1 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb2_2 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb2_3 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb2_4 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb2_5 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
 
 * detector bias sinks, 2 fingers each for 20 uA
 xsd1 sink_det iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58

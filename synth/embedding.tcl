@@ -24,6 +24,18 @@ namespace eval mim {
         if {$l <= 0} {error "capacitance $c is too small for a MIM $w um wide"}
         return [list $w $l]
     }
+
+    # Equal units for capacitance c, at least count of them and as many
+    # more as keep both sides within maxside; returns count, w and l
+    variable maxside 30
+    proc array {c count {minside 0}} {
+        variable maxside
+        for {set n [expr {max(1, $count)}]} {$n <= 1000} {incr n} {
+            lassign [size [expr {$c/$n}] $minside] w l
+            if {$w <= $maxside && $l <= $maxside} {return [list $n $w $l]}
+        }
+        error "capacitance $c needs more than 1000 MIM units"
+    }
 }
 
 namespace eval xfmr {
@@ -96,10 +108,10 @@ namespace eval netlist {
     # Instance lines of a SPICE file as a dict from instance name to
     # {nodes params}, continuation lines joined
     proc instances {path} {
-        if {![file readable $path]} {error "cannot read $path"}
-        set fh [open $path]
-        set text [read $fh]
-        close $fh
+        parse [read_text $path]
+    }
+
+    proc parse {text} {
         set text [regsub -all {\n\+} $text " "]
         set result {}
         foreach line [split $text \n] {
@@ -160,12 +172,100 @@ namespace eval netlist {
         mim::capacitance [dict get $params w] [dict get $params l]
     }
 
+    # Units of the MIM array named prefix (the instance itself, or prefix
+    # followed by a unit number) as {name w l}, in unit order
+    proc mim_units {instances prefix} {
+        set units {}
+        foreach name [lsort -dictionary [dict keys $instances]] {
+            if {![regexp "^[string tolower $prefix]\\d*\$" $name]} continue
+            mim $instances $name
+            lassign [dict get $instances $name] nodes params
+            lappend units [list $name [dict get $params w] [dict get $params l]]
+        }
+        return $units
+    }
+
+    # Typical capacitance of a MIM array, summed over its units
+    proc mim_total {instances prefix} {
+        set total 0.0
+        foreach unit [mim_units $instances $prefix] {
+            set total [expr {$total + [mim $instances [lindex $unit 0]]}]
+        }
+        return $total
+    }
+
+    # Plain capacitors among the instances
+    proc capacitors {instances} {
+        lsearch -all -inline -glob [dict keys $instances] {c*}
+    }
+
+    # Line of instance NAME of parsed CELLS. With NODES, the instance is
+    # connected to them instead of its own nodes (its model kept); with AS,
+    # it takes that name.
+    proc line {cells name {nodes {}} {as {}}} {
+        if {![dict exists $cells $name]} {error "no instance $name"}
+        lassign [dict get $cells $name] own params
+        if {[llength $nodes]} {lappend nodes [lindex $own end]} else {set nodes $own}
+        set line "[expr {$as eq {} ? $name : $as}] [join $nodes]"
+        dict for {key value} $params {append line " $key=$value"}
+        return $line
+    }
+
+    # Netlist line with a MOS device wider than WIDTH_MAX split into equal
+    # parallel parts of whole fingers, keeping its total width and
+    # junctions; other lines are returned as they are
+    proc split_wide_mos {text width_max} {
+        set cells [parse $text]
+        if {[dict size $cells] != 1} {return $text}
+        set name [lindex [dict keys $cells] 0]
+        lassign [dict get $cells $name] nodes params
+        if {![string match sky130_fd_pr__?fet_* [lindex $nodes end]] || ![dict exists $params w]} {return $text}
+        set width [spice_number [dict get $params w]]
+        if {$width <= $width_max} {return $text}
+        set fingers [expr {[dict exists $params nf] ? int([dict get $params nf]) : 1}]
+        for {set parts [expr {int(ceil($width/$width_max))}]} {$parts <= $fingers && $fingers % $parts} {incr parts} {}
+        if {$parts > $fingers} {error "$name: $fingers finger(s) of [format %g $width] um in total cannot be split below $width_max um"}
+        foreach key {w ad as pd ps} {
+            if {[dict exists $params $key]} {dict set params $key [format %.6g [expr {[spice_number [dict get $params $key]]/$parts}]]}
+        }
+        dict set params nf [expr {$fingers/$parts}]
+        dict set cells $name [list $nodes $params]
+        set lines {}
+        for {set part 1} {$part <= $parts} {incr part} {
+            lappend lines [line $cells $name {} ${name}_$part]
+        }
+        join $lines \n
+    }
+
     # Value of a plain element such as a capacitor, inductor or resistor
     proc value {instances name} {
         if {![dict exists $instances $name]} {error "instance $name not found"}
         lassign [dict get $instances $name] nodes params
         spice_number [lindex $nodes end]
     }
+}
+
+# Whole text of a file
+proc read_text {path} {
+    if {![file readable $path]} {error "cannot read $path"}
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# Lines of a data text that hold something, as {line-number fields};
+# blank lines and lines starting with # are skipped
+proc data_lines {text} {
+    set result {}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend result [list $lineno [regexp -all -inline {\S+} $line]]
+    }
+    return $result
 }
 
 # SPICE number with an optional scale suffix
@@ -183,12 +283,8 @@ namespace eval yfile {
     # four of y11 y12 y21 y22, each once
     proc parse {text {source "Y-parameter text"}} {
         set found {}
-        set lineno 0
-        foreach line [split $text \n] {
-            incr lineno
-            set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "#"} continue
-            set fields [regexp -all -inline {\S+} $line]
+        foreach entry [data_lines $text] {
+            lassign $entry lineno fields
             set name [string tolower [lindex $fields 0]]
             if {![regexp {^y[12][12]$} $name]} {error "$source line $lineno: unknown entry '[lindex $fields 0]'"}
             if {[llength $fields] != 3} {error "$source line $lineno: $name needs a real and an imaginary part"}
@@ -205,21 +301,60 @@ namespace eval yfile {
     }
 
     proc read {path} {
-        if {![file readable $path]} {error "cannot read $path"}
-        set fh [open $path]
-        set text [::read $fh]
-        close $fh
-        parse $text $path
+        parse [read_text $path] $path
+    }
+}
+
+namespace eval estimates {
+    # Names of the synthesis input: the rfout pad, the wiring of each node,
+    # and the share of a MIM's value that extraction adds between its plates
+    variable names {pad wire_coil wire_sa wire_sb wire_rfout wire_det wire_ref wire_lowsw wire_tap mim_fringe}
+
+    # Key of an estimate in the report
+    proc key {name} {
+        expr {$name eq "mim_fringe" ? $name : "${name}_f"}
+    }
+
+    # Capacitance estimates from "name value" lines, values in farads with
+    # an optional SPICE suffix; every name exactly once
+    proc parse {text {source "estimates"}} {
+        variable names
+        set found {}
+        foreach entry [data_lines $text] {
+            lassign $entry lineno fields
+            set name [lindex $fields 0]
+            if {$name ni $names} {error "$source line $lineno: unknown estimate '$name'"}
+            if {[llength $fields] != 2} {error "$source line $lineno: $name needs exactly one value"}
+            if {[dict exists $found $name]} {error "$source line $lineno: $name given twice"}
+            if {[catch {spice_number [lindex $fields 1]} value]} {error "$source line $lineno: $value"}
+            if {$name eq "mim_fringe"} {
+                if {$value < 0 || $value >= 0.2} {
+                    error "$source line $lineno: mim_fringe = [lindex $fields 1] is outside 0 to 0.2"
+                }
+                dict set found $name $value
+                continue
+            }
+            # Refuse 1 pF or more, which is a lost suffix (150 reads as 150 F)
+            if {$value < 0 || $value >= 1e-12} {
+                error "$source line $lineno: $name = [lindex $fields 1] is outside 0 to 1 pF"
+            }
+            dict set found $name $value
+        }
+        foreach name $names {
+            if {![dict exists $found $name]} {error "$source: no estimate for $name"}
+        }
+        return $found
+    }
+
+    proc read {path} {
+        parse [read_text $path] $path
     }
 }
 
 namespace eval report {
     # Values of "key = number" lines in the report
     proc values {path} {
-        if {![file readable $path]} {error "cannot read $path"}
-        set fh [open $path]
-        set text [read $fh]
-        close $fh
+        set text [read_text $path]
         set result {}
         foreach line [split $text \n] {
             if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> key value]} {
@@ -230,9 +365,13 @@ namespace eval report {
         return $result
     }
 
-    proc number {values key} {
+    proc word {values key} {
         if {![dict exists $values $key]} {error "report has no '$key'"}
-        set value [dict get $values $key]
+        dict get $values $key
+    }
+
+    proc number {values key} {
+        set value [word $values $key]
         if {![string is double -strict $value]} {error "report value $key = '$value' is not a number"}
         return $value
     }

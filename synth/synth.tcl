@@ -15,6 +15,7 @@ set qcap 50.0
 set work build/synth
 set seed 7
 set pso_iterations 24
+set processes 4
 set search_iterations 8
 set pdk [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A/libs.tech/combined]
 file mkdir $work
@@ -25,13 +26,30 @@ set ftarget 2.39e9
 # Tails from the finger counts of spice/tail_mirror.spice
 lassign [netlist::mirror_legs spice/tail_mirror.spice $iref] tail_a tail_b
 
-# Wire estimates and pad of the core level (spice/mahos_core.spice)
-set core_cells [netlist::instances spice/mahos_core.spice]
-set wire_gate [netlist::value $core_cells cwire_coil]
-set wire_source [netlist::value $core_cells cwire_sa]
-set wire_sb [netlist::value $core_cells cwire_sb]
-set wire_rfout [netlist::value $core_cells cwire_rfout]
-set pad 150e-15
+# Range switch of the transformer. The fixtures bias it as an NMOS to vss,
+# so another type is refused rather than synthesized wrongly.
+set match_cells [netlist::instances spice/cap_match.spice]
+if {![dict exists $match_cells xsw]} {error "spice/cap_match.spice has no range switch xsw"}
+lassign [dict get $match_cells xsw] switch_nodes switch_params
+set switch_model [lindex $switch_nodes end]
+if {![string match sky130_fd_pr__nfet_* $switch_model]} {error "range switch xsw is a $switch_model, not an NMOS"}
+set switch_w [spice_number [dict get $switch_params w]]
+set switch_l [spice_number [dict get $switch_params l]]
+
+# Pad and wire estimates of the synthesis input
+set estimates_path synth/estimates.txt
+set estimates [estimates::read $estimates_path]
+set wire_gate [dict get $estimates wire_coil]
+set wire_source [dict get $estimates wire_sa]
+set wire_rfout [dict get $estimates wire_rfout]
+set pad [dict get $estimates pad]
+
+# Refuse estimate capacitors in the cells, which the fixtures would count
+# twice beside the synthesis input
+foreach cell {osc_core cap_match peak_detector mahos_core} {
+    set found [netlist::capacitors [netlist::instances spice/$cell.spice]]
+    if {[llength $found]} {error "spice/$cell.spice holds [join $found {, }]; estimates belong in $estimates_path"}
+}
 
 # Gate load of the high range over the low range's, set by cl_low. The
 # low range runs leg A alone at 2.6 mA, so only a light load keeps its
@@ -77,42 +95,55 @@ proc header {process cap res temp vdd} {
     return $text
 }
 
-# Line of instance NAME of parsed CELLS. With NODES, the instance is
-# connected to them instead of its own nodes (its model kept); with AS, it
-# takes that name.
-proc instance_line {cells name {nodes {}} {as {}}} {
-    if {![dict exists $cells $name]} {error "no instance $name"}
-    lassign [dict get $cells $name] own params
-    if {[llength $nodes]} {lappend nodes [lindex $own end]} else {set nodes $own}
-    set line "[expr {$as eq {} ? $name : $as}] [join $nodes]"
-    dict for {key value} $params {append line " $key=$value"}
-    return $line
-}
-
-# Device lines of the core, with the fixture's nodes
-proc device_lines {} {
+# Device lines of the core with the sa-sb MIM's units, on the given nodes,
+# each name followed by SUFFIX
+proc device_lines {drain gate sa sb bulk {suffix ""}} {
     set cells [netlist::instances spice/osc_core.spice]
     set text ""
-    foreach {name nodes} {xma {d g sa 0} xmb {d g sb 0}} {
-        append text "[instance_line $cells $name $nodes]\n"
+    foreach {name nodes} [list xma [list $drain $gate $sa $bulk] xmb [list $drain $gate $sb $bulk]] {
+        append text "[netlist::line $cells $name $nodes $name$suffix]\n"
     }
-    lassign [dict get $cells xcab] old params
-    append text "xcab sa sb sky130_fd_pr__cap_mim_m3_1 w=[dict get $params w] l=[dict get $params l]\n"
+    foreach unit [netlist::mim_units $cells xcab] {
+        set name [lindex $unit 0]
+        append text "[netlist::line $cells $name [list $sa $sb] $name$suffix]\n"
+    }
     return $text
 }
 
-# Run decks, two ngspice processes at a time; returns each deck's output.
+# Capacitor lines of estimates, as {name node ...}, to ground
+proc estimate_lines {pairs {ground 0} {suffix ""}} {
+    global estimates
+    set text ""
+    foreach {name node} $pairs {append text "c$name$suffix $node $ground [format %.6g [dict get $estimates $name]]\n"}
+    return $text
+}
+
+# Text of a spice/ cell with estimate lines before its .ends
+proc cell_with_lines {cell lines} {
+    set text [read_text spice/$cell.spice]
+    set at [string first "\n.ends $cell" $text]
+    if {$at < 0} {error "spice/$cell.spice has no .ends $cell"}
+    string replace $text $at $at "\n$lines"
+}
+
+# Detector cell with its tap's wire estimate
+proc detector_cell {} {
+    cell_with_lines peak_detector [estimate_lines {wire_tap tap} vss]
+}
+
+# Run decks, PROCESSES ngspice processes at a time; returns each deck's
+# output.
 # ngspice starts in the work folder, so that its model-check files stay
 # out of the project root.
 proc run_decks {decks} {
-    global work
+    global work processes
     set outputs {}
     set index 0
     while {$index < [llength $decks]} {
         set pipes {}
         set here [pwd]
         cd $work
-        foreach slot {0 1} {
+        for {set slot 0} {$slot < $processes} {incr slot} {
             if {$index >= [llength $decks]} break
             set path deck$slot.sp
             set fh [open $path w]
@@ -145,13 +176,13 @@ proc run_decks {decks} {
 # the trim is there to pull the high range's frequency down to the low
 # range's, which it would not do if the Pi absorbed it into c2.
 proc fixture_deck {points} {
-    global vdd freq w tail_a tail_b wire_sb ytail
+    global vdd freq w tail_a tail_b ytail
     set text "[header tt nom nom 27 $vdd]"
     append text "vdd d 0 $vdd\n"
     append text "vin src 0 dc $vdd sin($vdd 0 $freq)\n"
     append text "rs src n1 50\nls n1 n2 1p\ncs n2 gx 20p\nrbias gx d 1meg\nvmg gx g 0\n"
-    append text [device_lines]
-    append text "cwire_sb sb 0 $wire_sb\nita sa 0 $tail_a\nitb sb 0 $tail_b\n"
+    append text [device_lines d g sa sb 0]
+    append text "[estimate_lines {wire_sb sb}]ita sa 0 $tail_a\nitb sb 0 $tail_b\n"
     append text "ctail sa 0 [expr {[cx::im $ytail]/$w}]\nrtail sa 0 [expr {1.0/[cx::re $ytail]}]\n"
     append text "vml sa x1 0\nrl x1 x2 50\nll x2 x3 1p\ncl x3 x4 20p\nvinj x4 0 dc 0 sin(0 0 $freq 0 0 0)\n"
     append text ".control\nset num_threads=1\nlet w = [expr {$w}]\n"
@@ -289,6 +320,9 @@ say "synth/embedding.report, generated by synth/synth.tcl (make synth); do not e
 say ""
 say "Embedding synthesis of the Mahos core at [expr {$freq/1e9}] GHz, typical corner, $vdd V, 27 C"
 say "Device: segments MA and MB of spice/osc_core.spice with the sa-sb MIM, tails [format %.2f [expr {$tail_a*1e3}]] mA and [format %.2f [expr {$tail_b*1e3}]] mA (high range) from spice/tail_mirror.spice"
+say "Estimates from $estimates_path, to vss: [join [lmap name [lrange $estimates::names 0 end-1] {format "%s %g fF" $name [expr {[dict get $estimates $name]*1e15}]}] {, }]"
+say "MIM plate fringe of the extraction: [format %.1f [expr {100*[dict get $estimates mim_fringe]}]]% of each MIM's value, added between its plates"
+say "Range switch: xsw of spice/cap_match.spice, $switch_model, w = [format %g $switch_w] um, l = [format %g $switch_l] um"
 say "Fixture: common drain; gate port to vdd, source port (sa) to RF ground; drain at vdd and bulk at vss, both RF ground"
 say "Tuners: ideal series R, L and C (synthesis fixture only); gate DC from the source at vdd, source DC from ideal tails"
 say [format "Leg A's admittance beside its ideal tail (AC of spice/tail_mirror.spice, leg B off, sa at %.2f V): %.2f fF with %.4f mS" \
@@ -460,13 +494,11 @@ say ""
 say "Body-effect check (small signal, high-range bias)"
 set deck "[header tt nom nom 27 $vdd]vdd d 0 $vdd\nvg g 0 dc $vdd\n"
 append deck "vd2 d2 0 dc $vdd\nvg2 g2 0 dc $vdd\n"
-append deck [string map {{xma d g sa 0} {xma2 d2 g2 sa2 0} {xmb d g sb 0} {xmb2 d2 g2 sb2 0} {xcab sa sb} {xcab2 sa2 sb2}} [device_lines]]
-append deck "cwire_sb2 sb2 0 $wire_sb\nita2 sa2 0 $tail_a\nitb2 sb2 0 $tail_b\n"
+append deck [device_lines d2 g2 sa2 sb2 0 _2]
+append deck "[estimate_lines {wire_sb sb2} 0 _2]ita2 sa2 0 $tail_a\nitb2 sb2 0 $tail_b\n"
 foreach copy {p q} bulk {0 bq} {
-    set lines [string map [list {xma d g sa 0} "xma$copy d$copy g sa$copy $bulk" {xmb d g sb 0} "xmb$copy d$copy g sb$copy $bulk" \
-        {xcab sa sb} "xcab$copy sa$copy sb$copy"] [device_lines]]
-    append deck $lines
-    append deck "vdrain$copy d$copy d dc 0 ac 1\nvsrc$copy sa$copy 0 dc 1\ncwire_sb$copy sb$copy 0 $wire_sb\nitb$copy sb$copy 0 $tail_b\n"
+    append deck [device_lines d$copy g sa$copy sb$copy $bulk _$copy]
+    append deck "vdrain$copy d$copy d dc 0 ac 1\nvsrc$copy sa$copy 0 dc 1\n[estimate_lines [list wire_sb sb$copy] 0 _$copy]itb$copy sb$copy 0 $tail_b\n"
 }
 append deck "vbulk bq 0 dc 0 ac 1\n"
 append deck ".control\nset num_threads=1\nop\nlet vsa = v(sa2)\nalter vsrcp dc = vsa\nalter vsrcq dc = vsa\nac lin 1 $freq $freq\n"
@@ -482,15 +514,14 @@ say ""
 # sinks) and the range switch of spice/cap_match.spice open and closed,
 # with its wire estimate
 proc gate_side {} {
-    global vdd freq root core_cells
+    global vdd freq
     set match [netlist::instances spice/cap_match.spice]
-    set wire [netlist::value $match cwire_lowsw]
-    set deck "[header tt nom nom 27 $vdd].include $root/spice/peak_detector.spice\n"
+    set deck "[header tt nom nom 27 $vdd][detector_cell]"
     append deck "vdd vdd 0 $vdd\nvgate g 0 dc $vdd ac 1\nvhold hold 0 0\n"
     append deck "xdet g hold det ref vdd 0 peak_detector\nidet det 0 20u\niref ref 0 20u\n"
-    append deck "cwire_det det 0 [netlist::value $core_cells cwire_det]\ncwire_ref ref 0 [netlist::value $core_cells cwire_ref]\n"
-    append deck "voff noff 0 dc 0 ac 1\n[instance_line $match xsw {noff 0 0 0} xoff]\ncoff noff 0 $wire\n"
-    append deck "von non 0 dc 0 ac 1\n[instance_line $match xsw {non vdd 0 0} xon]\ncon non 0 $wire\n"
+    append deck [estimate_lines {wire_det det wire_ref ref}]
+    append deck "voff noff 0 dc 0 ac 1\n[netlist::line $match xsw {noff 0 0 0} xoff]\n[estimate_lines {wire_lowsw noff} 0 _off]"
+    append deck "von non 0 dc 0 ac 1\n[netlist::line $match xsw {non vdd 0 0} xon]\n[estimate_lines {wire_lowsw non} 0 _on]"
     append deck ".control\nset num_threads=1\nac lin 1 $freq $freq\n"
     set line "echo \"G"
     foreach {name source} {d vgate f voff n von} {
@@ -538,7 +569,7 @@ proc solve_embedding {a} {
     set c2 [expr {$b2/$w - $wire_source}]
     if {$c2 <= 0} {dict set result kept 0; dict lappend result reasons "c2 below the source wire"; return $result}
     set coil [expr {-1.0/($w*$bl)}]
-    dict set result values [dict create g $g load [expr {$g - $gdet}] c1 [expr {$b1/$w}] c2 $c2 coil $coil \
+    dict set result values [dict create g $g load [expr {$g - $gdet}] c1 [expr {$b1/$w}] c2 $c2 cab [expr {5*$c2}] coil $coil \
         rcoil [expr {$w*$coil/$qcoil}] cc $cc cl $cl cllow $cllow cin $cin cinlow $cinlow]
     return $result
 }
@@ -575,39 +606,81 @@ set margin [expr {(1 - [cx::re $aopt8])/$qcoil}]
 say [format "  Im A must exceed (1 - Re A)/Q = %.3f for a positive load with an inductive gate-drain branch; the lossless Aopt has %.3f" $margin [cx::im $aopt8]]
 say ""
 
+# Drawn MIMs of a candidate: value key, cell, instance name, nodes and
+# least side. A capacitor is written as equal units of at most 30 um a
+# side, as many as its netlist has or more, rather than as one element of
+# the total, because the kit's MIM corners add to every side and so move
+# an array with its units' perimeter.
+set mim_roles {
+    c1 osc_core xc1 {coil sa} 20
+    c2 osc_core xc2 {sa vdd} 20
+    cab osc_core xcab {sa sb} 20
+    cc cap_match xcc {coil rfout} 20
+    cl cap_match xcl {rfout vss} 0
+    cllow cap_match xcllow {rfout lowsw} 0
+}
+set unit_counts {}
+foreach {key cell prefix nodes minside} $mim_roles {
+    dict set unit_counts $key [llength [netlist::mim_units [netlist::instances spice/$cell.spice] $prefix]]
+}
+
+# Units of one MIM of a candidate as {count w l}. They are drawn for the
+# value less the capacitance that extraction adds between their plates.
+proc drawn_mim {key c} {
+    global mim_roles unit_counts estimates
+    set drawn [expr {$c/(1.0 + [dict get $estimates mim_fringe])}]
+    foreach {role cell prefix nodes minside} $mim_roles {
+        if {$role eq $key} {return [mim::array $drawn [dict get $unit_counts $key] $minside]}
+    }
+    error "no drawn MIM $key"
+}
+
+# MIM lines of cell CELL for the candidate's values
+proc mim_lines {values cell} {
+    global mim_roles estimates
+    set text ""
+    foreach {key owner prefix nodes minside} $mim_roles {
+        set c [dict get $values $key]
+        if {$owner ne $cell || $c == 0} continue
+        lassign [drawn_mim $key $c] count mw ml
+        for {set unit 1} {$unit <= $count} {incr unit} {
+            set name [expr {$count == 1 ? $prefix : "$prefix$unit"}]
+            append text "$name [join $nodes] sky130_fd_pr__cap_mim_m3_1 w=$mw l=$ml\n"
+        }
+        set plates [expr {$count*[mim::capacitance $mw $ml]*[dict get $estimates mim_fringe]}]
+        append text "c${prefix}_plates [join $nodes] [format %.6g $plates]\n"
+    }
+    return $text
+}
+
+# Widest MOS that the kit's bins cover in one instance. The nfet_01v8 bins
+# end at 1010 um of total width, so ngspice finds no model for the
+# decoupling's 6400 um device, and the core level's copy splits it.
+set mos_width_max 1000.0
+
 # Candidate cells: osc_core and cap_match with the candidate's MIMs, the
 # coil model, the mirror and detector of spice/, and the core level of
-# spice/mahos_core.spice without its comparator
+# spice/mahos_core.spice without its comparator. The core level keeps its
+# decoupling, which carries the load's return, and gains the wire
+# estimates of its nodes. The pad sits outside it, as in the benches.
 proc candidate_cells {values} {
-    global root pad
+    global root mos_width_max
     set core [netlist::instances spice/osc_core.spice]
     set match [netlist::instances spice/cap_match.spice]
     set text ".subckt osc_core coil sa sb vdd vss\n"
-    foreach name {xma xmb} {append text "[instance_line $core $name]\n"}
+    foreach name {xma xmb} {append text "[netlist::line $core $name]\n"}
+    append text "[mim_lines $values osc_core].ends osc_core\n"
+    append text ".subckt cap_match coil rfout low_on vss\n[mim_lines $values cap_match]"
+    append text "[netlist::line $match xsw]\n[estimate_lines {wire_lowsw lowsw} vss].ends cap_match\n"
     dict with values {
-        foreach {name nodes c} [list xc1 {coil sa} $c1 xc2 {sa vdd} $c2 xcab {sa sb} [expr {5*$c2}]] {
-            lassign [mim::size $c 20] mw ml
-            append text "$name $nodes sky130_fd_pr__cap_mim_m3_1 w=$mw l=$ml\n"
-        }
-        append text ".ends osc_core\n.subckt cap_match coil rfout low_on vss\n"
-        lassign [mim::size $cc 20] mw ml
-        append text "xcc coil rfout sky130_fd_pr__cap_mim_m3_1 w=$mw l=$ml\n"
-        if {$cl > 0} {
-            lassign [mim::size $cl] mw ml
-            append text "xcl rfout vss sky130_fd_pr__cap_mim_m3_1 w=$mw l=$ml\n"
-        }
-        lassign [mim::size $cllow] mw ml
-        append text "cpad rfout vss $pad\nxcllow rfout lowsw sky130_fd_pr__cap_mim_m3_1 w=$mw l=$ml\n"
-        append text "[instance_line $match xsw]\n[instance_line $match cwire_lowsw]\n.ends cap_match\n"
         append text ".subckt coil_model coil vdd\nlcoil coil mid $coil\nrcoil mid vdd $rcoil\n.ends coil_model\n"
     }
-    append text ".include $root/spice/tail_mirror.spice\n.include $root/spice/peak_detector.spice\n"
-    set fh [open spice/mahos_core.spice]
-    foreach line [split [read $fh] \n] {
+    append text ".include $root/spice/tail_mirror.spice\n[detector_cell]"
+    set wires [estimate_lines {wire_coil coil wire_sa sa wire_sb sb wire_rfout rfout wire_det det wire_ref ref} vss]
+    foreach line [split [cell_with_lines mahos_core $wires] \n] {
         if {[regexp -nocase {^\s*(\.include|xcmp)} $line]} continue
-        append text "$line\n"
+        append text "[netlist::split_wide_mos $line $mos_width_max]\n"
     }
-    close $fh
     return $text
 }
 
@@ -638,7 +711,7 @@ proc transient_deck {values range tag} {
     set high [expr {$range eq "high"}]
     set text "[header tt nom nom 27 $vdd][candidate_cells $values][drive_text]"
     append text "ven en_src 0 pwl(0 0 1n 0 1.2n $vdd)\nvrange range_src 0 [expr {$high*$vdd}]\nvclk clk_src 0 0\n"
-    append text "xcore vdd 0 iref on_a on_b low_on hold_rst clk coil rfout cmp mahos_core\nxcoil coil vdd coil_model\nrload rfout 0 50\n"
+    append text "xcore vdd 0 iref on_a on_b low_on hold_rst clk coil rfout cmp mahos_core\nxcoil coil vdd coil_model\nrload rfout 0 50\n[estimate_lines {pad rfout}]"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nsave v(coil) v(rfout) i(vsup)\n"
     append text "tran 5p 70n 0 5p\nwrdata [file normalize $work]/$tag.txt v(coil) v(rfout) i(vsup)\n.endc\n.end\n"
 }
@@ -649,7 +722,7 @@ proc transient_deck {values range tag} {
 # its own bias mirror) driven by a current, controls from the benches'
 # drivers
 proc loopgain_deck {values corner} {
-    global iref core_cells
+    global iref
     set settings [dict get {typical {tt nom nom 27 1.8} slow_hot {ss high high 125 1.62}} $corner]
     lassign $settings process cap res temp supply
     set text "[header $process $cap $res $temp $supply][candidate_cells $values][drive_text]"
@@ -657,9 +730,7 @@ proc loopgain_deck {values corner} {
     append text "xosc gcore sa sb vq 0 osc_core\nxtail iref on_a on_b sa sb vq vq vq 0 tail_mirror\nvcore gcore vq dc 0 ac 1\n"
     append text "xcoil gtank vq coil_model\nxmatch gtank rftank low_on 0 cap_match\nrload rftank 0 50\n"
     append text "xdet gtank hold_rst dettank reftank vq 0 peak_detector\nxbias ireftank 0 0 vq vq dettank reftank vq 0 tail_mirror\niireftank vq ireftank $iref\n"
-    foreach {name node} {cwire_sa sa cwire_sb sb cwire_coil gtank cwire_rfout rftank cwire_det dettank cwire_ref reftank} {
-        append text "$name $node 0 [netlist::value $core_cells $name]\n"
-    }
+    append text [estimate_lines {wire_sa sa wire_sb sb wire_coil gtank pad rftank wire_rfout rftank wire_det dettank wire_ref reftank}]
     append text "itank 0 gtank dc 0 ac 1\n"
     append text ".control\nset num_threads=1\nac lin 401 1.6g 3.2g\nlet ycore = -i(vcore)\nlet ytank = 1/v(gtank)\n"
     append text "let btotal = imag(ycore+ytank)\nlet gc = real(ycore)\nlet gt = real(ytank)\n"
@@ -711,7 +782,7 @@ proc analyse_run {path} {
 
 # Simulate candidates: both ranges at typical and the low-range loop gain
 # at slow_hot (ss, 125 C, 1.62 V) and at typical. Decks are ordered so that
-# the two processes running together do similar work.
+# the processes running together do similar work.
 set evaluation 0
 proc evaluate {candidates} {
     global work evaluation
@@ -889,10 +960,10 @@ say "load_position = 3"
 say "tail_a_a = [format %.6g $tail_a]"
 say "tail_b_a = [format %.6g $tail_b]"
 say "gate_fixed_cap_f = [format %.6e [dict get $final cfix]]"
-say "gate_wire_f = [format %.6g $wire_gate]"
-say "source_wire_f = [format %.6g $wire_source]"
-say "rfout_wire_f = [format %.6g $wire_rfout]"
-say "pad_f = $pad"
+foreach name $estimates::names {say "[estimates::key $name] = [format %.6g [dict get $estimates $name]]"}
+say "switch_model = $switch_model"
+say "switch_w_um = [format %.6g $switch_w]"
+say "switch_l_um = [format %.6g $switch_l]"
 say "det_c_f = [format %.6e $cdet]"
 say "det_g_s = [format %.6e $gdet]"
 say "switch_off_re_s = [format %.6e [cx::re $yoff]]"
@@ -903,27 +974,30 @@ say "low_ratio = $low_ratio"
 say "branch3_g_s = [format %.6e [dict get $values g]]"
 say "load_s = [format %.6e [dict get $values load]]"
 say "load_at_gate_ohm = [format %.2f [expr {1.0/[dict get $values load]}]]"
-foreach {key name} {c1 c1_f c2 c2_f coil coil_pi_h cc cc_f cl cl_f cllow cl_low_f cin cin_high_f cinlow cin_low_f} {
+foreach {key name} {c1 c1_f c2 c2_f coil coil_pi_h cc cc_f cl cl_f cllow cl_low_f cin cin_high_f cinlow cin_low_f cab cab_f} {
     say "$name = [format %.6e [dict get $values $key]]"
 }
-say "cab_f = [format %.6e [expr {5*[dict get $values c2]}]]"
 say "coil_align = [format %.6f $align]"
 set coil [dict get [aligned $values] coil]
 say "coil_h = [format %.6e $coil]"
 say "coil_r_ohm = [format %.6e [expr {$w*$coil/$qcoil}]]"
 say [format "predicted_final_dbm = %.3f" [dbm [predicted_power $gbest [dict get $values load]]]]
 say ""
-say "Drawn MIM sizes (cap_mim_m3_1, typical 2 fF/um2 with 0.15 um added to each side; tank sides at least 20 um)"
-foreach {key name minside} {c1 c1 20 c2 c2 20 cab cab 20 cc cc 20 cl cl 0 cllow cl_low 0} {
-    set c [expr {$key eq "cab" ? 5*[dict get $values c2] : [dict get $values $key]}]
+say "Drawn MIM sizes (cap_mim_m3_1, typical 2 fF/um2 with 0.15 um added to each side; equal units of at most $mim::maxside um a side; tank sides at least 20 um; drawn for the value less the plate fringe)"
+foreach {key cell prefix nodes minside} $mim_roles {
+    set name [expr {$key eq "cllow" ? "cl_low" : $key}]
+    set c [dict get $values $key]
     if {$c == 0} {
         say "  $name: none, as the pad, the wire and the open switch branch exceed the shunt that it would complete"
         continue
     }
-    lassign [mim::size $c $minside] mw ml
+    lassign [drawn_mim $key $c] count mw ml
+    say "${name}_units = $count"
     say "${name}_w = $mw"
     say "${name}_l = $ml"
-    say [format "  %s: %.1f fF as w = %.2f um, l = %.2f um (drawn %.1f fF)" $name [expr {$c*1e15}] $mw $ml [expr {[mim::capacitance $mw $ml]*1e15}]]
+    say [format "  %s: %.1f fF as %s of w = %.2f um, l = %.2f um (%s %s, drawn %.1f fF)" $name [expr {$c*1e15}] \
+        [expr {$count == 1 ? "one unit" : "$count units"}] $mw $ml \
+        $cell [expr {$count == 1 ? $prefix : "${prefix}1 to $prefix$count"}] [expr {$count*[mim::capacitance $mw $ml]*1e15}]]
 }
 if {![dict get $verdict accepted]} {
     say ""

@@ -28,7 +28,28 @@ proc columns {data names} {
 # ramp: det - ref rises at 1 mV/ns from -50 mV (20 ns) to +40 mV (110 ns),
 # dips to 30 mV at 130 ns, and cmp goes high after the 85 ns edge. The gate
 # carries 0.25 V at 100 MHz from 100 ns to 150 ns.
-set settings {quiet {25e-9 105e-9} ramp {20e-9 165e-9} signal {105e-9 145e-9} cycle 0.5e-9}
+set settings {quiet {25e-9 105e-9} trip {20e-9 165e-9} ramp {20e-9 165e-9} signal {105e-9 145e-9} cycle 0.5e-9}
+
+# The quiet bench's single record: the quiet case, then the ramp case 140 ns
+# later, which keeps the clock on its 20 ns grid
+proc combined {} {
+    set quiet [load_case quiet]
+    set ramp [load_case ramp]
+    set result $quiet
+    foreach t [lrange [dict get $ramp time] 1 end] \
+            det [lrange [dict get $ramp v(det)] 1 end] \
+            ref [lrange [dict get $ramp v(ref)] 1 end] \
+            cmp [lrange [dict get $ramp v(cmp)] 1 end] \
+            clk [lrange [dict get $ramp v(clk)] 1 end] {
+        dict lappend result time [expr {$t + 140e-9}]
+        dict lappend result v(det) $det
+        dict lappend result v(ref) $ref
+        dict lappend result v(cmp) $cmp
+        dict lappend result v(clk) $clk
+        dict lappend result v(xdet.hold) $ref
+    }
+    return $result
+}
 
 # Clock edges and decisions
 
@@ -126,36 +147,65 @@ test trip-starts-high {a ramp whose first decision is high fails} -body {
 
 # Figures
 
-test measure-figures {every figure of the written records} -body {
-    set figures [detector::measure [load_case quiet] [load_case ramp] $settings]
+proc mismatches {figures expected} {
     set result {}
-    foreach {name expected} {
-        signal_margin_mv 24.65 quiet_margin_mv 35.35 threshold_mv 49.625 offset_mv -2.35
-        trip_mv 5.35 trip_step_mv 20.0 gate_amplitude_mv 250.0
-    } {
-        if {![near [dict get $figures $name] $expected 0.01]} {
-            lappend result "$name [dict get $figures $name], expected $expected"
+    foreach {name value} $expected {
+        if {![near [dict get $figures $name] $value 0.01]} {
+            lappend result "$name [dict get $figures $name], expected $value"
         }
     }
-    lappend result [dict get $figures false_decisions] [dict get $figures missed_decisions]
-} -result {0 0}
+    return $result
+}
 
-test measure-false {one false decision is counted} -body {
-    dict get [detector::measure [load_case false] [load_case ramp] $settings] false_decisions
+test signal-figures {every figure of the carrier ramp} -body {
+    set figures [detector::signal [load_case ramp] $settings]
+    set result [mismatches $figures {
+        signal_margin_mv 24.65 trip_mv 5.35 trip_step_mv 20.0 gate_amplitude_mv 250.0
+    }]
+    lappend result [dict get $figures missed_decisions]
+} -result {0}
+
+test quiet-figures {every figure of the quiet record, tripped on the ramp} -body {
+    set figures [detector::quiet [load_case quiet] [load_case ramp] $settings]
+    set result [mismatches $figures {
+        quiet_margin_mv 35.35 threshold_mv 49.625 offset_mv -2.35 trip_mv 5.35 trip_step_mv 20.0
+    }]
+    lappend result [dict get $figures false_decisions]
+} -result {0}
+
+test quiet-one-record {one record holding the quiet window and the trip ramp gives the same figures} -body {
+    set record [combined]
+    set figures [detector::quiet $record $record [dict replace $settings trip {160e-9 305e-9}]]
+    set result [mismatches $figures {
+        quiet_margin_mv 35.35 threshold_mv 49.625 offset_mv -2.35 trip_mv 5.35 trip_step_mv 20.0
+    }]
+    lappend result [dict get $figures false_decisions]
+} -result {0}
+
+test quiet-false {one false decision is counted} -body {
+    dict get [detector::quiet [load_case false] [load_case ramp] $settings] false_decisions
 } -result 1
 
-test measure-missed {a low decision in the signal window is a missed one} -body {
+test signal-missed {a low decision in the signal window is a missed one} -body {
     set ramp [load_case ramp]
     set low [lmap t [dict get $ramp time] v [dict get $ramp v(cmp)] {
         expr {$t > 126e-9 && $t < 146e-9 ? 0.0 : $v}
     }]
     dict set ramp v(cmp) $low
-    dict get [detector::measure [load_case quiet] $ramp $settings] missed_decisions
+    dict get [detector::signal $ramp $settings] missed_decisions
 } -result 1
 
+test quiet-no-trip {a quiet record whose trip window never trips fails} -body {
+    detector::quiet [load_case quiet] [load_case quiet] [dict replace $settings trip {25e-9 105e-9}]
+} -returnCodes error -result {detector: no high decision on the ramp}
+
 test report-figures {figures print as name = number} -body {
-    detector::report [detector::measure [load_case quiet] [load_case ramp] $settings]
-} -match regexp -output {^signal_margin_mv = 24\.6500\nquiet_margin_mv = 35\.3500\nfalse_decisions = 0\nmissed_decisions = 0\nthreshold_mv = 49\.6250\noffset_mv = -2\.3500\ntrip_mv = 5\.3500\ntrip_step_mv = 20\.0000\ngate_amplitude_mv = 250\.0000\n$}
+    detector::report [detector::signal [load_case ramp] $settings]
+} -match regexp -output {^signal_margin_mv = 24\.6500\nmissed_decisions = 0\ntrip_mv = 5\.3500\ntrip_step_mv = 20\.0000\ngate_amplitude_mv = 250\.0000\n$}
+
+test report-quiet-figures {quiet figures print as name = number} -body {
+    detector::report [detector::quiet [load_case quiet] [load_case ramp] $settings]
+} -match regexp -output {^quiet_margin_mv = 35\.3500\nfalse_decisions = 0\nthreshold_mv = 49\.6250\noffset_mv = -2\.3500\ntrip_mv = 5\.3500\ntrip_step_mv = 20\.0000\n$}
 
 # Missing or garbled input
 
@@ -164,29 +214,61 @@ test garbled {a garbled number fails} -body {
 } -returnCodes error -match glob -result {*garbled number*}
 
 test missing-column {a ramp record without cmp fails} -body {
-    detector::measure [load_case quiet] [load_case no_cmp] $settings
+    detector::signal [load_case no_cmp] $settings
 } -returnCodes error -match glob -result {*no column 'v(cmp)'*}
 
-test missing-file {a run folder without records fails} -body {
+test missing-column-trip {a trip record without cmp fails} -body {
+    detector::quiet [load_case quiet] [load_case no_cmp] $settings
+} -returnCodes error -match glob -result {*no column 'v(cmp)'*}
+
+test missing-column-hold {a quiet record without the hold node fails} -body {
+    detector::quiet [load_case ramp] [load_case ramp] $settings
+} -returnCodes error -match glob -result {*no column 'v(xdet.hold)'*}
+
+test missing-file {a run folder without the quiet record fails} -body {
     set folder [makeDirectory detector_empty]
-    set status [catch {detector::main $folder} message]
+    set status [catch {detector::main quiet $folder} message]
     removeDirectory detector_empty
     list $status [string match "*cannot read*detector_quiet.txt" $message]
 } -result {1 1}
 
+test missing-file-signal {a run folder without the ramp record fails} -body {
+    set folder [makeDirectory detector_empty]
+    set status [catch {detector::main signal $folder} message]
+    removeDirectory detector_empty
+    list $status [string match "*cannot read*detector_ramp.txt" $message]
+} -result {1 1}
+
+test unknown-bench {a bench other than signal or quiet fails} -body {
+    detector::main ramp [file join $root tests cases]
+} -returnCodes error -match glob -result {*must be signal or quiet*}
+
+test script-fails-without-bench {the post script exits non-zero without its bench argument} -body {
+    set status [catch {exec env SIGNOFF_DIR=$cases tclsh [file join $root bench detector.tcl] 2>@1} message]
+    list $status [string match "*signal or quiet*" $message]
+} -result {1 1}
+
 test script-fails-without-records {the post script exits non-zero when its records are missing} -body {
     set folder [makeDirectory detector_empty]
-    set status [catch {exec env SIGNOFF_DIR=$folder tclsh [file join $root bench detector.tcl] 2>@1} message]
+    set result {}
+    foreach bench {signal quiet} {
+        lappend result [catch {exec env SIGNOFF_DIR=$folder tclsh [file join $root bench detector.tcl] $bench 2>@1} message]
+        lappend result [string match "*cannot read*" $message]
+    }
     removeDirectory detector_empty
-    list $status [string match "*cannot read*" $message]
-} -result {1 1}
+    set result
+} -result {1 1 1 1}
 
 test script-fails-on-short-records {the post script exits non-zero when its windows lie outside the records} -body {
     set folder [makeDirectory detector_short]
     file copy [file join $cases detector_quiet.txt] [file join $cases detector_ramp.txt] $folder
-    set status [catch {exec env SIGNOFF_DIR=$folder tclsh [file join $root bench detector.tcl] 2>@1} message]
+    set result {}
+    foreach bench {signal quiet} {
+        lappend result [catch {exec env SIGNOFF_DIR=$folder tclsh [file join $root bench detector.tcl] $bench 2>@1} message]
+        lappend result [string match "*outside*" $message]
+    }
     removeDirectory detector_short
-    list $status [string match "*outside*" $message]
-} -result {1 1}
+    set result
+} -result {1 1 1 1}
 
 cleanupTests

@@ -185,7 +185,7 @@ test y_file_missing {a missing file fails} -body {
 } -returnCodes error -match glob -result {cannot read*}
 
 puts "solver: netlists against the report"
-test netlist_matches_report {spice/osc_core.spice, spice/cap_match.spice and bench/coil.spice agree with synth/embedding.report within 2%} -body {
+test netlist_matches_report {the synthesis input, the range switch, the MIM arrays, the coil and the legs agree with synth/embedding.report} -body {
     source [file join $root synth/check.tcl]
     check::run $root
 } -result 0

@@ -172,6 +172,32 @@ test power-bad-load {a load that is not positive fails} -body {
     waveform::power $dbmTime $dbmValues 1e-9 19e-9 0
 } -returnCodes error -match glob -result {*must be positive*}
 
+# Component at a given frequency
+
+test fundamental-sine {a 3 mA sine on a 5 mA dc level gives 3 mA} -body {
+    lassign [sampled {-5e-3 + 3e-3 * sin($::w0 * $t + 1.1)} 0 20e-9] time values
+    set value [waveform::fundamental $time $values $f0 1.3e-9 18.9e-9]
+    near $value 3e-3 1e-5
+} -result 1
+
+test fundamental-other-frequency {a sine at twice the frequency is left out} -body {
+    lassign [sampled {1e-3 * sin($::w0 * $t) + 4e-3 * sin(2 * $::w0 * $t + 0.4)} 0 20e-9] time values
+    set value [waveform::fundamental $time $values $f0 1.3e-9 18.9e-9]
+    near $value 1e-3 1e-5
+} -result 1
+
+test fundamental-short {a window shorter than one period fails} -body {
+    waveform::fundamental $sineTime $sineValues $f0 1e-9 1.2e-9
+} -returnCodes error -match glob -result {*no whole period*}
+
+test fundamental-bad-frequency {a frequency that is not positive fails} -body {
+    waveform::fundamental $sineTime $sineValues 0 1e-9 19e-9
+} -returnCodes error -match glob -result {*must be positive*}
+
+test fundamental-garbled {a garbled value fails} -body {
+    waveform::fundamental {0 1e-9 2e-9} {0 x 0} 1e9 0 2e-9
+} -returnCodes error -match glob -result {*garbled value 'x'*}
+
 # Crossings
 
 test crossing-rise {first rising crossing of a sine with phase 0.7 rad} -body {
@@ -234,6 +260,81 @@ test settle-weak-passes-lower-floor {the same carrier passes a floor under its a
 test settle-fraction {a fraction above one fails} -body {
     waveform::settle_time $growTime $growValues 10e-9 250e-9 1.5 0.0398
 } -returnCodes error -match glob -result {*fraction must lie*}
+
+# Overshoot and settled envelope
+
+# Envelope from an edge at 10 ns: rises with tau 2 ns toward 0.3 V, then falls
+# to a final 0.2 V with tau 30 ns. It enters the band 1 dB above 0.2 V at
+# 30 ns ln(0.1 / (0.2 (10^(1/20) - 1))) after the edge, and its peak is found
+# from the same formula on a 1 ps grid.
+proc overshoot_envelope {x} {
+    expr {(1 - exp(-$x / 2e-9)) * (0.2 + 0.1 * exp(-$x / 30e-9))}
+}
+proc overshoot {t} {
+    if {$t < 10e-9} {return 0.0}
+    set x [expr {$t - 10e-9}]
+    return [expr {[overshoot_envelope $x] * sin($::w0 * $x)}]
+}
+lassign [sampled {[overshoot $t]} 0 260e-9] overTime overValues
+set overUpper [expr {0.2 * pow(10, 0.05)}]
+set overSettle [expr {30e-9 * log(0.1 / ($overUpper - 0.2))}]
+set overPeak 0.0
+for {set step 0} {$step < 50000} {incr step} {
+    set overPeak [expr {max($overPeak, [overshoot_envelope [expr {$step * 1e-12}]])}]
+}
+
+test settling-overshoot {overshoot and settling time of a known envelope} -body {
+    set result [waveform::settling $overTime $overValues 10e-9 250e-9 1.0 0.0398]
+    list [near [dict get $result final] 0.2 1e-3] \
+        [near [dict get $result overshoot_db] [expr {20 * log10($overPeak / 0.2)}] 0.05] \
+        [near [dict get $result settle] $overSettle 0.5e-9]
+} -result {1 1 1}
+
+test settling-growth {a growing sine settles within 1 dB at tau ln(1 / (1 - 10^(-1/20)))} -body {
+    set result [waveform::settling $growTime $growValues 10e-9 250e-9 1.0 0.0398]
+    list [near [dict get $result settle] [expr {$tau * log(1 / (1 - pow(10, -0.05)))}] 0.5e-9] \
+        [expr {abs([dict get $result overshoot_db]) < 0.02}]
+} -result {1 1}
+
+test settling-ring {a decaying ring fails} -body {
+    waveform::settling $ringTime $ringValues 10e-9 250e-9 1.0 0.0398
+} -returnCodes error -match glob -result {*has not started*}
+
+test settling-squegging {an envelope that swings 2 dB to the end never settles} -body {
+    lassign [sampled {$t < 10e-9 ? 0.0 : 0.2 * (1 + 0.25 * sin(2 * $::pi * 50e6 * $t)) * sin($::w0 * $t)} 0 260e-9] time values
+    waveform::settling $time $values 10e-9 250e-9 1.0 0.0398
+} -returnCodes error -match glob -result {*has not settled*}
+
+test settling-drift {an envelope that still grows linearly never settles} -body {
+    lassign [sampled {$t < 10e-9 ? 0.0 : 0.4 * ($t - 10e-9) / 250e-9 * sin($::w0 * $t)} 0 260e-9] time values
+    waveform::settling $time $values 10e-9 250e-9 1.0 0.0398
+} -returnCodes error -match glob -result {*has not settled*}
+
+test settling-garbled {a garbled value fails} -body {
+    waveform::settling {0 1e-9 2e-9} {0 nan 0} 0 2e-9 1.0 0.0398
+} -returnCodes error -match glob -result {*garbled value 'nan'*}
+
+test settling-bad-band {a band that is not positive fails} -body {
+    waveform::settling $overTime $overValues 10e-9 250e-9 0 0.0398
+} -returnCodes error -match glob -result {*band must be positive*}
+
+test settled-window {a window after the settling time passes} -body {
+    set result [waveform::require_settled $overTime $overValues 10e-9 160e-9 250e-9 0.0398]
+    near [dict get $result settle] $overSettle 0.5e-9
+} -result 1
+
+test settled-window-early {a window inside the overshoot fails} -body {
+    waveform::require_settled $overTime $overValues 10e-9 40e-9 250e-9 0.0398
+} -returnCodes error -match glob -result {*before the envelope settles within 1.0 dB*}
+
+test settled-window-never {a window on a carrier that never settles fails} -body {
+    lassign [sampled {$t < 10e-9 ? 0.0 : 0.2 * (1 + 0.25 * sin(2 * $::pi * 50e6 * $t)) * sin($::w0 * $t)} 0 260e-9] time values
+    waveform::require_settled $time $values 10e-9 150e-9 250e-9 0.0398
+} -returnCodes error -match glob -result {*has not settled*}
+
+test settled-window-order {a window that starts before the edge fails} -body {
+    waveform::require_settled $overTime $overValues 10e-9 5e-9 250e-9 0.0398
+} -returnCodes error -match glob -result {*does not follow the edge*}
 
 # Start against a fixed level
 

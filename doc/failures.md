@@ -43,3 +43,18 @@ The StrongARM's clock edges kicked the detector output by several millivolts. Fi
 
 ## Weak rectification
 The first detector follower rectified too little of the gate swing. Fix: a follower of W/L 16/0.15 and a 0.4 pF tap.
+
+## Carrier current in the supply pin
+With a 20 pF decoupling, the load current and cl_low's current returned to vdd through the package, so the bench's 0.5 nH supply inductance carried 13.5 mA peak to peak in the high range and 14.6 mA in the low range at fast_cold, and vdd rippled by about 110 mV. The decoupling resonated with the package near 1.6 GHz, which left about 70% of that current on the supply pin. Fix: 131 pF of decoupling inside mahos_core (102 pF of MOS capacitors with 2 um gates under 29 pF of MIM). The power bench at fast_cold then gave 0.48 mA (high range) and 0.55 mA (low range) peak in the supply inductance, and the frequency pull fell from 0.214% to 0.001% (`signoff sim` power, fast_cold, schematic, 2026-12-21).
+
+## Decoupling device outside the model bins
+One nfet_01v8 of 6400 um total width failed in the synthesis's ngspice runs with "could not find a valid modelname", because the kit's model bins end near 1000 um of width. Fix: eight devices of 800 um, which LVS merges back into one.
+
+## High-range power lost with the firm supply return
+The repaired decoupling cost the high range 0.75 dB at typical (-4.07 against -3.32 dBm) and 1.5 dB at slow_hot (-6.68 against -5.18 dBm, under the -6 dBm limit), with the first cut's embedding (power bench, schematic, 2026-12-21). The loss grows with the decoupling: 20 pF gave -5.15 dBm at slow_hot, 29 pF of MIM alone -5.76 dBm and 131 pF -6.68 dBm, so the first cut's power leaned on the carrier riding on vdd, which the tail switches' gates and the range trim follow. A synthesis with the new decoupling and the same core found only -4.16 dBm at typical. At slow_hot the high range's small-signal loop gain is 1.22, so it is short of transconductance rather than current. Each change below was run once with the power bench at slow_hot on the schematic: leg B at 5 mA gave -6.08 dBm, at 6 mA -6.36 dBm, leg A at 3 mA with leg B at 5 mA -5.20 dBm, leg B's switch doubled -5.97 dBm, segment B at 120 um with leg B at 5 mA -4.66 dBm, and segment B at 160 um with leg B at 5 mA -4.12 dBm. Fix: segment B at 160 um, the width of segment A, and leg B at 5 mA, with the embedding synthesized again for that core.
+
+## Tank capacitance of the drawn core
+The first drawing lowered the carrier 4.6% at typical (2.4315 against 2.3194 GHz) and p_high by 1.14 dB, and at slow_hot it gave -7.87 dBm (core bench, merged extraction against the schematic). Removing parts of the extracted capacitance from a copy of the netlist showed that most of it was not wiring: Magic adds 4.6 to 4.9% of each MIM's value between its two plate nets beside the kit's MIM model (1104 fF over the core), the bottom plates of cab, cc and c1 add 299 fF to the supplies, and cl_low's bottom plates add 170 fF on lowsw. The synthesis had assumed 10 to 20 fF a node. Fix: the synthesis input takes each node's capacitance and the plate fringe from the extraction, the synthesis draws every MIM for its value less the fringe, and the embedding was synthesized again.
+
+## Low range at its floor on the extracted core
+With the embedding synthesized against the extraction and leg A at 2.6 mA, the extracted core gave p_low of -18.00 dBm and p_high of -5.93 dBm at slow_hot, on both limits, while fast_cold gave -14.57 and -2.87 dBm (power bench, extracted, 2026-12-21). The low range spreads 3.4 dB over the corners because at slow_hot its loop gain (1.6) leaves it only just above its start. Fix: leg A at 3.0 mA, with the embedding synthesized again for it.

@@ -1,0 +1,65 @@
+# Drawn core
+
+`mahos_core` is drawn as one Magic cell from the kit's device generators by `layout/mahos_core.tcl`. It is 248.5 um by 251.7 um and matches `spice/mahos_core.spice` with its five blocks and the decoupling. You build it with `make layout`, which writes the GDS and a merged extraction to `build/layout/` and redraws the picture `doc/mahos_core_layout.png`. The picture is made by `layout/plot.py` with KLayout's Python module.
+
+![mahos_core](../doc/mahos_core_layout.png)
+
+## Floorplan
+
+The RF cluster sits in the middle. The split device (segments A and B, 48 fingers of 5 um) is one generator device with one guard ring, and its two-finger units alternate A B A so that both segments are centred. Its sa and sb straps rise straight into the six sa-sb MIM units above it, in two rows of 23.97 um units on a 27.2 um pitch, and c2 (26.27 um) sits to the right of the lower row. c1 is two 22.13 um units placed one above the other to the left of the array, with the coil trunk running between them, so both top plates drop straight onto the trunk. The upper unit's bottom plate joins the sa bus between the rows, and the lower unit's joins leg A's source riser on metal 3. cc and the tap MIM sit to the left of c1 with the coil port. The tail mirror lies below the cluster as five identical rows of the mirror-symmetric order D B1 A1 R1 SD1 SR1 SR2 SD2 R2 A2 B2 D, with the sinks and dummies in the middle row only. Every row holds 30 fingers of leg A and 35 of leg B on each side, and the mirror spans x 47.9 um to 242.1 um. cdet's plates sit over its left end and the vdd strap runs down past its right end, so the dummies are tied on metal 2 to leg B's outer source stripes instead of rising to the vss bus, and the two outer stripes of the left leg B have no collectors because the det and ref drops to the channel cross them. The leg switches sit between the mirror and the device. The switched shunt (cl_low and its switch) fills the left side, the range trim the right side, and the detector and comparator sit in a row below the mirror, wired through a channel of metal 4 tracks. The follower and its 20 kohm bias sit beside the tap MIM, which keeps the tap node short. The decoupling fills the top: eight rows of 80 MOS fingers (10 um by 2 um) under sixteen 30 um MIM units.
+
+| Block | Centre (um) | Notes |
+|---|---|---|
+| Split device | 145, 57 | sa on two units of every three, sb on the third |
+| sa-sb MIM array | 145, 91.5 | bottom plates (sb) joined on metal 3, tops (sa) on a metal 4 bus |
+| c1 | 105.2, 62.25 | two units at y 77 and 47.5, tops (coil) on the trunk, bottoms on sa |
+| Tail mirror | 145, 12 | 2.5 um by 1 um fingers, drains on the inner stripes |
+| Detector and comparator | 160, -15 | NMOS row, 19 tracks, PMOS row |
+| Decoupling | 120, 175 | metal 3 vss sheet under the MIM bottoms, metal 4 vdd plane over their tops |
+
+## Ports
+
+| Port | Layer | Place (um) |
+|---|---|---|
+| vdd | metal 4 | right-hand strap, 237.5, 100 |
+| vss | metal 5 | left-hand strap, 4.5, 100 |
+| iref | metal 4 | mirror gate bus, 126, 29.6 |
+| on_a, on_b | metal 3, metal 4 | leg switch gates, below the device |
+| low_on | metal 3 | shunt switch gate |
+| hold_rst, clk, cmp | metal 4 | channel tracks at the left edge |
+| coil | metal 4 | end of the coil trunk, 73, 59.8 |
+| rfout | metal 4 | end of the rfout line, 12, 62.8 |
+
+vss is the only substrate tie. Every guard ring of an NMOS is a p-tap on vss and every PMOS sits in an n-well tied to vdd.
+
+## Supply straps
+
+Extraction is capacitance only, so the return path between the decoupling and the tank is estimated by hand from the kit's sheet resistances (metal 1 and 2: 0.125 ohm, metal 3 and 4: 0.047 ohm, metal 5: 0.029 ohm per square) and via resistances (via 2 and 3: 3.41 ohm, via 4: 0.38 ohm per cut).
+
+| Path | Straps | Resistance |
+|---|---|---|
+| Decoupling to c2's bottom plate | 30 via 3 cuts; metal 3, 4.9 um by 35 um; c2's plate | 0.5 ohm |
+| c2 to the drains | metal 3, 3 um by 6 um; metal 3 doubling the drain strap, 4.7 um by 20 um; 96 via 2 cuts; the drain strap over the device, 1.25 um by 23 um, fed from one end | 1.1 ohm more (0.76 ohm of it in the strap over the device) |
+| Decoupling to the cl_low switch | metal 5, 8 um by 80 um; via array; source strap on metal 2 and 3, 3.8 um wide | 0.55 ohm |
+| Decoupling to the mirror sources | metal 5, 8 um by 102 um, then 10 um by 169 um over the mirror; 25 via 4 cuts; vss bus and 39 collectors | 0.6 ohm |
+
+The coil's vdd end is off the cell. Wherever it lands on the decoupling plane, the plane adds under 0.1 ohm on its way to c2.
+
+## Checks
+
+You check the cell with `signoff run signoff/mahos_core.toml --only drc,lvs,pex`. The kit's KLayout deck and Magic's full rules find no violation, and LVS matches 118 devices and the 11 ports.
+
+Magic extracts every finger as its own transistor, so its flat netlist holds 1586 devices (1473 NMOS, 76 PMOS, 35 MIM units and 2 resistors). `layout/extract.tcl` repeats the same flat, capacitance-only extraction and merges parallel fingers into one instance each with `m`, which leaves 81 devices (28 NMOS, 16 PMOS, 35 MIM units and 2 resistors) with the same wiring capacitance, 7485 fF. The configuration signs off on that netlist through its `extracted` key. The merged devices keep one finger's junction areas, so leg B's drain junction is about 1.8 times the drawn one. The sa, sb, lowsw and trim junctions equal the flat extraction's.
+
+The merged extraction puts the parasitic capacitance of the tank nets here:
+
+| Capacitance | Value (fF) |
+|---|---|
+| Between the two plate nets of every tank, shunt and detector MIM (Magic adds about 5% of each MIM's value there) | 1113 |
+| coil to vss and vdd | 30 |
+| sa to vss (its coupling to vdd is counted with c2's plates) | 33 |
+| sb to vss and vdd | 91 |
+| rfout to vss and vdd | 48 |
+| cl_low's bottom plates (lowsw) to vss | 171 |
+
+The core bench (`bench/core.sp`) compares the schematic with the merged extraction at the tank. Its figures for this drawing are not yet recorded.
