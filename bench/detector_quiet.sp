@@ -1,5 +1,9 @@
 * Mahos detector without a carrier
 
+.include spice/tail_mirror.spice
+.include spice/peak_detector.spice
+.include spice/latch_comparator.spice
+
 * supply through the package
 vsup vbat 0 {vdd}
 rsup vbat vl 0.2
