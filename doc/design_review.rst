@@ -172,7 +172,7 @@ runs.
        with 2 um gates under 29 pF of MIM. cl_low keeps its NMOS switch
        (G3).
      - Power bench, ``supply_carrier_ma``, held at 1 mA by the project's
-       ``supply_carrier`` row at every corner. STATUS_F1
+       ``supply_carrier`` row at every corner. Met on the extracted core in the CI run of 2026-12-21 on commit cef675c: at most 0.750 mA (typical), against 13.5 and 14.6 mA peak to peak in the first cut; the frequency pull fell from 0.222% to 0.003%.
    * - F2
      - The pad and seven wire estimates are ideal capacitors inside the
        cells that are to be drawn, which LVS refuses, and the pad is no
@@ -183,7 +183,7 @@ runs.
        schematic holds kit devices only.
      - LVS of mahos_core in ``signoff/mahos_core.toml``, and
        ``make synth-check``, which fails a cell that holds an estimate
-       capacitor. STATUS_F2
+       capacitor. Done: LVS passes in the CI run of 2026-12-21 on commit cef675c.
    * - F3
      - cab (61.12 um), cl_low (53.04 um) and the decoupling MIM (70 um)
        exceed the 30 um side that the MIM generator draws.
@@ -191,7 +191,7 @@ runs.
      - Arrays of equal units of at most 30 um, listed the same way in the
        schematic.
      - ``make synth-check`` compares each array's total with the report
-       and requires equal units of at most 30 um; LVS. STATUS_F3
+       and requires equal units of at most 30 um; LVS. Done: cab, cl_low, c1 and the decoupling MIM are arrays of 6, 4, 2 and 16 equal units; ``make synth-check`` and LVS pass in the CI run of 2026-12-21 on commit cef675c.
    * - F4
      - The first landing's signoff run used 166 CPU-minutes, about
        85 minutes on two cores before any extraction or fault.
@@ -201,7 +201,7 @@ runs.
        where it is not; the power and start-up bursts are 150 ns; the
        extracted core merges parallel fingers, which leaves 81 devices
        instead of 1586.
-     - The README's table of CPU time per bench. STATUS_F4
+     - The README's table of CPU time per bench. Met: about 72 CPU-minutes of benches and checks in the CI run of 2026-12-21 on commit cef675c, 804 s of wall time on eight cores.
    * - F5
      - The high range overshoots its final amplitude by 3.7 dB at typical
        and settles in about 100 ns, and t90 takes the first crossing, so a
@@ -212,7 +212,7 @@ runs.
        its window opens before the envelope has settled.
      - Start-up bench (``overshoot_db``, ``settle_ns``); the tests
        ``core-overshoot`` and the settling tests of the power bench.
-       STATUS_F5
+       Done: the high range overshoots by 3.15 to 3.65 dB and settles in 18 to 28 ns at 1.62 V (the CI run of 2026-12-21 on commit cef675c); every power window opens after it.
    * - F6
      - The schematic leaves 0.82 dB above -6 dBm at slow_hot and 2.4% of
        the frequency window, and drawn wiring lowers both.
@@ -220,7 +220,7 @@ runs.
      - The RF cluster is drawn compact and symmetric, and where the
        extracted figure misses, the circuit is mended.
      - ``core_p_high`` in ``signoff/mahos_core.toml``, and p_high and
-       frequency on the extracted core. STATUS_F6
+       frequency on the extracted core. p_high met on the extracted core in the CI run of 2026-12-21 on commit cef675c: -5.10 dBm at slow_hot, ``core_p_high`` -5.09 dBm; the frequency spans 2.2552 to 2.5123 GHz. The first drawing lost 4.6% of frequency and 1.14 dB, mostly to Magic's plate fringe of the MIMs, so the synthesis now takes the extraction's node capacitance and fringe from its input. The carrier row at slow_hot is missed by the low range (38.97 mV against 39.8 mV) and stays in ``signoff/pending``.
 
 Review of plan revision 3
 -------------------------
@@ -244,7 +244,7 @@ Review of plan revision 3
        package resonance near 0.7 GHz is left undamped, because an enable
        edge rings it by about 12 mV for 5 ns. Return straps are drawn wide
        and their resistance is stated in ``layout/README.md``.
-     - LVS of the decoupling's gate length; ``supply_carrier``. STATUS_G1
+     - LVS of the decoupling's gate length; ``supply_carrier``. Met: 2 um gates in ``spice/mahos_core.spice`` and in the drawing, LVS passes, and ``supply_carrier`` is at most 0.750 mA in the CI run of 2026-12-21 on commit cef675c. The straps' resistance, 0.5 to 1.6 ohm on each path, is stated in ``layout/README.md``.
    * - G2
      - A short power window inside the high range's overshoot passes an
        extracted core that fails ``core_p_high``.
@@ -252,7 +252,7 @@ Review of plan revision 3
      - Power is measured only on the settled envelope, and a window that
        opens before it has settled within 1 dB fails the bench. The core
        bench carries the pad.
-     - Core and power benches; the test ``core-overshoot``. STATUS_G2
+     - Core and power benches; the test ``core-overshoot``. Done: the power and core windows open 90 and 60 ns after the edge, after settling at 18 to 28 ns (the CI run of 2026-12-21 on commit cef675c).
    * - G3
      - Moving the pad out of cap_match breaks the synthesis and its check,
        and a PMOS return of cl_low would add 150 to 260 fF at rfout, which
@@ -262,7 +262,7 @@ Review of plan revision 3
        the range switch's model, width and length with the report; cl_low
        keeps its NMOS switch.
      - ``make synth-check`` in CI and the tests of ``tests/embedding.test``.
-       STATUS_G3
+       Done: ``make synth-check`` passes in the CI run of 2026-12-21 on commit cef675c.
    * - G4
      - The model's error row cannot catch a leg's finger count, and the
        extracted core's blocks cannot be simulated apart.

@@ -16,8 +16,8 @@ simulated output power.
 
 ```
  vdd ──┬───────────┬────────────────────┬──────────── drains of MA, MB
-       │ coil      │ c2                 │ decoupling
-       │ Q = 10    │                    │
+       │ coil      │ c2                 │ decoupling, 131 pF
+       │ Q = 10    │                    │ (MOS under MIM, to vss)
  coil ─┴─┬── c1 ───┴── sa ◄── leg A ◄──┐
          │             │               │
          │        sa–sb MIM            │   tail_mirror ◄── iref
@@ -25,8 +25,7 @@ simulated output power.
          │             sb ◄── leg B ◄──┘   (leg B and its range trim
          │                                  in the high range only)
          │
-         ├── cc ──┬── rfout ── 50 ohm
-         │        ├── pad (no cl MIM in this embedding)
+         ├── cc ──┬── rfout ── pad ── 50 ohm
          │        └── cl_low ── switch (low range)
          │
          └── ctap ── peak_detector ── det ──┐
@@ -34,41 +33,87 @@ simulated output power.
                                                      ▲ clk                    ▲ en, range_hi, clk, rst_n
 ```
 
+The analog blocks and the decoupling form one drawn cell, mahos_core
+(`layout/mahos_core.tcl`, 248.5 um by 251.7 um). The pad's 150 fF and the
+control logic sit outside it, in the top level `mahos`. The decoupling holds
+the carrier's return inside the core: the load current and cl_low's current
+reach vdd through it instead of through the supply pin.
+
+![mahos_core layout](doc/mahos_core_layout.png)
+
+The picture is drawn by `layout/plot.py` from the GDS that `make layout`
+writes, and `layout/README.md` describes the floorplan, the ports and the
+supply straps.
+
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), in the
-`signoff run signoff/mahos.toml` of the CI run of 2026-12-20 on commit
-c6d5c17 (`bash .ci/run` in a fresh clone). The CI runs of 2026-12-20 on
-commits 5be3fe8 and 96e01dc gave the same figures, value for value. The Where column names the
-corner of the worst figure; the Typical column is the typical corner (tt,
-1.8 V, 27 C).
+Figures are from the CI run of 2026-12-21 on commit cef675c (`bash .ci/run`
+in a fresh clone, 804 s of wall time): `signoff run signoff/mahos_core.toml`
+ended SIGNOFF PASS and `signoff run signoff/mahos.toml` SIGNOFF OPEN. The
+Netlist column says what was simulated. "Extracted" is the drawn
+mahos_core, extracted with its parallel fingers merged, with the bench
+drivers and the logic as kit-cell SPICE (signoff labels such rows "on the
+schematic" because of those cells). "Schematic" benches instantiate the
+core's blocks and simulate their schematics with the wiring estimates of
+the synthesis input. Typical is tt, 1.8 V, 27 C; Worst names its corner.
 
-| Row | Limit | Typical | Worst | Where | Status |
-|---|---|---|---|---|---|
-| carrier_typical, bursts passed | 3 | 3 | 3 | typical | met |
-| carrier, bursts passed at every corner | 3 | 3 | 3 | all four corners | met |
-| p_high, dBm | at least -6 | -3.32 | -5.18 | slow_hot | met |
-| p_low, dBm | -18 to -10 | -13.74 | -15.44 / -12.86 | slow_hot / fast_cold | met |
-| frequency, GHz (high, low range) | 2.2 to 2.6 | 2.3996, 2.3782 | 2.2538 / 2.5429 | slow_hot low / fast_cold high | met |
-| supply_current, high range, mA | at most 10 | 6.224 | 6.224 | typical | met |
-| startup, t90 at 1.62 V, ns (high, low range) | at most 150 | 2.52, 2.75 | 3.67 | slow_hot, low range | met |
-| yield_low_voltage, start at 39.8 mV, ns, 40 samples at -40 and 125 C | at most 200 | | 3.36 | slow_hot, 125 C, sample 10 | met, 80 of 80 start |
-| efficiency (stretch), % | at least 8 | 4.16 | 4.16 | typical | unmet, in `signoff/pending` |
-| startup_1v40 (stretch), ns | at most 150 | | 5.90 | slow_cold, 1.40 V | met |
-| loopgain_low (own row) | at least 1.5 | 2.156 | 1.685 | slow_hot | met |
-| freq_pull, % (own row) | at most 0.5 | 0.214 | 0.222 | fast_cold | met |
-| ready_lead, ns (own row) | at least 0 | 62.69 | 60.13 | slow_hot | met |
-| detector_signal, mV (own row) | at least 0 | | 54.49 | slow_hot | met |
-| detector_quiet, mV, 40 samples (own row) | at least 0 | | 27.01 | fast_cold, sample 11 | met |
-| detector_offset, 3 sigma, mV (own row) | -25 to 25 | | -12.87 to 13.25 | fast_cold | met |
-| model_power, logic_bench, logic_reset, flow rows | | | | | not built yet, in `signoff/pending` |
+| Row | Limit | Typical | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| core_p_high, dBm (drawn core alone) | at least -6 | -2.87 | -5.09 | slow_hot | extracted | met |
+| carrier_typical, bursts passed | 3 | 3 | 3 | typical | extracted | met |
+| carrier, bursts passed at every corner | 3 | 3 | 1 | slow_hot | extracted | unmet, in `signoff/pending` |
+| p_high, dBm | at least -6 | -2.86 | -5.10 | slow_hot | extracted | met |
+| p_low, dBm | -18 to -10 | -14.75 | -17.18 / -13.74 | slow_hot / fast_cold | extracted | met |
+| frequency, GHz (high, low range) | 2.2 to 2.6 | 2.3659, 2.3858 | 2.2552 / 2.5123 | slow_hot high / fast_cold low | extracted | met |
+| supply_current, high range, mA | at most 10 | 6.632 | 6.632 | typical | extracted | met |
+| startup, t90 at 1.62 V, ns (high, low range) | at most 150 | 3.39, 2.61 | 3.83 | slow_hot, low range | extracted | met |
+| yield_low_voltage, start at 39.8 mV, ns, 40 samples at -40 and 125 C | at most 200 | | 4.10 | slow_hot, 125 C, sample 29 | extracted | met, 80 of 80 start |
+| efficiency (stretch), % | at least 8 | 4.33 | 4.33 | typical | extracted | unmet, in `signoff/pending` |
+| startup_1v40 (stretch), ns | at most 150 | | 6.79 | slow_cold, 1.40 V | extracted | met |
+| supply_carrier, mA (own row) | at most 1 | 0.750 | 0.750 | typical | extracted | met |
+| freq_pull, % (own row) | at most 0.5 | 0.003 | 0.003 | every corner | extracted | met |
+| ready_lead, ns (own row) | at least 0 | 63.00 | 58.83 | slow_hot | extracted | met |
+| loopgain_low (own row) | at least 1.5 | 2.255 | 1.714 | slow_hot | schematic | met |
+| detector_signal, mV (own row) | at least 0 | | 54.89 | slow_hot | schematic | met |
+| detector_quiet, mV, 40 samples (own row) | at least 0 | | 26.66 | fast_cold, sample 31 | schematic | met |
+| detector_offset, 3 sigma, mV (own row) | -25 to 25 | | -13.99 to 12.27 | fast_cold | schematic | met |
+| model_power, logic_bench, logic_reset, flow rows | | | | | | not built yet, in `signoff/pending` |
 
-In the carrier run at typical, the three bursts reach 63.4, 208.4 and
-62.6 mV at rfout, with t90 of 3.65, 3.18 and 2.75 ns after `en`; `ready`
-rises 65.2 ns after `en` in each burst and falls 0.29 ns after `en` falls.
-The synthesis's own simulation of the final embedding, at typical, gave
--3.39 dBm and -13.78 dBm at 2.399 and 2.379 GHz, where the lossy Pi
-equations predict -1.48 dBm at the load for it (`synth/embedding.report`).
+The drawn core passes the kit's KLayout DRC deck and Magic's full rules,
+and LVS matches it to `spice/mahos_core.spice` (118 devices and the 11
+ports, as signoff counts them). Its planted fault, c2 drawn at the sa-sb
+unit's size, fails LVS, and the circuit fault, leg A drawn with 18 fingers a
+row instead of 30, fails `loopgain_low` at slow_hot (1.35 against 1.5); both
+are caught in the CI run.
+
+The carrier row misses at slow_hot. There the two low-range bursts settle at
+38.97 and 38.93 mV at rfout, just under the 39.8 mV floor at which the
+carrier counts as started, while the power bench gives -17.18 dBm of
+fundamental for the same range; the high-range burst passes, and the other
+three corners pass all three bursts. `signoff/pending` gives the attempts
+so far and the next one.
+
+In the carrier run at typical, the three bursts reach 52.6, 204.1 and
+52.1 mV at rfout, with t90 of 3.44, 3.44 and 2.66 ns after `en`; `ready`
+rises 65.3 ns after `en` in each burst and falls 0.29 ns after `en` falls.
+
+The start-up bench prints the envelope's overshoot over its final amplitude
+and the time after which it stays within 1 dB of it. Every power window
+opens after that time, and a bench whose window opens earlier fails.
+
+| Corner, supply | High range overshoot, dB | High range settles, ns | Low range overshoot, dB | Low range settles, ns |
+|---|---|---|---|---|
+| typical, 1.62 V | 3.24 | 22.54 | 1.07 | 7.40 |
+| slow_hot, 1.62 V | 3.34 | 27.54 | 0.84 | 3.77 |
+| slow_cold, 1.62 V | 3.65 | 20.95 | 1.34 | 9.96 |
+| fast_cold, 1.62 V | 3.15 | 18.47 | 1.17 | 7.24 |
+| slow_cold, 1.40 V | 1.64 | 18.79 | 0.78 | 4.88 |
+
+The synthesis's own simulation of the final embedding, at typical with the
+wiring and plate fringe of the drawn core, gave -1.89 dBm and -13.63 dBm at
+2.378 and 2.403 GHz (`synth/embedding.report`); the extracted core gives
+-2.86 and -14.75 dBm. `doc/crossings.md` records the crossing corners, and
+`doc/design_review.rst` the review findings and their status.
 
 ## Use
 
@@ -78,53 +123,69 @@ You need the tools below on your PATH and the SKY130 PDK under `$PDK_ROOT`
 | Command | What it does |
 |---|---|
 | `make` | The main job: the synthesis check, the logic netlist, then the whole circuit (carrier bench) and the power bench at the typical corner, printing their figures |
-| `make test` | Continuous integration: builds everything from source, runs the tests, then `signoff run signoff/mahos.toml` whole, and prints `signoff/pending` |
-| `make synth` | The full embedding synthesis, which rewrites `synth/embedding.report` (15 to 17 minutes of wall time on two ngspice processes, 27 to 30 CPU-minutes). Two runs on 2026-12-20 gave load-pull figures that differ in the fourth digit, and final MIM values within 0.3% of each other; `make synth-check` holds the netlists to the committed report within 2% |
+| `make layout` | Draws mahos_core in Magic, writes `build/layout/mahos_core.gds` and its merged extraction `build/layout/mahos_core.spice`, and redraws `doc/mahos_core_layout.png` |
+| `make test` | Continuous integration: builds everything from source, runs the tests, draws the core, then `signoff run` on `signoff/mahos_core.toml` and `signoff/mahos.toml`, and prints `signoff/pending` |
+| `make synth` | The full embedding synthesis, which rewrites `synth/embedding.report` (about 15 minutes of wall time on four ngspice processes). `make synth-check` holds the netlists to the committed report within 2% |
+| `make crossings` | Each block's shortest bench at the four crossing corners of `bench/crossings.toml`, outside CI (about 30 CPU-minutes); the logs stay in `build/crossings` |
 | `make logic` | Synthesizes the control logic and rewrites `spice/mahos_ctrl.spice` |
 
 `signoff` is the project's sign-off command. It runs every bench at the
-corners and mismatch samples of `signoff/mahos.toml` and holds each figure to
-the specification's limit. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`, which CI prints.
+corners and mismatch samples of a configuration and holds each figure to the
+specification's limit; for the drawn core it also runs DRC, LVS and the
+extraction. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which CI prints.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| signoff | Sign-off of every specification row (installed on the machine, not part of the project) |
+| signoff | Sign-off of every specification row, DRC and LVS (installed on the machine, not part of the project) |
 | ngspice 45 | Every circuit simulation, with the PDK's combined models |
+| Magic 8.3 | Drawing mahos_core from the PDK's device generators, and its merged extraction |
+| KLayout's Python module | The layout picture |
 | Yosys with read_slang | Synthesis of the control logic to sky130_fd_sc_hd |
 | tclsh 8.6 with tcltest | Embedding synthesis, measurements and the tests |
 | GNU make, git | Build and CI |
 
 ## CPU time of each bench
 
-Wall time of each run in the CI run above, where eight single-threaded
-ngspice runs shared eight cores, from the run folders' file times; each is
-close to the run's CPU time. The bench's `minutes` in `signoff/mahos.toml`,
-the time-out of one run, is about four times its longest run.
+Time of each run in the CI run above, from the run folders' file times,
+where eight single-threaded ngspice runs shared eight cores, so each is
+close to the run's CPU time. The bench's `minutes` in the configuration is
+the time-out of one run.
 
-| Bench | Runs | Typical run | Longest run | All runs | minutes |
+| Configuration | Bench | Runs | Longest run | All runs | minutes |
 |---|---|---|---|---|---|
-| carrier | 4 | 221 s | 247 s | 878 s | 15 |
-| power | 4 | 233 s | 243 s | 946 s | 15 |
-| startup | 5 | 138 s (1.62 V) | 150 s | 700 s | 10 |
-| yield | 80 | | 64 s | 4271 s | 5 |
-| loopgain | 4 | 2 s | 2 s | 8 s | 2 |
-| detector | 41 | | 81 s | 3134 s | 6 |
+| mahos | carrier | 4 | 313 s | 18.9 min | 20 |
+| mahos | power | 4 | 229 s | 14.4 min | 15 |
+| mahos | startup | 5 | 109 s | 8.8 min | 10 |
+| mahos | yield | 80 | 8 s | 9.4 min | 5 |
+| mahos | detector | 1 | 95 s | 1.6 min | 6 |
+| mahos | detector_quiet | 40 | 21 s | 12.4 min | 2 |
+| mahos | loopgain | 4 | 2 s | 0.1 min | 2 |
+| mahos | fault leg_a_fingers (loopgain) | 4 | 2 s | 0.1 min | |
+| mahos_core | core | 3 | 42 s | 2.0 min | 10 |
+| mahos_core | DRC, LVS, extraction | | 68 s | 2.5 min | |
+| mahos_core | fault c2_size (layout and LVS) | 1 | 82 s | 1.4 min | |
 
-The whole CI run took 1348 s of wall time, of which `signoff run` took
-1336 s.
+The benches and checks add up to about 72 CPU-minutes, against the
+120-minute budget. The whole CI run, with the layout, the synthesis check
+and the tests, took 804 s of wall time. The first landing's signoff run took
+166 CPU-minutes on the schematic alone; the quiet detector samples now run
+without the carrier ramp, the yield run stops after 40 ns once a start is
+shown, the power and start-up bursts are 150 ns, and the extracted core
+merges parallel fingers, which leaves 81 devices instead of 1586.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| spice/ | One subcircuit per block, and the top level `mahos` |
-| bench/ | ngspice testbenches, their Tcl measurements, the coil model and the bench drivers |
-| synth/ | Embedding synthesis and its report |
+| spice/ | One subcircuit per block, the drawn core `mahos_core` and the top level `mahos` |
+| layout/ | The drawing script of mahos_core, its merged extraction and picture scripts |
+| bench/ | ngspice testbenches, their Tcl measurements, the coil model, the bench drivers and the crossings configuration |
+| synth/ | Embedding synthesis, its input of wiring estimates and its report |
 | rtl/ | Control logic and its netlist generator |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| tests/ | Tests of the solver and the measurements, with their input cases |
-| doc/ | The design review table and the design failures met |
+| signoff/ | The sign-off configurations, the locked limits and the pending list |
+| tests/ | Tests of the solver and the measurements, with their input cases, and the planted faults |
+| doc/ | The design review table, the design failures met, the crossings and the layout picture |

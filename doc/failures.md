@@ -60,4 +60,4 @@ The first drawing lowered the carrier 4.6% at typical (2.4315 against 2.3194 GHz
 With the embedding synthesized against the extraction and leg A at 2.6 mA, the extracted core gave p_low of -18.00 dBm and p_high of -5.93 dBm at slow_hot, on both limits, while fast_cold gave -14.57 and -2.87 dBm (power bench, extracted, 2026-12-21). The low range spreads 3.4 dB over the corners because at slow_hot its loop gain (1.6) leaves it only just above its start. Fix: leg A at 3.0 mA, with the embedding synthesized again for it.
 
 ## Low range under the carrier bench's floor at slow_hot
-On the extracted core with leg A at 3.0 mA, the carrier bench's two low-range bursts settle at 38.97 and 38.93 mV at rfout at slow_hot, under the 39.8 mV floor (-18 dBm into 50 ohm) below which the measurement counts the carrier as not started, so only the high-range burst passes (CI run of 2026-12-21 on commit e83cfdf). The power bench gives -17.18 dBm of fundamental for the same range and corner, which is 43.8 mV peak, so the low range's waveform is flattened by about 1 dB. Driving the range switch's gate from a buf_4 instead of the logic's inv_1 gave 38.97 mV, no change. Not fixed yet: it stays in the pending list, and the next attempt is leg A at 3.5 mA with the embedding synthesized again.
+On the extracted core with leg A at 3.0 mA, the carrier bench's two low-range bursts settle at 38.97 and 38.93 mV at rfout at slow_hot, under the 39.8 mV floor (-18 dBm into 50 ohm) below which the measurement counts the carrier as not started, so only the high-range burst passes (CI run of 2026-12-21 on commit e83cfdf). The power bench gives -17.18 dBm of fundamental for the same range and corner, which is 43.8 mV peak, so the low range's waveform is flattened by about 1 dB. Driving the range switch's gate from a buf_4 instead of the logic's inv_1 gave 38.97 mV, no change. Not fixed yet: it stays in the pending list. The next attempt is leg A at 3.5 mA with the embedding synthesized again. Its mirror was drawn with 35 fingers a side a row and passed DRC and LVS, but its synthesis had reached 6 of 24 swarm iterations when this work stopped, so neither is in the design.
