@@ -62,4 +62,4 @@ The merged extraction puts the parasitic capacitance of the tank nets here:
 | rfout to vss and vdd | 48 |
 | cl_low's bottom plates (lowsw) to vss | 171 |
 
-The core bench (`bench/core.sp`) compares the schematic with the merged extraction at the tank. Its figures for this drawing are not yet recorded.
+The core bench (`bench/core.sp`) simulates the merged extraction alone in the high range. In the CI run of 2026-12-21 on commit cef675c it gave -2.87 dBm at 2.3666 GHz at typical, -5.09 dBm at slow_hot and -2.26 dBm at fast_cold, against the -6 dBm of `core_p_high`.
