@@ -50,8 +50,8 @@ supply straps.
 Figures are from the CI run of 2026-12-21 on commit cef675c (`bash .ci/run`
 in a fresh clone, 804 s of wall time): `signoff run signoff/mahos_core.toml`
 ended SIGNOFF PASS and `signoff run signoff/mahos.toml` SIGNOFF OPEN. A
-second CI run on commit d8beb81, which changed only documents and two
-bench time-outs, ended the same way in 676 s. The
+second CI run on commit d8beb81, which changed only documents, comments
+and the carrier bench's time-out, ended the same way in 676 s. The
 Netlist column says what was simulated. "Extracted" is the drawn
 mahos_core, extracted with its parallel fingers merged, with the bench
 drivers and the logic as kit-cell SPICE (signoff labels such rows "on the
