@@ -241,8 +241,9 @@ Review of plan revision 3
      - High
      - Gates of 2 um (about 0.1 ohm of channel), fixed in the schematic so
        that LVS holds them; no damping is claimed from the channel. The
-       package resonance near 0.7 GHz is left undamped, because an enable
-       edge rings it by about 12 mV for 5 ns. Return straps are drawn wide
+       package resonance near 0.7 GHz is left undamped, because a hand
+       estimate puts an enable edge's ring at about 12 mV (6 mA into
+       2 ohm), decaying in about 5 ns; no bench measures it. Return straps are drawn wide
        and their resistance is stated in ``layout/README.md``.
      - LVS of the decoupling's gate length; ``supply_carrier``. Met: 2 um gates in ``spice/mahos_core.spice`` and in the drawing, LVS passes, and ``supply_carrier`` is at most 0.750 mA in the CI run of 2026-12-21 on commit cef675c. The straps' resistance, 0.5 to 1.6 ohm on each path, is stated in ``layout/README.md``.
    * - G2
