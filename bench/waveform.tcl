@@ -183,19 +183,10 @@ proc waveform::settle_time {time values tedge tend fraction floor} {
         error "waveform: fraction must lie in (0, 1], got $fraction"
     }
     set cycles [envelope $time $values $tedge $tend]
-    set tail [expr {$tend - 0.1 * ($tend - $tedge)}]
-    set sum 0.0
-    set count 0
-    foreach cycle $cycles {
-        if {[lindex $cycle 0] >= $tail} {
-            set sum [expr {$sum + [lindex $cycle 1]}]
-            incr count
-        }
-    }
-    if {$count == 0} {
+    set final [EnvelopeMean $cycles [expr {$tend - 0.1 * ($tend - $tedge)}] $tend]
+    if {$final eq ""} {
         error "waveform: no whole cycle in the last tenth of $tedge..$tend, so the carrier has not started"
     }
-    set final [expr {$sum / $count}]
     if {$final < $floor} {
         error "waveform: final amplitude $final is below the floor $floor, so the carrier has not started"
     }

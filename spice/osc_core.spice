@@ -3,7 +3,7 @@
 .subckt osc_core coil sa sb vdd vss
 
 * Segment A carries the whole c1/c2 divider and runs alone in the low range,
-* on its 2.6 mA leg. W = 160 um in 5 um fingers, drawn as two-finger units
+* on its 3.0 mA leg. W = 160 um in 5 um fingers, drawn as two-finger units
 * interleaved with segment B's (A B A repeated) on shared drain stripes, so
 * each segment's drain area takes half of every stripe it shares.
 xma vdd coil sa vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=24.65 as=23.2 pd=179.86 ps=169.28

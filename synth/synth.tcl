@@ -52,7 +52,7 @@ foreach cell {osc_core cap_match peak_detector mahos_core} {
 }
 
 # Gate load of the high range over the low range's, set by cl_low. The
-# low range runs leg A alone at 2.6 mA, so only a light load keeps its
+# low range runs leg A alone, so only a light load keeps its
 # power near -14 dBm, and the light load also raises its loop gain.
 set low_ratio 10.0
 
