@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/mahos.toml
 CORE_CONFIG := signoff/mahos_core.toml
 
-.PHONY: all synth synth-check logic logic-check layout unit test typical crossings clean
+.PHONY: all synth synth-check logic logic-check layout flow model-params datasheet unit test typical crossings clean
 
 # Synthesis check, logic netlist and the whole circuit at typical
 all: synth-check logic-check
@@ -42,12 +42,38 @@ layout:
 	cd build/layout && $(MAGIC) ../../layout/extract.tcl mahos_core.gds mahos_core.spice
 	$(PYTHON_EXE) layout/plot.py build/layout/mahos_core.gds doc/mahos_core_layout.png
 
+# Control logic through the stock OpenROAD flow, rerun when the RTL or flow/ changes
+FLOW_STAMP := build/flow/flow.stamp
+flow: $(FLOW_STAMP)
+$(FLOW_STAMP): rtl/mahos_ctrl.sv $(wildcard flow/*)
+	$(TCLSH) flow/run.tcl
+
+# The model's parameter file of every corner, from the model bench's runs of
+# the extracted core (needs build/layout from make layout)
+MODEL_CORNERS := typical slow_hot slow_cold fast_cold
+model-params:
+	$(SIGNOFF) sim $(CONFIG) model
+	for corner in $(MODEL_CORNERS); do \
+		cp build/signoff/mahos.sim.model/spec/model/$$corner/params.txt model/params/$$corner.txt || exit 1; \
+	done
+
+# Datasheet tables and plots from a signoff run, outside CI. The run's date
+# and commit come from RUN_DATE and RUN_COMMIT, or from MAHOS_RUN_DATE and
+# MAHOS_RUN_COMMIT in the environment.
+DATASHEET_PYTHON ?= /usr/bin/python3
+RUN_DIR ?= build/signoff/mahos
+CORE_RUN_DIR ?= build/signoff/mahos_core
+RUN_DATE ?= $(MAHOS_RUN_DATE)
+RUN_COMMIT ?= $(MAHOS_RUN_COMMIT)
+datasheet:
+	$(DATASHEET_PYTHON) doc/datasheet.py $(RUN_DIR) $(CORE_RUN_DIR) --date "$(RUN_DATE)" --commit "$(RUN_COMMIT)"
+
 unit:
 	$(TCLSH) tests/all.tcl
 
 # Continuous integration: everything from source, the tests, then sign-off
 # of the drawn core and of the whole
-test: synth-check logic-check unit layout
+test: synth-check logic-check unit layout flow
 	status=0; \
 	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \

@@ -40,7 +40,8 @@ proc power::burst {data edge {settings {}}} {
         current $current \
         supply $supplyWatts \
         supply_carrier [waveform::fundamental $time $supply $frequency $t0 $t1] \
-        settle [dict get $settling settle]]
+        settle [dict get $settling settle] \
+        overshoot_db [dict get $settling overshoot_db]]
 }
 
 # Rising enable edges of a run

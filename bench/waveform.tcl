@@ -8,8 +8,9 @@ namespace eval waveform {
     variable settleBandDb 1.0
 }
 
-# Read a wrdata file written with wr_singlescale and wr_vecnames
-proc waveform::load {file} {
+# Read a wrdata file written with wr_singlescale and wr_vecnames, whose
+# first column is SCALE (time, or frequency for an ac run)
+proc waveform::load {file {scale time}} {
     if {![file readable $file]} {
         error "waveform: cannot read $file"
     }
@@ -26,8 +27,8 @@ proc waveform::load {file} {
     }
 
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        error "waveform: $file does not start with a time column (found '[lindex $names 0]')"
+    if {[lindex $names 0] ne $scale} {
+        error "waveform: $file does not start with a $scale column (found '[lindex $names 0]')"
     }
     if {[llength [lsort -unique $names]] != [llength $names]} {
         error "waveform: $file repeats a column name"
@@ -52,7 +53,7 @@ proc waveform::load {file} {
 
     set result [dict create]
     foreach name $names {dict set result $name $columns($name)}
-    CheckTime [dict get $result time]
+    CheckTime [dict get $result $scale]
     return $result
 }
 
@@ -419,9 +420,16 @@ proc waveform::Window {time values t0 t1} {
 }
 
 # Peak amplitude at OMEGA over START..STOP
+proc waveform::Fourier {time values omega start stop} {
+    lassign [Phasor $time $values $omega $start $stop] real imaginary
+    return [expr {hypot($real, $imaginary)}]
+}
+
+# Complex amplitude at OMEGA over START..STOP, as {real imaginary}, with
+# x(t) = real * cos(OMEGA (t - START)) - imaginary * sin(OMEGA (t - START))
 #
 # Treats the samples as piecewise linear, which is exact for any time step.
-proc waveform::Fourier {time values omega start stop} {
+proc waveform::Phasor {time values omega start stop} {
     set cosine 0.0
     set sine 0.0
     set n [llength $time]
@@ -443,7 +451,8 @@ proc waveform::Fourier {time values omega start stop} {
         set sine [expr {$sine - ($v2 * cos($x2) - $v1 * cos($x1)) / $omega
                         + $slope * (sin($x2) - sin($x1)) / ($omega * $omega)}]
     }
-    return [expr {2.0 * hypot($cosine, $sine) / ($stop - $start)}]
+    set scale [expr {2.0 / ($stop - $start)}]
+    return [list [expr {$scale * $cosine}] [expr {-$scale * $sine}]]
 }
 
 # Mean amplitude of the envelope cycles centred in T0..T1, or {} if none

@@ -1,0 +1,21 @@
+* Model bench: the transistor core in each range
+
+* core with its coil, pad and 50 ohm load
+xcore vdd 0 iref on_a on_b low_on hold_rst clk coil rfout cmp mahos_core
+xcoil coil vdd coil_model
+rload rfout 0 50
+* rfout pad, capacitance estimate
+cpad rfout 0 150f
+
+* high range burst, then low range, with 200 ps edges
+ven en_src 0 pwl(0 0 2n 0 2.2n {vdd} 152n {vdd} 152.2n 0 162n 0 162.2n {vdd})
+vrange range_src 0 pwl(0 {vdd} 156n {vdd} 156.2n 0)
+vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rfout) i(vsup) v(vbat) v(en_pad)
+tran 5p 312n 0 5p
+wrdata core.txt v(rfout) i(vsup) v(vbat) v(en_pad)
+.endc

@@ -61,3 +61,18 @@ With the embedding synthesized against the extraction and leg A at 2.6 mA, the e
 
 ## Low range under the carrier bench's floor at slow_hot
 On the extracted core with leg A at 3.0 mA, the carrier bench's two low-range bursts settle at 38.97 and 38.93 mV at rfout at slow_hot, under the 39.8 mV floor (-18 dBm into 50 ohm) below which the measurement counts the carrier as not started, so only the high-range burst passes (CI run of 2026-12-21 on commit e83cfdf). The power bench gives -17.18 dBm of fundamental for the same range and corner, which is 43.8 mV peak, so the low range's waveform is flattened by about 1 dB. Driving the range switch's gate from a buf_4 instead of the logic's inv_1 gave 38.97 mV, no change. Not fixed yet: it stays in the pending list. The next attempt is leg A at 3.5 mA with the embedding synthesized again. Its mirror was drawn with 35 fingers a side a row and passed DRC and LVS, but its synthesis had reached 6 of 24 swarm iterations when this work stopped, so neither is in the design.
+
+## Detector hold carried over in the model bench
+The model bench's first driven run took the comparator's trip point in the low range after driving the high range, with en low for 4 ns in between. Every decision of the low range came out high, down to 0.05 V at the gate, because the detector's hold fell more slowly from the high range's amplitude than a level lasted (model bench, typical, extracted). Fix: the low range runs first, from a detector that en has held clear for 20 ns.
+
+## Trip point below the first level at fast_cold
+At fast_cold the comparator decided high at the first level of 0.05 V, so the bench found no trip point. Fix: the low range's fine levels start at 0.02 V. The trip point now lies between 0.02 and 0.04 V at fast_cold and between 0.1 and 0.13 V at slow_hot.
+
+## Model's frequency outside its tank table
+At fast_cold the model found no susceptance zero in the tank table of 2.0 to 2.8 GHz. The core's susceptance at small amplitude is about -4 mS, which moves the small-signal zero above 2.8 GHz, and the model first solved the frequency at zero amplitude. Fix: the tank table spans 1.8 to 3.2 GHz, and the model solves the amplitude with the frequency found afresh at each amplitude.
+
+## Leg currents at rest above their design
+With the gate held still, leg A drew 3.35 mA and leg B 3.74 mA at typical instead of 3.0 and 3.5 mA, so the first model's high-range current was 7.26 mA against 6.63 mA on the transistors. The source node sits higher without a carrier, which gives the mirror's outputs more drain voltage. Fix: the model takes the legs' current from each driven level, against gate amplitude, and gives 6.63 mA.
+
+## Sine-driven describing function under the oscillator's power
+In the first model bench run on all four corners the model's high range lay 0.57 to 0.80 dB under the transistors (p_error_db 0.69 at typical, 0.80 at slow_cold), and its p_high at slow_hot was -5.87 dBm against -5.11 dBm on the transistors. The oscillator's gate carries 8% of second harmonic (66 mV with 0.81 V of fundamental, typical), while the sine drive holds the gate free of it, and the core then gives less negative conductance, so the model's gate settled at 0.75 V instead of 0.81 V. A series trap and a parallel trap between the source and the gate, meant to leave the second harmonic free, let the core oscillate on its own beside the drive. Fix: a second driven run adds to each level the second harmonic that the passive gate network would carry from the core's second-harmonic current of the first run. The error at typical fell to 0.06 dB.

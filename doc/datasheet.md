@@ -1,0 +1,373 @@
+# Mahos datasheet
+
+Mahos is a 2.4 GHz on-off-keyed carrier oscillator for SKY130. It drives the
+50 ohm feedback channel of an isolated gate driver across an on-package
+transformer and delivers at least -6 dBm in its high range. `en` keys the
+carrier directly, `range_hi` selects one of two output ranges, and `ready`
+tells you that the carrier is up. It runs from 1.62 to 1.98 V between -40
+and 125 C with no trimming.
+
+The core is a single nfet_01v8 in a common-drain Colpitts with a lossy Pi
+embedding and the load at the gate. The device is split into two segments,
+each with its own tail leg. Leg A runs in both ranges and leg B in the high
+range only. A capacitive transformer in cap_mim_m3_1 matches the gate to
+50 ohm at `rfout`, and in the low range a switched MIM shunt at `rfout`
+lightens the gate load. A diode peak detector on a tap of the gate and a
+latched comparator, clocked by `clk`, tell the control logic whether the
+carrier is present.
+
+## Block diagram
+
+```
+ vdd ──┬───────────┬────────────────────┬──────────── drains of MA, MB
+       │ coil      │ c2                 │ decoupling, 131 pF
+       │ Q = 10    │                    │ (MOS under MIM, to vss)
+ coil ─┴─┬── c1 ───┴── sa ◄── leg A ◄──┐
+         │             │               │
+         │        sa–sb MIM            │   tail_mirror ◄── iref
+         │             │               │
+         │             sb ◄── leg B ◄──┘   (leg B and its range trim
+         │                                  in the high range only)
+         │
+         ├── cc ──┬── rfout ── pad ── 50 ohm
+         │        └── cl_low ── switch (low range)
+         │
+         └── ctap ── peak_detector ── det ──┐
+                          replica ── ref ───┴── latch_comparator ── cmp ── mahos_ctrl ── ready
+                                                     ▲ clk                    ▲ en, range_hi, clk, rst_n
+```
+
+The analog blocks and the decoupling form the drawn cell mahos_core. The top
+level `mahos` adds the control logic `mahos_ctrl` and the 150 fF estimate of
+the `rfout` pad. The coil is off chip.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V. The coil's far end returns here |
+| vss | supply | Ground and the only substrate tie |
+| en | input | Keys the carrier, high for on |
+| range_hi | input | High for the high range, low for the low range |
+| clk | input | Detector and control clock, 50 MHz |
+| rst_n | input | Asynchronous reset of the control logic, active low |
+| iref | input | Reference current of 100 uA into the pin |
+| coil | analog | Gate end of the coil, 2.642 nH with Q = 10 at 2.4 GHz, whose other end goes to vdd |
+| rfout | output | Carrier into the 50 ohm channel |
+| ready | output | High while the carrier is up |
+
+The logic inputs swing between vss and vdd. Every bench drives them through
+100 ohm and two kit inverters, feeds the supply through 0.2 ohm and 0.5 nH,
+takes `iref` from a 100 uA source at the supply, and loads `rfout` with
+50 ohm.
+
+## Operation
+
+### Keying the carrier
+
+You key the carrier with `en`. `en` switches leg A on directly, and leg B
+with it when `range_hi` is high, so the enable edge is never resampled by the
+clock. The carrier reaches 90% of its final amplitude a few nanoseconds
+after `en` rises (the t90 rows below). When `en` falls, both legs switch off
+and the detector's hold node is reset.
+
+### Selecting the range
+
+| range_hi | Legs | rfout shunt | Output power |
+|---|---|---|---|
+| 1 | A and B, with the range trim | off | -6 dBm or more |
+| 0 | A | on | -18 to -10 dBm |
+
+Change `range_hi` only while `en` is low. Every bench changes it between
+bursts, and a change during a burst has not been simulated.
+
+### Carrier ready
+
+The comparator decides once per clock period whether the detector's output
+is above its threshold, which a replica of the detector sets from `iref`. The
+control logic captures each decision on the falling edge of `clk`, half a
+period away from the comparator's own change. `ready` rises after two
+consecutive high decisions, and decisions count only once `en` has been
+high for two rising edges. `ready` therefore rises on the fourth rising edge
+of `clk` after `en` at the earliest (60 to 80 ns at 50 MHz). Two
+consecutive low decisions clear it.
+
+While `en` is low, the decision history, the count of edges since `en` and
+`ready` itself are held clear. `ready` therefore falls as soon as `en`
+falls, and it never carries over from one burst into the next, however short
+the gap.
+
+<!-- generated ready: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core, edit the script instead -->
+In the carrier bench of the CI run of 2026-12-21 on commit 6cc3b59, `ready` rose 65.2 to 65.6 ns after `en` and fell 0.20 to 0.47 ns after `en` fell, over 12 bursts at 4 corners.
+<!-- end of generated ready -->
+
+### Reset and clock
+
+`rst_n` low clears the control logic and holds `ready` low. It does not
+touch the keying path, so the carrier follows `en` even during reset. With
+`clk` stopped, no decision is made. `ready` then cannot rise, and it keeps
+its state until `en` falls, while the carrier still follows `en`.
+
+## Electrical characteristics
+
+Typical is the tt process at 1.8 V and 27 C. Each row is judged at the
+corners below unless its conditions name others.
+
+| Corner | Process | Supply, V | Temperature, C | Resistors and capacitors |
+|---|---|---|---|---|
+| typical | tt | 1.8 | 27 | typical |
+| slow_hot | ss | 1.62 | 125 | high |
+| slow_cold | ss | 1.62 | -40 | high |
+| fast_cold | ff | 1.98 | -40 | low |
+
+The Source column gives what was simulated. "Extracted" is the drawn
+mahos_core, extracted with its parallel fingers merged, which every
+transistor bench simulates except three. The loopgain, detector and
+detector_quiet benches instantiate the core's blocks and simulate their
+schematics with the wiring estimates of the synthesis input, so their rows
+read "schematic". The source is taken from the bench that made the row.
+signoff's own netlist column reads "schematic" for every row, because the
+kit's logic cells in the benches are schematics. "Model" rows come from the
+real-number model below.
+
+A row that reads "unmet" missed its limit in that run, and `signoff/pending`
+gives its reason and the attempts made so far. A stretch row gates nothing
+but is printed all the same. A row that reads "not measured" had no bench
+in that run, and it too is listed in `signoff/pending`.
+
+<!-- generated electrical: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core, edit the script instead -->
+Figures are from the CI run of 2026-12-21 on commit 6cc3b59.
+
+Rows of the specification:
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Output power, high range, mahos_core alone | typical, slow_hot, fast_cold | -5.09 | -2.87 | -2.26 | at least -6 | dBm | extracted | met |
+| Whole circuit, bursts passed | typical | 3 | 3 | 3 | at least 3 |  | extracted | met |
+| Whole circuit, bursts passed | every corner | 1 | 3 | 3 | at least 3 |  | extracted | unmet, in signoff/pending |
+| Output power, high range | every corner | -5.10 | -2.86 | -2.25 | at least -6 | dBm | extracted | met |
+| Output power, low range | every corner | -17.18 | -14.75 | -13.74 | -18 to -10 | dBm | extracted | met |
+| Start-up to 90% amplitude | high range, every corner, 1.62 V | 2.36 | 3.39 | 3.52 | at most 150 | ns | extracted | met |
+| Start-up to 90% amplitude | low range, every corner, 1.62 V | 2.01 | 2.61 | 3.83 | at most 150 | ns | extracted | met |
+| Low-range start to 39.8 mV | slow_hot, 1.62 V, -40 and 125 C, 40 samples | 2.88 |  | 4.10 | at most 200 | ns | extracted | met |
+| Carrier frequency | high range, every corner | 2.2552 | 2.3659 | 2.4967 | 2.2 to 2.6 | GHz | extracted | met |
+| Carrier frequency | low range, every corner | 2.2728 | 2.3858 | 2.5123 | 2.2 to 2.6 | GHz | extracted | met |
+| Supply current, high range | typical | 6.632 | 6.632 | 6.632 | at most 10 | mA | extracted | met |
+| Model output power error, worse range | every corner |  |  |  | at most 1 | dB |  | not measured, in signoff/pending |
+| DC-to-RF efficiency, high range | typical | 4.33 | 4.33 | 4.33 | at least 8 | % | extracted | unmet, stretch row, in signoff/pending |
+| Start-up to 90% amplitude | high range, slow_cold, 1.4 V | 6.79 |  | 6.79 | at most 150 | ns | extracted | met, stretch row |
+| Start-up to 90% amplitude | low range, slow_cold, 1.4 V | 4.92 |  | 4.92 | at most 150 | ns | extracted | met, stretch row |
+| Logic bench, failed checks | typical |  |  |  | at most 0 |  |  | not measured, in signoff/pending |
+| Reset test, unknown outputs | typical |  |  |  | at most 0 |  |  | not measured, in signoff/pending |
+| Routed logic, violations | typical |  |  |  | at most 0 |  |  | not measured, in signoff/pending |
+| Routed logic, worst slack at the slow corner | typical |  |  |  | at least 0 | ns |  | not measured, in signoff/pending |
+| Routed logic, worst slack at the fast corner | typical |  |  |  | at least 0 | ns |  | not measured, in signoff/pending |
+
+The project's own rows:
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Small-signal loop gain, low range | every corner | 1.714 | 2.255 | 2.906 | at least 1.5 |  | schematic | met |
+| Frequency pull, supply inductance doubled | every corner | 0.003 | 0.003 | 0.003 | at most 0.5 | % | extracted | met |
+| Carrier current in the supply inductance | every corner | 0.673 | 0.750 | 0.750 | at most 1 | mA | extracted | met |
+| ready rise after half amplitude | every corner | 58.83 | 63.01 | 64.26 | at least 0 | ns | extracted | met |
+| Detector margin, weakest carrier | slow_hot | 54.89 |  | 54.89 | at least 0 | mV | schematic | met |
+| Missed decisions, weakest carrier | slow_hot | 0 |  | 0 | at most 0 |  | schematic | met |
+| Detector margin, no carrier | fast_cold, 40 samples | 26.66 |  | 44.98 | at least 0 | mV | schematic | met |
+| False decisions, no carrier | fast_cold, 40 samples | 0 |  | 0 | at most 0 |  | schematic | met |
+| Detector offset, 3 sigma | fast_cold, 3 sigma of 40 samples | -13.99 |  | 12.27 | -25 to 25 | mV | schematic | met |
+
+Unmet rows:
+
+- The row `carrier` is unmet: 1 at slow_hot, against at least 3, listed in `signoff/pending`.
+- The stretch row `efficiency` is unmet: 4.33 % at typical, against at least 8, listed in `signoff/pending`.
+
+Not measured in this run: `model_power`, `logic_bench`, `logic_reset`, `flow_violations`, `slack_slow`, `slack_fast`.
+<!-- end of generated electrical -->
+
+![Output power over the corners](datasheet_power.png)
+
+![Carrier frequency over the corners](datasheet_frequency.png)
+
+![Supply current over the corners](datasheet_current.png)
+
+The supply current is the mean current from the supply in the high range
+with the carrier running, including the 100 uA of `iref`. The power bench
+prints it at every corner, and the specification holds it at typical only.
+
+## Start-up envelope
+
+After `en` rises the envelope grows from the enable kick at the
+small-signal rate, overshoots its final amplitude and settles. The high range
+overshoots by a few dB and takes tens of nanoseconds to stay within 1 dB of
+its final amplitude, while the low range overshoots far less. A receiver
+that measures power early in a burst will see this overshoot. Every power
+figure in this datasheet is measured over a window that opens 90 ns after
+`en`, and a bench whose window opens before the envelope has settled fails.
+
+<!-- generated startup: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core, edit the script instead -->
+Figures are from the startup bench in the CI run of 2026-12-21 on commit 6cc3b59.
+
+| Corner | Supply, V | Range | Final amplitude at rfout, mV | t90, ns | Overshoot, dB | Settles within 1 dB, ns |
+|---|---|---|---|---|---|---|
+| typical | 1.62 | high | 217.91 | 3.39 | 3.24 | 22.54 |
+| typical | 1.62 | low | 55.30 | 2.61 | 1.07 | 7.40 |
+| slow_hot | 1.62 | high | 177.87 | 3.52 | 3.34 | 27.54 |
+| slow_hot | 1.62 | low | 44.03 | 3.83 | 0.84 | 3.77 |
+| slow_cold | 1.62 | high | 205.90 | 3.47 | 3.65 | 20.95 |
+| slow_cold | 1.62 | low | 51.82 | 2.73 | 1.34 | 9.96 |
+| slow_cold | 1.40 | high | 167.78 | 6.79 | 1.64 | 18.79 |
+| slow_cold | 1.40 | low | 42.29 | 4.92 | 0.78 | 4.88 |
+| fast_cold | 1.62 | high | 231.06 | 2.36 | 3.15 | 18.47 |
+| fast_cold | 1.62 | low | 61.14 | 2.01 | 1.17 | 7.24 |
+<!-- end of generated startup -->
+
+![Start-up envelope at typical, 1.62 V](datasheet_startup.png)
+
+## Real-number model
+
+`model/mahos_model.sv` models Mahos for chip simulation in SystemVerilog
+with real-valued ports, and it is the place for records too long for the
+transistors, such as OOK patterns and supply sweeps. Its outputs are
+envelopes, not RF waveforms. `rfout` is the carrier's peak amplitude, so
+the output power into 50 ohm is rfout² / 100 W. The model contains
+`rtl/mahos_ctrl.sv` itself (instance `ctrl`), so `ready` follows the same
+logic as the synthesized netlist. The detector and the
+comparator are modelled as one decision at each rising edge of `clk`
+against the detector's threshold.
+
+| Port | Type | Function |
+|---|---|---|
+| PARAMS | parameter | Parameter file of one corner, default `model/params/typical.txt` |
+| vdd | input real | Supply, V |
+| iref | input real | Reference current, A (100 uA nominal) |
+| en | input logic | Keys the carrier |
+| range_hi | input logic | 1 for the high range, 0 for the low range |
+| clk | input logic | 50 MHz detector clock |
+| rst_n | input logic | Reset of the control logic, active low |
+| coil | output real | Carrier amplitude at the gate, V peak |
+| rfout | output real | Carrier amplitude at rfout into 50 ohm, V peak |
+| freq | output real | Carrier frequency, Hz, 0 with the carrier off |
+| idd | output real | Supply current, A |
+| ready | output logic | Carrier-ready flag from mahos_ctrl |
+
+The gate amplitude is where the core's large-signal conductance (its
+describing function) equals the tank's conductance in the selected range.
+Output power is that amplitude times the tank's gate-to-rfout ratio, into
+50 ohm. The frequency is where the gate's susceptance crosses zero. After
+`en` rises, the envelope grows at the small-signal rate (the net
+conductance over the slope of the gate's susceptance) from the enable kick
+to the final amplitude, overshoots, and settles within 1 dB at the time
+that the transistor bursts show. After `en` falls, it decays at the tank's
+own rate. The current is the sum of the reference, detector and comparator
+current and the legs' current at the present amplitude, scaled with `iref`.
+
+The parameter file of a corner holds these tables, all from runs at the
+ports of the extracted core with the coil model, the 150 fF pad and 50 ohm:
+
+| Entry | Source |
+|---|---|
+| tank | ac run at `coil` with both tails off, in each range: gate conductance, susceptance and rfout-to-gate ratio from 1.8 to 3.2 GHz |
+| core | Driven gate with the tails on, in steps of amplitude from 0.02 to 1.6 V, less the tank: conductance and susceptance at the tank's resonance, and the legs' supply current |
+| current_off | Supply current with `en` low |
+| threshold | Gate amplitude midway between the last low and the first high decision of the comparator, on levels 0.02 to 0.3 V apart by 0.02 to 0.1 V |
+| envelope | Enable kick, overshoot and settling time of the transistor bursts that the model is compared with |
+
+The core's describing function is taken in two driven runs. The first
+drives a sine. The second adds to each level the second harmonic that the
+passive gate network would carry from the core's second-harmonic current of
+the first run, because the running oscillator's gate carries about 8% of
+second harmonic and the core gives more negative conductance with it. The
+model's power comes only from these tables, never from the transistor
+bursts, which supply only the envelope's shape.
+
+Note that a parameter file holds one supply and temperature. The model
+warns when `vdd` differs from its file's supply but does not follow it, so
+you take the file of the nearest corner, or make one with the model bench
+at your supply. The core's susceptance is taken at the drive frequency
+only, so the model's frequency is good to about 0.5%.
+
+`make model-params` writes the parameter files to `model/params/CORNER.txt`
+(typical, slow_hot, slow_cold and fast_cold). You pick a corner with
+`PARAMS`:
+
+```systemverilog
+mahos_model #(.PARAMS("model/params/slow_hot.txt")) oscillator (
+    .vdd(vdd), .iref(iref), .en(en), .range_hi(range_hi), .clk(clk), .rst_n(rst_n),
+    .coil(coil), .rfout(rfout), .freq(freq), .idd(idd), .ready(ready));
+```
+
+Compile it with Icarus Verilog together with the control logic and your
+testbench:
+
+```
+iverilog -g2012 model/mahos_model.sv rtl/mahos_ctrl.sv your_bench.sv
+```
+
+The model bench compares the model with the extracted core in each range at
+every corner. Its rows are `model_power` (the larger of the two ranges'
+errors on output power, at most 1 dB) and the model's own figures, `model_p_high`, `model_p_low` and
+`model_current`, which are held to the limits of p_high, p_low and the
+supply current. The own figures make a circuit fault that moves the model,
+such as a wrong finger count in a leg, fail a row, because the error row
+alone follows the faulty circuit. Each of these rows appears in the
+electrical table once the configuration carries it, and reads "not
+measured" until the model bench has run.
+
+## Control logic
+
+`mahos_ctrl` (`rtl/mahos_ctrl.sv`) is synthesized to sky130_fd_sc_hd cells
+with Yosys, and the carrier bench simulates that netlist as kit-cell SPICE
+around the extracted core. The stock OpenROAD flow (`flow/`) places and
+routes its own netlist, which buffers the outputs for the switches' gate
+loads, and the logic bench simulates both the RTL and that routed netlist. It drives the core as follows.
+
+| Signal | Logic | Function |
+|---|---|---|
+| on_a | en | Leg A |
+| on_b | en and range_hi | Leg B and the range trim |
+| low_on | not range_hi | rfout shunt of the low range |
+| hold_rst | not en | Resets the detector's hold node |
+| ready | registered | Carrier ready, as in Operation |
+
+The control logic is checked by a self-checking Icarus testbench around
+the model (`logic_bench`), a reset test in Icarus that fails on any unknown
+output (`logic_reset`), and the kit's stock OpenROAD flow at 50 MHz, which
+must route it with no violation (`flow_violations`) and leave no negative
+slack at the slow and fast corners with a 5% derate (`slack_slow`,
+`slack_fast`). These rows read "not measured" in the electrical table until
+the logic bench and the flow have run.
+
+## Layout
+
+mahos_core is drawn in Magic from the kit's device generators and measures
+248.5 um by 251.7 um. The RF cluster sits in the middle, the tail mirror
+below it, the detector and comparator below the mirror, and the decoupling
+(131 pF of MOS capacitors under MIM) fills the top. The `coil` and `rfout`
+ports are on metal 4 on the left side, vdd is a metal 4 strap on the right
+and vss a metal 5 strap on the left. The control logic and the pad sit
+outside the cell, in the top level.
+
+![mahos_core layout](mahos_core_layout.png)
+
+<!-- generated layout: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core, edit the script instead -->
+Checks of mahos_core in the CI run of 2026-12-21 on commit 6cc3b59: DRC pass, LVS pass, extraction pass.
+<!-- end of generated layout -->
+
+`layout/README.md` gives the floorplan, the port positions and the
+resistance of the supply straps.
+
+## Generating this datasheet
+
+The tables and plots above are written by `doc/datasheet.py` from the run
+folders of a signoff run. After a CI run, you rerun it with the run's date
+and commit:
+
+```
+make datasheet RUN_DATE=2026-12-21 RUN_COMMIT=6cc3b59
+```
+
+It reads `build/signoff/mahos` and `build/signoff/mahos_core`, rewrites the
+blocks between the generated markers and redraws the plots. It needs
+Debian's python3-matplotlib for `/usr/bin/python3`, and `--table-only`
+writes the tables without it.
