@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/mahos.toml
 CORE_CONFIG := signoff/mahos_core.toml
 
-.PHONY: all synth synth-check logic logic-check layout flow model-params datasheet unit test typical crossings clean
+.PHONY: all synth synth-check logic logic-check layout flow model-params model-records datasheet unit test typical crossings clean
 
 # Synthesis check, logic netlist and the whole circuit at typical
 all: synth-check logic-check
@@ -56,6 +56,19 @@ model-params:
 	for corner in $(MODEL_CORNERS); do \
 		cp build/signoff/mahos.sim.model/spec/model/$$corner/params.txt model/params/$$corner.txt || exit 1; \
 	done
+
+# Long runs of the real-number model outside CI: the OOK pattern on the
+# typical parameters and the model bench at typical over the supply range,
+# written to doc/model_records.md. The sweep empties the run folder that
+# model-params copies from, so the two must not run at the same time.
+RECORD_SUPPLIES := 1.62,1.71,1.8,1.89,1.98
+model-records:
+	mkdir -p build/records
+	touch build/records/sweep.stamp
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) model --corner typical --at vdd=$(RECORD_SUPPLIES) || status=$$?; \
+	$(TCLSH) model/records.tcl -params model/params/typical.txt -supplies $(RECORD_SUPPLIES) \
+		-sweep-status $$status -stamp build/records/sweep.stamp
 
 # Datasheet tables and plots from a signoff run, outside CI. The run's date
 # and commit come from RUN_DATE and RUN_COMMIT, or from MAHOS_RUN_DATE and

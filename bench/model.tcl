@@ -328,11 +328,8 @@ proc model::bursts {data} {
     set result [dict create]
     foreach range {high low} edge $edges {
         set burst [power::burst $data $edge]
-        set cycles [waveform::envelope $time $rfout $edge [expr {$edge + 10e-9}]]
-        if {[llength $cycles] == 0} {
-            error "$range range: no whole cycle in the first 10 ns of the burst"
-        }
-        dict set burst kick [lindex $cycles 0 1]
+        set stop [expr {$edge + [lindex [dict get $power::settings window] 1]}]
+        dict set burst half [waveform::settle_time $time $rfout $edge $stop 0.5 $power::floor]
         dict set result $range $burst
     }
     return $result
@@ -370,13 +367,12 @@ proc model::write_parameters {file corner frequencies tank driven bursts} {
             puts $channel [format "core %s %.4f %.6e %.6e %.6e" $range {*}$row]
         }
     }
-    puts $channel "# envelope RANGE KICK_V OVERSHOOT_DB SETTLE_NS, from the core's bursts;"
-    puts $channel "# the kick is the first cycle's amplitude at the gate"
+    puts $channel "# envelope RANGE HALF_NS OVERSHOOT_DB SETTLE_NS, from the core's bursts: time from"
+    puts $channel "# en to half the final amplitude, overshoot, and time to settle within 1 dB"
     foreach range {high low} {
         set burst [dict get $bursts $range]
-        set ratio [interpolate [dict get $tank $range] 3 [dict get $frequencies $range]]
-        puts $channel [format "envelope %s %.5f %.3f %.2f" $range \
-            [expr {[dict get $burst kick] / $ratio}] [dict get $burst overshoot_db] \
+        puts $channel [format "envelope %s %.3f %.3f %.2f" $range \
+            [expr {[dict get $burst half] * 1e9}] [dict get $burst overshoot_db] \
             [expr {[dict get $burst settle] * 1e9}]]
     }
     close $channel
@@ -388,7 +384,7 @@ proc model::simulate {folder parameters} {
     set binary [file join $folder model_tb.vvp]
     set sources [lmap name {model/mahos_model.sv rtl/mahos_ctrl.sv bench/model_tb.sv} {file join $root $name}]
     puts "model: compiling the model"
-    if {[catch {exec iverilog -g2012 -o $binary "-Pmodel_tb.PARAMS=\"$parameters\"" {*}$sources 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I [file join $root model] -o $binary "-Pmodel_tb.PARAMS=\"$parameters\"" {*}$sources 2>@1} message]} {
         error "iverilog: $message"
     }
     puts "model: simulating the model"

@@ -10,15 +10,7 @@ module model_tb #(
     localparam real WINDOW_START_NS = 90.0;
     localparam real WINDOW_STOP_NS = 148.0;
 
-    real  vdd, iref;
-    logic en, range_hi, clk, rst_n;
-    real  coil, rfout, freq, idd;
-    logic ready;
-
-    mahos_model #(.PARAMS(PARAMS)) dut (.*);
-
-    initial clk = 1'b0;
-    always #10 clk = ~clk;
+    `include "harness.svh"
 
     // Mean of the rfout envelope, frequency and current over the power window
     task automatic burst(input logic high, output real amplitude, output real frequency,

@@ -32,6 +32,7 @@ module mahos_model #(
     real   current_off;
     real   threshold;
     real   drive_frequency [2];
+    real   half_ns [2];
     real   kick [2];
     real   overshoot_db [2];
     real   settle_ns [2];
@@ -99,7 +100,7 @@ module mahos_model #(
                 end else if (key == "envelope") begin
                     if (count != 5)
                         $fatal(1, "mahos_model: %s: garbled envelope row '%s'", PARAMS, line);
-                    kick[index] = values[0];
+                    half_ns[index] = values[0];
                     overshoot_db[index] = values[1];
                     settle_ns[index] = values[2];
                 end else begin
@@ -263,7 +264,11 @@ module mahos_model #(
             decay_rate[r] = g_tank(r, f) / susceptance_slope(r, f);
             if (growth_rate[r] <= 0.0 || decay_rate[r] <= 0.0)
                 $fatal(1, "mahos_model: %s: range %0d has no growth or decay", PARAMS, r);
-            t90_ns[r] = (kick[r] >= 0.9 * a) ? 0.0 : 1e9 * $ln(0.9 * a / kick[r]) / growth_rate[r];
+
+            // The kick is what reaches half the final amplitude at the time
+            // that the transistor bursts show, when grown at the model's rate.
+            kick[r] = 0.5 * a * $exp(-growth_rate[r] * half_ns[r] * 1e-9);
+            t90_ns[r] = half_ns[r] + 1e9 * $ln(1.8) / growth_rate[r];
         end
         for (int r = 1; r >= 0; r--)
             $display("mahos_model: %s: %s range settles at %.3f V at the gate, %.4f GHz (core table taken at %.4f GHz), %.2f dBm",

@@ -151,15 +151,18 @@ test model-tank-garbled {tank table with a garbled number} -setup {
 } -returnCodes error -match glob -result {*garbled number*}
 
 # The model itself in Icarus, on parameters with a known answer: the gate
-# settles at 0.75 V, so the high range gives (0.5 * 0.75)^2 / 100 W
+# settles at 0.75 V, so the high range gives (0.5 * 0.75)^2 / 100 W. The
+# net conductance of -2 mS over a susceptance slope of 1.59 pF grows the
+# envelope at 1.26e9 /s, so t90 lies ln(1.8) / 1.26e9 s after t50 (2 ns).
 test model-icarus-known {model solves the known parameters} -body {
     set folder [makeDirectory model_icarus]
     set figures [model::simulate $folder [file join $root tests cases model_params_known.txt]]
     list [near [dict get $figures p_high_dbm] 1.48 0.05] [near [dict get $figures p_low_dbm] -6.48 0.05] \
-        [near [dict get $figures idd_high_ma] 6.7 0.001] [near [dict get $figures freq_high_ghz] 2.4 0.001]
+        [near [dict get $figures idd_high_ma] 6.7 0.001] [near [dict get $figures freq_high_ghz] 2.4 0.001] \
+        [near [dict get $figures t90_high_ns] 2.47 0.05]
 } -cleanup {
     removeDirectory model_icarus
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 test model-icarus-garbled {model refuses a garbled parameter file} -body {
     set folder [makeDirectory model_icarus]
