@@ -63,7 +63,7 @@ SOURCES = {
     "detector": "schematic",
     "detector_quiet": "schematic",
     "model": "model",
-    "logic": "model",
+    "logic": "RTL and routed netlist",
     "flow": "routed layout",
 }
 
@@ -593,8 +593,11 @@ def plots(pyplot, folder, config, output):
         currents.append(figure(read_figures(log), "idd_high_ma", path=log))
     limits = limits_of(config, "supply_current")
     series = [("power bench", "o", currents, limits)]
-    model = corner_values(values, "model_current", corners)
-    if model is not None:
+    if "model" in config["benches"]:
+        model = []
+        for corner in corners:
+            log = os.path.join(folder, "spec", "model", corner, "command.log")
+            model.append(figure(read_figures(log), "idd_high_ma", path=log))
         series.append(("model", "x", model, limits))
     path = os.path.join(output, "datasheet_current.png")
     plot_corners(pyplot, path, corners, series, "Supply current, high range, mA",

@@ -253,7 +253,7 @@ Review of plan revision 3
      - Power is measured only on the settled envelope, and a window that
        opens before it has settled within 1 dB fails the bench. The core
        bench carries the pad.
-     - Core and power benches; the test ``core-overshoot``. Done: the power and core windows open 90 and 60 ns after the edge, after settling at 18 to 28 ns (the CI run of 2026-12-21 on commit cef675c).
+     - Core and power benches; the test ``core-overshoot``. Done: the power and core windows open 90 and 60 ns after the edge, after settling at 18 to 28 ns (the CI run of 2026-12-21 on commit cef675c). The model bench measures its transistor bursts on the same 90 to 148 ns window, and each level of its driven runs is held 25 ns, about three time constants of the source node's dc level, before the last 5 ns are measured.
    * - G3
      - Moving the pad out of cap_match breaks the synthesis and its check,
        and a PMOS return of cl_low would add 150 to 260 fF at rfout, which
@@ -270,5 +270,10 @@ Review of plan revision 3
      - Medium
      - Own rows on the model's figures, and parameters from runs at the
        extracted core's ports.
-     - Not built yet: the model comes with the next part of the work, and
-       is listed in ``signoff/pending``.
+     - The model bench and the fault ``reference_one_side``. Done: the
+       model bench takes the tank, the describing function, the legs'
+       currents and the trip point from runs at the extracted core's ports,
+       and the rows ``model_p_high``, ``model_p_low`` and ``model_current``
+       are met in the CI run of 2026-12-21 on commit 436d0b1. The mirror's
+       reference drawn on one side doubles the legs, and ``model_current``
+       fails it (12.75 mA) in the same run.

@@ -47,17 +47,18 @@ supply straps.
 
 ## Results
 
-Figures are from the CI run of 2026-12-21 on commit cef675c (`bash .ci/run`
-in a fresh clone, 804 s of wall time): `signoff run signoff/mahos_core.toml`
-ended SIGNOFF PASS and `signoff run signoff/mahos.toml` SIGNOFF OPEN. A
-second CI run on commit d8beb81, which changed only documents, comments
-and the carrier bench's time-out, ended the same way in 676 s. The
-Netlist column says what was simulated. "Extracted" is the drawn
+Figures are from the CI run of 2026-12-21 on commit 436d0b1 (`bash .ci/run`
+in a fresh clone, 1476 s of wall time): `signoff run signoff/mahos_core.toml`
+ended SIGNOFF PASS and `signoff run signoff/mahos.toml` SIGNOFF OPEN, with
+the carrier row at slow_hot and the efficiency stretch row as its open
+items. The Netlist column says what was simulated. "Extracted" is the drawn
 mahos_core, extracted with its parallel fingers merged, with the bench
 drivers and the logic as kit-cell SPICE (signoff labels such rows "on the
 schematic" because of those cells). "Schematic" benches instantiate the
 core's blocks and simulate their schematics with the wiring estimates of
-the synthesis input. Typical is tt, 1.8 V, 27 C; Worst names its corner.
+the synthesis input. "Model" rows come from the real-number model, whose
+parameters the model bench takes from the extracted core at each corner.
+Typical is tt, 1.8 V, 27 C; Worst names its corner.
 
 | Row | Limit | Typical | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -79,25 +80,55 @@ the synthesis input. Typical is tt, 1.8 V, 27 C; Worst names its corner.
 | detector_signal, mV (own row) | at least 0 | | 54.89 | slow_hot | schematic | met |
 | detector_quiet, mV, 40 samples (own row) | at least 0 | | 26.66 | fast_cold, sample 31 | schematic | met |
 | detector_offset, 3 sigma, mV (own row) | -25 to 25 | | -13.99 to 12.27 | fast_cold | schematic | met |
-| model_power, logic_bench, logic_reset, flow rows | | | | | | not built yet, in `signoff/pending` |
+| model_power, dB (model against transistors, worse range) | at most 1 | 0.065 | 0.148 | slow_hot | model and extracted | met |
+| model_p_high, dBm (own row) | at least -6 | -2.93 | -5.26 | slow_hot | model | met |
+| model_p_low, dBm (own row) | -18 to -10 | -14.75 | -17.20 / -13.83 | slow_hot / fast_cold | model | met |
+| model_current, mA (own row) | at most 10 | 6.62 | 6.62 | typical | model | met |
+| logic_bench, failed checks | 0 | 0 | | | RTL and routed netlist | met |
+| logic_reset, unknown outputs | 0 | 0 | | | RTL and routed netlist | met |
+| flow_violations | 0 | 0 | | | routed logic | met |
+| slack_slow, ns (ss, 100 C, 1.60 V, 5% derate) | at least 0 | | 0.372 | | routed logic | met |
+| slack_fast, ns (ff, -40 C, 1.95 V, 5% derate) | at least 0 | | 0.141 | | routed logic | met |
 
 The drawn core passes the kit's KLayout DRC deck and Magic's full rules,
 and LVS matches it to `spice/mahos_core.spice` (118 devices and the 11
-ports, as signoff counts them). Its planted fault, c2 drawn at the sa-sb
-unit's size, fails LVS, and the circuit fault, leg A drawn with 18 fingers a
-row instead of 30, fails `loopgain_low` at slow_hot (1.35 against 1.5); both
-are caught in the CI run.
+ports, as signoff counts them). Four planted faults are caught in the CI
+run. c2 drawn at the sa-sb unit's size fails LVS. Leg A drawn with 18
+fingers a row instead of 30 fails `loopgain_low` at slow_hot (1.35 against
+1.5). The mirror's reference drawn on one side of its row only, in the
+layout and the schematic alike, doubles every leg, and the model's
+high-range current then fails `model_current` (12.75 mA against 10 mA).
+The error row alone would not catch it: a `signoff sim` of the model bench
+at typical on a patched copy gave 0.12 dB of error, because the model
+follows the faulty circuit. `ready` cleared on a single low decision fails
+`logic_bench` (2 failed checks, on the RTL and on the routed netlist).
 
 The carrier row misses at slow_hot. There the two low-range bursts settle at
-38.97 and 38.93 mV at rfout, just under the 39.8 mV floor at which the
+38.99 and 38.98 mV at rfout, just under the 39.8 mV floor at which the
 carrier counts as started, while the power bench gives -17.18 dBm of
 fundamental for the same range; the high-range burst passes, and the other
 three corners pass all three bursts. `signoff/pending` gives the attempts
 so far and the next one.
 
-In the carrier run at typical, the three bursts reach 52.6, 204.1 and
-52.1 mV at rfout, with t90 of 3.44, 3.44 and 2.66 ns after `en`; `ready`
-rises 65.3 ns after `en` in each burst and falls 0.29 ns after `en` falls.
+In the carrier run at typical, the three bursts reach 52.5, 204.2 and
+52.1 mV at rfout, with t90 of 3.43, 3.44 and 2.64 ns after `en`; `ready`
+rises 65.3 ns after `en` in each burst and falls 0.3 ns after `en` falls.
+
+The real-number model (`model/mahos_model.sv`) takes its parameters from the
+model bench's runs at the extracted core's ports at each corner: the tank
+with the tails off, the core's describing function from driven-gate runs
+(the second with the gate's own second harmonic), the legs' currents and
+the comparator's trip point. It stays within 0.15 dB of the transistors'
+output power at every corner, and within 0.07 dB from 1.62 to 1.98 V at
+typical. Its parameter files are `model/params/CORNER.txt`, its long
+records (an OOK pattern of 120 bursts, all passing, and the supply sweep)
+are in `doc/model_records.md`, and the datasheet, `doc/datasheet.md`,
+tells you how to use it. The logic bench runs the RTL and the stock flow's
+routed netlist of `mahos_ctrl` inside the model.
+
+`signoff run --release` was not run: the carrier row is a binding row that
+is still unmet at slow_hot, and no release is cut while one stands in
+`signoff/pending`.
 
 The start-up bench prints the envelope's overshoot over its final amplitude
 and the time after which it stays within 1 dB of it. Every power window
@@ -131,7 +162,7 @@ You need the tools below on your PATH and the SKY130 PDK under `$PDK_ROOT`
 | `make crossings` | Each block's shortest bench at the four crossing corners of `bench/crossings.toml`, outside CI (about 30 CPU-minutes); the logs stay in `build/crossings` |
 | `make logic` | Synthesizes the control logic and rewrites `spice/mahos_ctrl.spice` |
 | `make flow` | Places and routes the control logic in the stock OpenROAD flow (sky130hd, slow and fast corners) into `build/flow`; `tclsh flow/report.tcl build/flow` prints its figures |
-| `make model-params` | Runs the model bench at every corner and copies each corner's parameter file to `model/params/` (about 6 minutes of wall time on four ngspice processes; needs `make layout` first) |
+| `make model-params` | Runs the model bench at every corner and copies each corner's parameter file to `model/params/` (about 7 minutes of wall time on four ngspice processes; needs `make layout` first) |
 | `make model-records` | Long runs of the real-number model outside CI: 120 random OOK bursts on the typical parameters, and the model bench at typical from 1.62 to 1.98 V; writes `doc/model_records.md` and `doc/model_ook.txt` (about 7 minutes of wall time, five cores for the sweep) |
 | `make datasheet RUN_DATE=... RUN_COMMIT=...` | Rewrites the tables and plots of `doc/datasheet.md` from the run folders `build/signoff/mahos` and `build/signoff/mahos_core` (outside CI) |
 
@@ -160,31 +191,38 @@ off. SIGNOFF OPEN means that everything that failed is listed in
 ## CPU time of each bench
 
 Time of each run in the CI run above, from the run folders' file times,
-where eight single-threaded ngspice runs shared eight cores, so each is
-close to the run's CPU time. The bench's `minutes` in the configuration is
-the time-out of one run.
+where up to eight single-threaded runs shared eight cores, so each is close
+to the run's CPU time. The bench's `minutes` in the configuration is the
+time-out of one run.
 
 | Configuration | Bench | Runs | Longest run | All runs | minutes |
 |---|---|---|---|---|---|
-| mahos | carrier | 4 | 313 s | 18.9 min | 20 |
-| mahos | power | 4 | 229 s | 14.4 min | 15 |
-| mahos | startup | 5 | 109 s | 8.8 min | 10 |
-| mahos | yield | 80 | 8 s | 9.4 min | 5 |
-| mahos | detector | 1 | 95 s | 1.6 min | 6 |
-| mahos | detector_quiet | 40 | 21 s | 12.4 min | 2 |
+| mahos | model | 4 | 378 s | 24.2 min | 20 |
+| mahos | carrier | 4 | 201 s | 12.1 min | 20 |
+| mahos | power | 4 | 127 s | 7.9 min | 15 |
+| mahos | startup | 5 | 103 s | 7.7 min | 10 |
+| mahos | yield | 80 | 8 s | 8.3 min | 5 |
+| mahos | detector | 1 | 94 s | 1.6 min | 6 |
+| mahos | detector_quiet | 40 | 21 s | 11.0 min | 2 |
 | mahos | loopgain | 4 | 2 s | 0.1 min | 2 |
-| mahos | fault leg_a_fingers (loopgain) | 4 | 2 s | 0.1 min | |
-| mahos_core | core | 3 | 42 s | 2.0 min | 10 |
-| mahos_core | DRC, LVS, extraction | | 68 s | 2.5 min | |
-| mahos_core | fault c2_size (layout and LVS) | 1 | 82 s | 1.4 min | |
+| mahos | logic | 1 | 17 s | 0.3 min | 10 |
+| mahos | flow (built by `make flow` before sign-off, 2 threads) | 1 | 140 s | 2.3 min | 10 |
+| mahos | fault leg_a_fingers (loopgain) | 4 | 4 s | 0.1 min | |
+| mahos | fault reference_one_side (layout, model at typical) | 1 | 388 s | 6.5 min | |
+| mahos | fault ready_single_low (flow and logic) | 1 | 148 s | 2.5 min | |
+| mahos_core | core | 3 | 39 s | 2.0 min | 10 |
+| mahos_core | DRC, LVS, extraction | | 65 s | 2.3 min | |
+| mahos_core | fault c2_size (layout and LVS) | 1 | 72 s | 1.2 min | |
 
-The benches and checks add up to about 72 CPU-minutes, against the
-120-minute budget. The whole CI run, with the layout, the synthesis check
-and the tests, took 804 s of wall time. The first landing's signoff run took
-166 CPU-minutes on the schematic alone; the quiet detector samples now run
-without the carrier ramp, the yield run stops after 40 ns once a start is
-shown, the power and start-up bursts are 150 ns, and the extracted core
-merges parallel fingers, which leaves 81 devices instead of 1586.
+The benches and checks add up to about 90 CPU-minutes, against the
+120-minute budget. The whole CI run, with the layout, the flow, the
+synthesis check and the tests, took 1476 s of wall time. The first
+landing's signoff run took 166 CPU-minutes on the schematic alone; the quiet
+detector samples now run without the carrier ramp, the yield run stops
+after 40 ns once a start is shown, the power and start-up bursts are 150 ns,
+and the extracted core merges parallel fingers, which leaves 81 devices
+instead of 1586. The model bench is the longest run: two driven runs of
+about 1 us each and the two transistor bursts.
 
 ## Files
 

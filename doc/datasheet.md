@@ -97,8 +97,8 @@ While `en` is low, the decision history, the count of edges since `en` and
 falls, and it never carries over from one burst into the next, however short
 the gap.
 
-<!-- generated ready: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core, edit the script instead -->
-In the carrier bench of the CI run of 2026-12-21 on commit 6cc3b59, `ready` rose 65.2 to 65.6 ns after `en` and fell 0.20 to 0.47 ns after `en` fell, over 12 bursts at 4 corners.
+<!-- generated ready: written by doc/datasheet.py from /tmp/ci/build/signoff/mahos and /tmp/ci/build/signoff/mahos_core, edit the script instead -->
+In the carrier bench of the CI run of 2026-12-21 on commit 436d0b1, `ready` rose 65.3 to 65.6 ns after `en` and fell 0.20 to 0.47 ns after `en` fell, over 12 bursts at 4 corners.
 <!-- end of generated ready -->
 
 ### Reset and clock
@@ -128,15 +128,17 @@ schematics with the wiring estimates of the synthesis input, so their rows
 read "schematic". The source is taken from the bench that made the row.
 signoff's own netlist column reads "schematic" for every row, because the
 kit's logic cells in the benches are schematics. "Model" rows come from the
-real-number model below.
+real-number model below. The logic rows come from the control logic's
+Icarus benches on the RTL and on the routed netlist, and the flow's rows
+from the routed logic.
 
 A row that reads "unmet" missed its limit in that run, and `signoff/pending`
 gives its reason and the attempts made so far. A stretch row gates nothing
 but is printed all the same. A row that reads "not measured" had no bench
 in that run, and it too is listed in `signoff/pending`.
 
-<!-- generated electrical: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core, edit the script instead -->
-Figures are from the CI run of 2026-12-21 on commit 6cc3b59.
+<!-- generated electrical: written by doc/datasheet.py from /tmp/ci/build/signoff/mahos and /tmp/ci/build/signoff/mahos_core, edit the script instead -->
+Figures are from the CI run of 2026-12-21 on commit 436d0b1.
 
 Rows of the specification:
 
@@ -153,15 +155,15 @@ Rows of the specification:
 | Carrier frequency | high range, every corner | 2.2552 | 2.3659 | 2.4967 | 2.2 to 2.6 | GHz | extracted | met |
 | Carrier frequency | low range, every corner | 2.2728 | 2.3858 | 2.5123 | 2.2 to 2.6 | GHz | extracted | met |
 | Supply current, high range | typical | 6.632 | 6.632 | 6.632 | at most 10 | mA | extracted | met |
-| Model output power error, worse range | every corner |  |  |  | at most 1 | dB |  | not measured, in signoff/pending |
+| Model output power error, worse range | every corner | 0.04 | 0.07 | 0.15 | at most 1 | dB | model | met |
 | DC-to-RF efficiency, high range | typical | 4.33 | 4.33 | 4.33 | at least 8 | % | extracted | unmet, stretch row, in signoff/pending |
 | Start-up to 90% amplitude | high range, slow_cold, 1.4 V | 6.79 |  | 6.79 | at most 150 | ns | extracted | met, stretch row |
 | Start-up to 90% amplitude | low range, slow_cold, 1.4 V | 4.92 |  | 4.92 | at most 150 | ns | extracted | met, stretch row |
-| Logic bench, failed checks | typical |  |  |  | at most 0 |  |  | not measured, in signoff/pending |
-| Reset test, unknown outputs | typical |  |  |  | at most 0 |  |  | not measured, in signoff/pending |
-| Routed logic, violations | typical |  |  |  | at most 0 |  |  | not measured, in signoff/pending |
-| Routed logic, worst slack at the slow corner | typical |  |  |  | at least 0 | ns |  | not measured, in signoff/pending |
-| Routed logic, worst slack at the fast corner | typical |  |  |  | at least 0 | ns |  | not measured, in signoff/pending |
+| Logic bench, failed checks | typical | 0 | 0 | 0 | at most 0 |  | RTL and routed netlist | met |
+| Reset test, unknown outputs | typical | 0 | 0 | 0 | at most 0 |  | RTL and routed netlist | met |
+| Routed logic, violations | typical | 0 | 0 | 0 | at most 0 |  | routed layout | met |
+| Routed logic, worst slack at the slow corner | typical | 0.372 | 0.372 | 0.372 | at least 0 | ns | routed layout | met |
+| Routed logic, worst slack at the fast corner | typical | 0.141 | 0.141 | 0.141 | at least 0 | ns | routed layout | met |
 
 The project's own rows:
 
@@ -170,19 +172,20 @@ The project's own rows:
 | Small-signal loop gain, low range | every corner | 1.714 | 2.255 | 2.906 | at least 1.5 |  | schematic | met |
 | Frequency pull, supply inductance doubled | every corner | 0.003 | 0.003 | 0.003 | at most 0.5 | % | extracted | met |
 | Carrier current in the supply inductance | every corner | 0.673 | 0.750 | 0.750 | at most 1 | mA | extracted | met |
-| ready rise after half amplitude | every corner | 58.83 | 63.01 | 64.26 | at least 0 | ns | extracted | met |
+| ready rise after half amplitude | every corner | 58.83 | 63.00 | 64.25 | at least 0 | ns | extracted | met |
 | Detector margin, weakest carrier | slow_hot | 54.89 |  | 54.89 | at least 0 | mV | schematic | met |
 | Missed decisions, weakest carrier | slow_hot | 0 |  | 0 | at most 0 |  | schematic | met |
 | Detector margin, no carrier | fast_cold, 40 samples | 26.66 |  | 44.98 | at least 0 | mV | schematic | met |
 | False decisions, no carrier | fast_cold, 40 samples | 0 |  | 0 | at most 0 |  | schematic | met |
 | Detector offset, 3 sigma | fast_cold, 3 sigma of 40 samples | -13.99 |  | 12.27 | -25 to 25 | mV | schematic | met |
+| Model output power, high range | every corner | -5.26 | -2.93 | -2.37 | at least -6 | dBm | model | met |
+| Model output power, low range | every corner | -17.20 | -14.75 | -13.83 | -18 to -10 | dBm | model | met |
+| Model supply current, high range | typical | 6.620 | 6.620 | 6.620 | at most 10 | mA | model | met |
 
 Unmet rows:
 
 - The row `carrier` is unmet: 1 at slow_hot, against at least 3, listed in `signoff/pending`.
 - The stretch row `efficiency` is unmet: 4.33 % at typical, against at least 8, listed in `signoff/pending`.
-
-Not measured in this run: `model_power`, `logic_bench`, `logic_reset`, `flow_violations`, `slack_slow`, `slack_fast`.
 <!-- end of generated electrical -->
 
 ![Output power over the corners](datasheet_power.png)
@@ -205,8 +208,8 @@ that measures power early in a burst will see this overshoot. Every power
 figure in this datasheet is measured over a window that opens 90 ns after
 `en`, and a bench whose window opens before the envelope has settled fails.
 
-<!-- generated startup: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core, edit the script instead -->
-Figures are from the startup bench in the CI run of 2026-12-21 on commit 6cc3b59.
+<!-- generated startup: written by doc/datasheet.py from /tmp/ci/build/signoff/mahos and /tmp/ci/build/signoff/mahos_core, edit the script instead -->
+Figures are from the startup bench in the CI run of 2026-12-21 on commit 436d0b1.
 
 | Corner | Supply, V | Range | Final amplitude at rfout, mV | t90, ns | Overshoot, dB | Settles within 1 dB, ns |
 |---|---|---|---|---|---|---|
@@ -304,6 +307,11 @@ testbench:
 iverilog -g2012 model/mahos_model.sv rtl/mahos_ctrl.sv your_bench.sv
 ```
 
+`doc/model_records.md` holds the model's long records: an OOK pattern of 120
+bursts with random gaps from 10 to 300 ns in both ranges, in which `ready`
+behaves in every burst, and a supply sweep from 1.62 to 1.98 V at the
+typical corner, in which the model stays within 0.07 dB of the transistors.
+
 The model bench compares the model with the extracted core in each range at
 every corner. Its rows are `model_power` (the larger of the two ranges'
 errors on output power, at most 1 dB) and the model's own figures, `model_p_high`, `model_p_low` and
@@ -350,8 +358,8 @@ outside the cell, in the top level.
 
 ![mahos_core layout](mahos_core_layout.png)
 
-<!-- generated layout: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core, edit the script instead -->
-Checks of mahos_core in the CI run of 2026-12-21 on commit 6cc3b59: DRC pass, LVS pass, extraction pass.
+<!-- generated layout: written by doc/datasheet.py from /tmp/ci/build/signoff/mahos and /tmp/ci/build/signoff/mahos_core, edit the script instead -->
+Checks of mahos_core in the CI run of 2026-12-21 on commit 436d0b1: DRC pass, LVS pass, extraction pass.
 <!-- end of generated layout -->
 
 `layout/README.md` gives the floorplan, the port positions and the
