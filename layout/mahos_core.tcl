@@ -178,18 +178,18 @@ rect m4 [expr {$X0 - 11.5}] [expr {$YM + 4.2}] [expr {$X0 + 11.5}] [expr {$YM + 
 
 # Tank MIMs: c2 right of the sa-sb array, and c1's two units left of it,
 # one above and one below the coil trunk
-set wab 23.97
-set pab 27.2
+set wab 25.32
+set pab 28.6
 set cab {}
-foreach {col y} {-0.5 77 0.5 77 -1.5 106 -0.5 106 0.5 106 1.5 106} {
+foreach {col y} {-0.5 77 0.5 77 -1.5 106.8 -0.5 106.8 0.5 106.8 1.5 106.8} {
     lappend cab [mim [expr {$X0 + $col * $pab}] $y $wab $wab]
 }
-set xc1 [expr {$X0 - 39.8}]
-set c1 [list [mim $xc1 77 22.13 22.13] [mim $xc1 47.5 22.13 22.13]]
+set xc1 [expr {$X0 - 41.5}]
+set c1 [list [mim $xc1 77 22.48 22.48] [mim $xc1 47.5 22.48 22.48]]
 
 # Raise c2 0.6 um above the lower row, because at y 77 its plates come too
 # close to the metal 3 drain strap below for Magic's spacing rules.
-set c2 [mim [expr {$X0 + 44.4}] 77.6 26.27 26.27]
+set c2 [mim [expr {$X0 + 44.4}] 77.6 27.75 27.75]
 
 # Join the sb bottom plates
 rect m3 [expr {$X0 - 1.0}] 66 [expr {$X0 + 1.0}] 88.4
@@ -197,7 +197,7 @@ foreach col {-1 0 1} { rect m3 [expr {$X0 + $col * $pab - 1.0}] 95 [expr {$X0 + 
 foreach col {-0.5 0.5} { rect m3 [expr {$X0 + $col * $pab - 11}] 88.4 [expr {$X0 + $col * $pab + 11}] 94.6 }
 
 # sa bus between the rows, fed from the device and every top plate
-rect m4 [expr {$X0 - 41}] 91.4 [expr {$X0 + 55}] 93.2
+rect m4 [expr {$X0 - 41}] 91.8 [expr {$X0 + 55}] 93.6
 foreach col {-0.5 0.5} { rect m4 [expr {$X0 + $col * $pab - 3}] 87.8 [expr {$X0 + $col * $pab + 3}] 92.0 }
 foreach dx {-10 10} { rect m4 [expr {$X0 + $dx - 2}] 62.0 [expr {$X0 + $dx + 2}] 66.2 }
 foreach col {-1.5 -0.5 0.5 1.5} { rect m4 [expr {$X0 + $col * $pab - 3}] 93.1 [expr {$X0 + $col * $pab + 3}] 95.4 }
@@ -218,7 +218,7 @@ lassign [dict get [lindex $c1 1] top] x3 y3 x4 y4
 rect m4 [expr {$xc1 - 3}] [expr {$y4 - 0.5}] [expr {$xc1 + 3}] [expr {$y1 + 0.5}]
 
 # Output series arm and tap
-set cc [mim 73 70.75 20.0 11.99]
+set cc [mim 73 70.75 20.0 13.39]
 set ctap [mim 74 92 14 14]
 rect m4 74 $ytr 78 65.8
 lassign [dict get $ctap strip] x1 y1 x2 y2
@@ -230,17 +230,17 @@ stack 67 62.8 3 4
 rect m4 11.5 62.2 67.3 63.4
 
 # Switched shunt, four units
-set wl 27.18
+set wl 27.58
 set cl {}
-foreach {x y} {15.2 78 44.5 78 15.2 107 44.5 107} { lappend cl [mim $x $y $wl $wl] }
-foreach x {15.2 44.5} {
+foreach {x y} {14.95 78 44.41 78 14.95 107.8 44.41 107.8} { lappend cl [mim $x $y $wl $wl] }
+foreach x {14.95 44.41} {
     rect m4 [expr {$x - 3}] 62.8 [expr {$x + 3}] 65.4
-    rect m4 [expr {$x - 3}] 90.8 [expr {$x + 3}] 94.2
-    rect m3 [expr {$x - 10}] 91.2 [expr {$x + 10}] 93.8
+    rect m4 [expr {$x - 3}] 90.8 [expr {$x + 3}] 94.6
+    rect m3 [expr {$x - 10}] 91.2 [expr {$x + 10}] 94.4
 }
 foreach unit [list [lindex $cl 0] [lindex $cl 2]] {
     lassign [dict get $unit m3] x1 y1 x2 y2
-    rect m3 29.2 $y1 30.4 $y2
+    rect m3 29.3 $y1 30.4 $y2
 }
 
 # c2 bottom plate to the drains, with metal 3 doubling the drain strap
@@ -254,7 +254,7 @@ puts "mahos_core: tail mirror and leg switches"
 # reference, sinks and dummies in the middle row only
 set pm 1.29
 set wm 2.5
-set nfa 30
+set nfa 35
 set nfb 35
 proc gx {nf} { expr {$nf * 1.29 + 1.14} }
 set rows {}
@@ -318,6 +318,7 @@ proc collector {net x rowlist band} {
     }
     via v3 $x [busy $net]
 }
+set busx {}
 foreach sec $sections {
     lassign $sec net nf x where
     set rl [expr {$where eq "mid" ? [list $ymid] : $rows}]
@@ -325,9 +326,11 @@ foreach sec $sections {
         set xs [expr {$x + ($k - $nf / 2.0) * $pm}]
         if {$net eq "dummy"} continue
 
-        # Skip the two outer stripes of the left leg B, which the det and
-        # ref drops to the channel cross
-        if {$net eq "drain_b" && $x < $X0 && $k < 2} continue
+        # Leave leg B's outer stripes without collectors where cdet's plates
+        # and the det and ref drops to the channel sit over the left end, and
+        # where the vdd strap runs down past the right end
+        if {$net eq "drain_b" && ($xs < 54.5 || $xs > 236.0)} continue
+        if {$nf > 1 && $k % 4 < 2} { lappend busx $xs }
 
         if {$nf > 1 && $k % 4 == 1} { collector $net $xs $rl drain }
         if {$nf > 1 && $k % 4 == 0} { collector vss $xs $rl source }
@@ -339,8 +342,8 @@ foreach sec $sections {
     }
 }
 # End the buses at the outermost collectors
-set xbus1 [expr {$X0 - $xb - ($nfb / 2.0 - 4) * $pm - 0.5}]
-set xbus2 [expr {$X0 + $xb + ($nfb / 2.0 - 2) * $pm + 0.45}]
+set xbus1 [expr {[tcl::mathfunc::min {*}$busx] - 0.5}]
+set xbus2 [expr {[tcl::mathfunc::max {*}$busx] + 0.45}]
 foreach net {vss drain_a drain_b} {
     lassign [dict get $bus $net] a b
     rect m4 $xbus1 $a $xbus2 $b
@@ -364,7 +367,7 @@ strap $swb [odds 16] [expr {$ysw + 0.6}] [expr {$ysw + 2.4}]
 set gon_b [gatejoin $swb left]
 
 # Leg drains up from the buses, sources up to the device straps
-set xda [expr {$X0 - $xa + ($nfa / 2.0 - 9) * $pm}]
+set xda [expr {$X0 - $xa + (25 - $nfa / 2.0) * $pm}]
 vwire m3 $xda 26.2 [expr {$ysw - 0.95}] 0.25
 via v2 $xda [expr {$ysw - 1.65}] 0.14 0.5
 vwire m3 [expr {$X0 + 20}] [expr {[busy drain_b] - 0.3}] [expr {$ysw - 0.95}] 0.25
@@ -657,10 +660,10 @@ puts "mahos_core: supply straps and decoupling"
 # vdd: c2's bottom plate up to the decoupling, and a strap on the right
 # edge for the trim, the detector and the comparator
 set c2m3 [dict get $c2 m3]
-rect m3 201.0 [lindex $c2m3 3] 205.9 125.6
-rect m3 201.0 [expr {[lindex $c2m3 3] - 1.0}] [lindex $c2m3 2] [lindex $c2m3 3]
-rect v3 201.3 124.1 205.6 125.4
-rect m4 200.8 123.9 206.1 126.5
+rect m3 202.0 [lindex $c2m3 3] 205.9 125.6
+rect m3 202.0 [expr {[lindex $c2m3 3] - 1.0}] [lindex $c2m3 2] [lindex $c2m3 3]
+rect v3 202.3 124.1 205.6 125.4
+rect m4 201.8 123.9 206.1 126.5
 rect m4 236.4 [expr {[track vdd] - 0.2}] 240.4 127.0
 lassign [dict get $trim ring] rx1 ry1 rx2 ry2
 set rx2 [dict get $trim x]
@@ -675,10 +678,11 @@ stack 237.0 [expr {$yi - 1.0}] 2 4
 hwire m1 $rx2 237.3 $ry1 0.115
 stack 237.0 $ry1 1 4
 
-# vss of the trim driver and the device ring down to mirror collectors
-set xv [expr {$X0 + $xb + (24 - $nfb / 2.0) * $pm}]
+# vss of the trim driver and the device ring down to the vss bus
+set xv [expr {$X0 + $xb + (19 - $nfb / 2.0) * $pm}]
 via v2 $xv [expr {$yi - 0.5}] 0.14 0.2
-vwire m3 $xv 24.0 [expr {$yi - 0.1}] 0.25
+vwire m3 $xv 23.8 [expr {$yi - 0.1}] 0.25
+via v3 $xv [busy vss]
 set xv [expr {$X0 - $xr + 0.5 * $pm}]
 vwire m3 $xv 24.0 [lindex [dict get $m ring] 1] 0.25
 stack $xv [lindex [dict get $m ring] 1] 1 3

@@ -3,7 +3,7 @@
 .subckt osc_core coil sa sb vdd vss
 
 * Segment A carries the whole c1/c2 divider and runs alone in the low range,
-* on its 3.0 mA leg. W = 160 um in 5 um fingers, drawn as two-finger units
+* on its 3.5 mA leg. W = 160 um in 5 um fingers, drawn as two-finger units
 * interleaved with segment B's (A B A repeated) on shared drain stripes, so
 * each segment's drain area takes half of every stripe it shares.
 xma vdd coil sa vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=24.65 as=23.2 pd=179.86 ps=169.28
@@ -18,19 +18,19 @@ xmb vdd coil sb vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd
 * drawn for its value less the 4.8% that extraction adds between its
 * plates.
 * c1, gate to source, 2.08 pF in two units, since one would exceed 30 um
-xc11 coil sa sky130_fd_pr__cap_mim_m3_1 w=22.13 l=22.13
-xc12 coil sa sky130_fd_pr__cap_mim_m3_1 w=22.13 l=22.13
+xc11 coil sa sky130_fd_pr__cap_mim_m3_1 w=22.48 l=22.48
+xc12 coil sa sky130_fd_pr__cap_mim_m3_1 w=22.48 l=22.48
 * c2, source to vdd, 1.46 pF; returned to vdd with the coil and the drains
-xc2 sa vdd sky130_fd_pr__cap_mim_m3_1 w=26.27 l=26.27
+xc2 sa vdd sky130_fd_pr__cap_mim_m3_1 w=27.75 l=27.75
 * sa-sb coupling, 7.32 pF (five times c2), so segment B sees the same
 * divider. Six equal units, because the MIM generator draws at most 30 um a
 * side; the bottom plates sit on sb, which tolerates their substrate
 * capacitance.
-xcab1 sa sb sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
-xcab2 sa sb sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
-xcab3 sa sb sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
-xcab4 sa sb sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
-xcab5 sa sb sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
-xcab6 sa sb sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
+xcab1 sa sb sky130_fd_pr__cap_mim_m3_1 w=25.32 l=25.32
+xcab2 sa sb sky130_fd_pr__cap_mim_m3_1 w=25.32 l=25.32
+xcab3 sa sb sky130_fd_pr__cap_mim_m3_1 w=25.32 l=25.32
+xcab4 sa sb sky130_fd_pr__cap_mim_m3_1 w=25.32 l=25.32
+xcab5 sa sb sky130_fd_pr__cap_mim_m3_1 w=25.32 l=25.32
+xcab6 sa sb sky130_fd_pr__cap_mim_m3_1 w=25.32 l=25.32
 
 .ends osc_core

@@ -25,19 +25,20 @@ xr2_3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725
 xr2_4 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xr2_5 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* Leg A, 300 fingers for 3.0 mA. The low range runs on this leg alone, and
+* Leg A, 350 fingers for 3.5 mA. The low range runs on this leg alone, and
 * its loop gain and power at slow_hot need the current: 1.1 mA left the loop
-* gain at 1.3, and 2.6 mA left the extracted core's p_low at -18.0 dBm.
-xa1_1 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
-xa1_2 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
-xa1_3 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
-xa1_4 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
-xa1_5 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
-xa2_1 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
-xa2_2 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
-xa2_3 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
-xa2_4 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
-xa2_5 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=30 ad=10.875 as=11.6 pd=83.7 ps=89.28
+* gain at 1.3, 2.6 mA left the extracted core's p_low at -18.0 dBm, and
+* 3.0 mA left the whole circuit's low-range bursts just under -18 dBm.
+xa1_1 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xa1_2 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xa1_3 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xa1_4 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xa1_5 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xa2_1 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xa2_2 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xa2_3 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xa2_4 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xa2_5 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
 
 * leg B, 350 fingers for 3.5 mA
 xb1_1 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44

@@ -16,6 +16,10 @@ below, which the specification's ranges also allow, from
 
 ## Results
 
+These results are those of the design with leg A at 3.0 mA. Leg A went to
+3.5 mA afterwards, with the embedding synthesized again and the RF cluster
+redrawn, and `make crossings` has not been run again on that design.
+
 Every row that these benches print was met at every crossing. The power,
 start-up and yield benches simulate the extracted mahos_core (merged
 extraction of `make layout`); the loop-gain and detector benches simulate the

@@ -52,7 +52,7 @@ the `rfout` pad. The coil is off chip.
 | clk | input | Detector and control clock, 50 MHz |
 | rst_n | input | Asynchronous reset of the control logic, active low |
 | iref | input | Reference current of 100 uA into the pin |
-| coil | analog | Gate end of the coil, 2.642 nH with Q = 10 at 2.4 GHz, whose other end goes to vdd |
+| coil | analog | Gate end of the coil, 2.499 nH with Q = 10 at 2.4 GHz, whose other end goes to vdd |
 | rfout | output | Carrier into the 50 ohm channel |
 | ready | output | High while the carrier is up |
 
@@ -349,7 +349,7 @@ the logic bench and the flow have run.
 ## Layout
 
 mahos_core is drawn in Magic from the kit's device generators and measures
-248.5 um by 251.7 um. The RF cluster sits in the middle, the tail mirror
+248.8 um by 251.7 um. The RF cluster sits in the middle, the tail mirror
 below it, the detector and comparator below the mirror, and the decoupling
 (131 pF of MOS capacitors under MIM) fills the top. The `coil` and `rfout`
 ports are on metal 4 on the left side, vdd is a metal 4 strap on the right

@@ -60,7 +60,7 @@ The first drawing lowered the carrier 4.6% at typical (2.4315 against 2.3194 GHz
 With the embedding synthesized against the extraction and leg A at 2.6 mA, the extracted core gave p_low of -18.00 dBm and p_high of -5.93 dBm at slow_hot, on both limits, while fast_cold gave -14.57 and -2.87 dBm (power bench, extracted, 2026-12-21). The low range spreads 3.4 dB over the corners because at slow_hot its loop gain (1.6) leaves it only just above its start. Fix: leg A at 3.0 mA, with the embedding synthesized again for it.
 
 ## Low range under the carrier bench's floor at slow_hot
-On the extracted core with leg A at 3.0 mA, the carrier bench's two low-range bursts settle at 38.97 and 38.93 mV at rfout at slow_hot, under the 39.8 mV floor (-18 dBm into 50 ohm) below which the measurement counts the carrier as not started, so only the high-range burst passes (CI run of 2026-12-21 on commit e83cfdf). The power bench gives -17.18 dBm of fundamental for the same range and corner, which is 43.8 mV peak, so the low range's waveform is flattened by about 1 dB. Driving the range switch's gate from a buf_4 instead of the logic's inv_1 gave 38.97 mV, no change. The fourth attempt was leg A at 3.5 mA (35 fingers a side a row) with the embedding synthesized again: the synthesis's own simulation gave -1.46 and -12.61 dBm at typical (against -1.89 and -13.63 dBm for 3.0 mA) and a low-range loop gain of 1.60 at slow_hot, with a 2.499 nH coil. Its capacitors grew (the sa-sb units from 23.97 to 25.32 um, c2 from 26.27 to 27.75 um, cc from 11.99 to 13.39 um long, cl_low's units from 27.18 to 27.58 um), and in the drawn cluster the sa-sb units then sit 1.9 um apart on their 27.2 um pitch. The first drawing failed the KLayout and Magic spacing rules of MIM plates, metal 3 and metal 4, and its extraction had one net fewer than the schematic. Not fixed yet: it stays in the pending list. The next step is to redraw the RF cluster on a wider pitch for the 3.5 mA embedding and run every corner on its extraction.
+On the extracted core with leg A at 3.0 mA, the carrier bench's two low-range bursts settle at 38.97 and 38.93 mV at rfout at slow_hot, under the 39.8 mV floor (-18 dBm into 50 ohm) below which the measurement counts the carrier as not started, so only the high-range burst passes (CI run of 2026-12-21 on commit e83cfdf; 38.99 and 38.98 mV in the CI run on commit 436d0b1). The power bench gives -17.18 dBm of fundamental for the same range and corner, which is 43.8 mV peak, so the low range's waveform is flattened by about 1 dB. Driving the range switch's gate from a buf_4 instead of the logic's inv_1 gave 38.97 mV, no change. Fix: leg A at 3.5 mA (35 fingers a side a row) with the embedding synthesized again. The synthesis's own simulation gave -1.46 and -12.61 dBm at typical (against -1.89 and -13.63 dBm for 3.0 mA) with a 2.499 nH coil, and its capacitors grew (the sa-sb units from 23.97 to 25.32 um, c2 from 26.27 to 27.75 um, cc from 11.99 to 13.39 um long, cl_low's units from 27.18 to 27.58 um). On the old 27.2 um pitch the sa-sb units sat 1.9 um apart, and the first drawing failed the MIM, metal 3 and metal 4 spacing rules and shorted sb to the vdd strap. The redrawn cluster puts the sa-sb units on a 28.6 um pitch with the upper row 0.8 um higher, c1 1.7 um further left, the sa bus 0.4 um higher, the vdd strap 1 um further right, and cl_low's units on a 29.46 um pitch with the upper row 0.8 um higher. It passes DRC and LVS, and `signoff sim` of the carrier bench on its extraction passed all three bursts at every corner, with the low-range bursts at 44.08 mV at slow_hot (2026-12-21).
 
 ## Detector hold carried over in the model bench
 The model bench's first driven run took the comparator's trip point in the low range after driving the high range, with en low for 4 ns in between. Every decision of the low range came out high, down to 0.05 V at the gate, because the detector's hold fell more slowly from the high range's amplitude than a level lasted (model bench, typical, extracted). Fix: the low range runs first, from a detector that en has held clear for 20 ns.

@@ -1,12 +1,12 @@
 # Drawn core
 
-`mahos_core` is drawn as one Magic cell from the kit's device generators by `layout/mahos_core.tcl`. It is 248.5 um by 251.7 um and matches `spice/mahos_core.spice` with its five blocks and the decoupling. You build it with `make layout`, which writes the GDS and a merged extraction to `build/layout/` and redraws the picture `doc/mahos_core_layout.png`. The picture is made by `layout/plot.py` with KLayout's Python module.
+`mahos_core` is drawn as one Magic cell from the kit's device generators by `layout/mahos_core.tcl`. It is 248.8 um by 251.7 um and matches `spice/mahos_core.spice` with its five blocks and the decoupling. You build it with `make layout`, which writes the GDS and a merged extraction to `build/layout/` and redraws the picture `doc/mahos_core_layout.png`. The picture is made by `layout/plot.py` with KLayout's Python module.
 
 ![mahos_core](../doc/mahos_core_layout.png)
 
 ## Floorplan
 
-The RF cluster sits in the middle. The split device (segments A and B, 48 fingers of 5 um) is one generator device with one guard ring, and its two-finger units alternate A B A so that both segments are centred. Its sa and sb straps rise straight into the six sa-sb MIM units above it, in two rows of 23.97 um units on a 27.2 um pitch, and c2 (26.27 um) sits to the right of the lower row. c1 is two 22.13 um units placed one above the other to the left of the array, with the coil trunk running between them, so both top plates drop straight onto the trunk. The upper unit's bottom plate joins the sa bus between the rows, and the lower unit's joins leg A's source riser on metal 3. cc and the tap MIM sit to the left of c1 with the coil port. The tail mirror lies below the cluster as five identical rows of the mirror-symmetric order D B1 A1 R1 SD1 SR1 SR2 SD2 R2 A2 B2 D, with the sinks and dummies in the middle row only. Every row holds 30 fingers of leg A and 35 of leg B on each side, and the mirror spans x 47.9 um to 242.1 um. cdet's plates sit over its left end and the vdd strap runs down past its right end, so the dummies are tied on metal 2 to leg B's outer source stripes instead of rising to the vss bus, and the two outer stripes of the left leg B have no collectors because the det and ref drops to the channel cross them. The leg switches sit between the mirror and the device. The switched shunt (cl_low and its switch) fills the left side, the range trim the right side, and the detector and comparator sit in a row below the mirror, wired through a channel of metal 4 tracks. The follower and its 20 kohm bias sit beside the tap MIM, which keeps the tap node short. The decoupling fills the top: eight rows of 80 MOS fingers (10 um by 2 um) under sixteen 30 um MIM units.
+The RF cluster sits in the middle. The split device (segments A and B, 48 fingers of 5 um) is one generator device with one guard ring, and its two-finger units alternate A B A so that both segments are centred. Its sa and sb straps rise straight into the six sa-sb MIM units above it, in two rows of 25.32 um units on a 28.6 um pitch, and c2 (27.75 um) sits to the right of the lower row. c1 is two 22.48 um units placed one above the other to the left of the array, with the coil trunk running between them, so both top plates drop straight onto the trunk. The upper unit's bottom plate joins the sa bus between the rows, and the lower unit's joins leg A's source riser on metal 3. cc and the tap MIM sit to the left of c1 with the coil port. The tail mirror lies below the cluster as five identical rows of the mirror-symmetric order D B1 A1 R1 SD1 SR1 SR2 SD2 R2 A2 B2 D, with the sinks and dummies in the middle row only. Every row holds 35 fingers of leg A and 35 of leg B on each side, and the mirror spans x 41.4 um to 248.6 um. cdet's plates sit over its left end and the vdd strap runs down past its right end, so the dummies are tied on metal 2 to leg B's outer source stripes instead of rising to the vss bus, and leg B's outer stripes at both ends have no collectors, because cdet's plates and the det and ref drops to the channel sit over the left end and the vdd strap runs down past the right end. The leg switches sit between the mirror and the device. The switched shunt (cl_low and its switch) fills the left side, the range trim the right side, and the detector and comparator sit in a row below the mirror, wired through a channel of metal 4 tracks. The follower and its 20 kohm bias sit beside the tap MIM, which keeps the tap node short. The decoupling fills the top: eight rows of 80 MOS fingers (10 um by 2 um) under sixteen 30 um MIM units.
 
 | Block | Centre (um) | Notes |
 |---|---|---|
