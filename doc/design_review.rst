@@ -274,6 +274,6 @@ Review of plan revision 3
        model bench takes the tank, the describing function, the legs'
        currents and the trip point from runs at the extracted core's ports,
        and the rows ``model_p_high``, ``model_p_low`` and ``model_current``
-       are met in the CI run of 2026-12-21 on commit 436d0b1. The mirror's
+       are met in the CI run of 2026-12-21 on commit 096c251. The mirror's
        reference drawn on one side doubles the legs, and ``model_current``
-       fails it (12.75 mA) in the same run.
+       fails it (13.66 mA) in the same run.

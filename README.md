@@ -47,11 +47,11 @@ supply straps.
 
 ## Results
 
-Figures are from the CI run of 2026-12-21 on commit 436d0b1 (`bash .ci/run`
-in a fresh clone, 1476 s of wall time): `signoff run signoff/mahos_core.toml`
-ended SIGNOFF PASS and `signoff run signoff/mahos.toml` SIGNOFF OPEN, with
-the carrier row at slow_hot and the efficiency stretch row as its open
-items. The Netlist column says what was simulated. "Extracted" is the drawn
+Figures are from the CI run of 2026-12-21 on commit 096c251 (`bash .ci/run`
+in a fresh clone, 1455 s of wall time): `signoff run signoff/mahos_core.toml`
+ended SIGNOFF PASS and `signoff run signoff/mahos.toml` SIGNOFF PASS. Every
+binding row is met; the efficiency stretch row is printed as unmet and
+gates nothing. The Netlist column says what was simulated. "Extracted" is the drawn
 mahos_core, extracted with its parallel fingers merged, with the bench
 drivers and the logic as kit-cell SPICE (signoff labels such rows "on the
 schematic" because of those cells). "Schematic" benches instantiate the
@@ -62,28 +62,28 @@ Typical is tt, 1.8 V, 27 C; Worst names its corner.
 
 | Row | Limit | Typical | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| core_p_high, dBm (drawn core alone) | at least -6 | -2.87 | -5.09 | slow_hot | extracted | met |
+| core_p_high, dBm (drawn core alone) | at least -6 | -2.49 | -4.84 | slow_hot | extracted | met |
 | carrier_typical, bursts passed | 3 | 3 | 3 | typical | extracted | met |
-| carrier, bursts passed at every corner | 3 | 3 | 1 | slow_hot | extracted | unmet, in `signoff/pending` |
-| p_high, dBm | at least -6 | -2.86 | -5.10 | slow_hot | extracted | met |
-| p_low, dBm | -18 to -10 | -14.75 | -17.18 / -13.74 | slow_hot / fast_cold | extracted | met |
-| frequency, GHz (high, low range) | 2.2 to 2.6 | 2.3659, 2.3858 | 2.2552 / 2.5123 | slow_hot high / fast_cold low | extracted | met |
-| supply_current, high range, mA | at most 10 | 6.632 | 6.632 | typical | extracted | met |
-| startup, t90 at 1.62 V, ns (high, low range) | at most 150 | 3.39, 2.61 | 3.83 | slow_hot, low range | extracted | met |
-| yield_low_voltage, start at 39.8 mV, ns, 40 samples at -40 and 125 C | at most 200 | | 4.10 | slow_hot, 125 C, sample 29 | extracted | met, 80 of 80 start |
-| efficiency (stretch), % | at least 8 | 4.33 | 4.33 | typical | extracted | unmet, in `signoff/pending` |
-| startup_1v40 (stretch), ns | at most 150 | | 6.79 | slow_cold, 1.40 V | extracted | met |
-| supply_carrier, mA (own row) | at most 1 | 0.750 | 0.750 | typical | extracted | met |
+| carrier, bursts passed at every corner | 3 | 3 | 3 | every corner | extracted | met |
+| p_high, dBm | at least -6 | -2.48 | -4.86 | slow_hot | extracted | met |
+| p_low, dBm | -18 to -10 | -13.74 | -16.18 / -12.76 | slow_hot / fast_cold | extracted | met |
+| frequency, GHz (high, low range) | 2.2 to 2.6 | 2.3789, 2.3768 | 2.2642 / 2.5097 | slow_cold low / fast_cold low | extracted | met |
+| supply_current, high range, mA | at most 10 | 7.116 | 7.116 | typical | extracted | met |
+| startup, t90 at 1.62 V, ns (high, low range) | at most 150 | 4.41, 2.59 | 4.41 | typical, high range | extracted | met |
+| yield_low_voltage, start at 39.8 mV, ns, 40 samples at -40 and 125 C | at most 200 | | 4.03 | slow_hot, 125 C, sample 36 | extracted | met, 80 of 80 start |
+| efficiency (stretch), % | at least 8 | 4.41 | 4.41 | typical | extracted | unmet, in `signoff/pending` |
+| startup_1v40 (stretch), ns | at most 150 | | 7.18 | slow_cold, 1.40 V | extracted | met |
+| supply_carrier, mA (own row) | at most 1 | 0.771 | 0.772 | slow_cold | extracted | met |
 | freq_pull, % (own row) | at most 0.5 | 0.003 | 0.003 | every corner | extracted | met |
-| ready_lead, ns (own row) | at least 0 | 63.00 | 58.83 | slow_hot | extracted | met |
-| loopgain_low (own row) | at least 1.5 | 2.255 | 1.714 | slow_hot | schematic | met |
+| ready_lead, ns (own row) | at least 0 | 63.06 | 57.77 | slow_hot | extracted | met |
+| loopgain_low (own row) | at least 1.5 | 2.277 | 1.726 | slow_hot | schematic | met |
 | detector_signal, mV (own row) | at least 0 | | 54.89 | slow_hot | schematic | met |
 | detector_quiet, mV, 40 samples (own row) | at least 0 | | 26.66 | fast_cold, sample 31 | schematic | met |
 | detector_offset, 3 sigma, mV (own row) | -25 to 25 | | -13.99 to 12.27 | fast_cold | schematic | met |
-| model_power, dB (model against transistors, worse range) | at most 1 | 0.065 | 0.148 | slow_hot | model and extracted | met |
-| model_p_high, dBm (own row) | at least -6 | -2.93 | -5.26 | slow_hot | model | met |
-| model_p_low, dBm (own row) | -18 to -10 | -14.75 | -17.20 / -13.83 | slow_hot / fast_cold | model | met |
-| model_current, mA (own row) | at most 10 | 6.62 | 6.62 | typical | model | met |
+| model_power, dB (model against transistors, worse range) | at most 1 | 0.014 | 0.081 | slow_hot | model and extracted | met |
+| model_p_high, dBm (own row) | at least -6 | -2.50 | -4.96 | slow_hot | model | met |
+| model_p_low, dBm (own row) | -18 to -10 | -13.74 | -16.17 / -12.85 | slow_hot / fast_cold | model | met |
+| model_current, mA (own row) | at most 10 | 7.09 | 7.09 | typical | model | met |
 | logic_bench, failed checks | 0 | 0 | | | RTL and routed netlist | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL and routed netlist | met |
 | flow_violations | 0 | 0 | | | routed logic | met |
@@ -94,41 +94,44 @@ The drawn core passes the kit's KLayout DRC deck and Magic's full rules,
 and LVS matches it to `spice/mahos_core.spice` (118 devices and the 11
 ports, as signoff counts them). Four planted faults are caught in the CI
 run. c2 drawn at the sa-sb unit's size fails LVS. Leg A drawn with 18
-fingers a row instead of 30 fails `loopgain_low` at slow_hot (1.35 against
+fingers a row instead of 35 fails `loopgain_low` at slow_hot (1.28 against
 1.5). The mirror's reference drawn on one side of its row only, in the
 layout and the schematic alike, doubles every leg, and the model's
-high-range current then fails `model_current` (12.75 mA against 10 mA).
+high-range current then fails `model_current` (13.66 mA against 10 mA).
 The error row alone would not catch it: a `signoff sim` of the model bench
-at typical on a patched copy gave 0.12 dB of error, because the model
-follows the faulty circuit. `ready` cleared on a single low decision fails
-`logic_bench` (2 failed checks, on the RTL and on the routed netlist).
+at typical on a patched copy of the 3.0 mA design gave 0.12 dB of error,
+because the model follows the faulty circuit. `ready` cleared on a single
+low decision fails `logic_bench` (2 failed checks, on the RTL and on the
+routed netlist).
 
-The carrier row misses at slow_hot. There the two low-range bursts settle at
-38.99 and 38.98 mV at rfout, just under the 39.8 mV floor at which the
-carrier counts as started, while the power bench gives -17.18 dBm of
-fundamental for the same range; the high-range burst passes, and the other
-three corners pass all three bursts. `signoff/pending` gives the attempts
-so far and the next one.
+Leg A carries 3.5 mA. At 3.0 mA the low range's bursts in the carrier bench
+settled at 38.99 and 38.98 mV at slow_hot, just under the 39.8 mV floor at
+which the carrier counts as started; at 3.5 mA, with the embedding
+synthesized again and the RF cluster redrawn on a wider pitch for its larger
+capacitors, they settle at 44.08 and 44.21 mV (`doc/failures.md` gives the attempts).
 
-In the carrier run at typical, the three bursts reach 52.5, 204.2 and
-52.1 mV at rfout, with t90 of 3.43, 3.44 and 2.64 ns after `en`; `ready`
+In the carrier run at typical, the three bursts reach 58.8, 213.8 and
+58.5 mV at rfout, with t90 of 3.26, 3.53 and 2.66 ns after `en`; `ready`
 rises 65.3 ns after `en` in each burst and falls 0.3 ns after `en` falls.
 
 The real-number model (`model/mahos_model.sv`) takes its parameters from the
 model bench's runs at the extracted core's ports at each corner: the tank
 with the tails off, the core's describing function from driven-gate runs
 (the second with the gate's own second harmonic), the legs' currents and
-the comparator's trip point. It stays within 0.15 dB of the transistors'
-output power at every corner, and within 0.07 dB from 1.62 to 1.98 V at
+the comparator's trip point. It stays within 0.09 dB of the transistors'
+output power at every corner, and within 0.04 dB from 1.62 to 1.98 V at
 typical. Its parameter files are `model/params/CORNER.txt`, its long
 records (an OOK pattern of 120 bursts, all passing, and the supply sweep)
 are in `doc/model_records.md`, and the datasheet, `doc/datasheet.md`,
 tells you how to use it. The logic bench runs the RTL and the stock flow's
 routed netlist of `mahos_ctrl` inside the model.
 
-`signoff run --release` was not run: the carrier row is a binding row that
-is still unmet at slow_hot, and no release is cut while one stands in
-`signoff/pending`.
+`signoff run --release` was run once on each configuration in the CI
+clone of commit 096c251, after the CI run. Both ended SIGNOFF PASS:
+`signoff/mahos_core.toml` with DRC, LVS, extraction, core_p_high and its
+fault, and `signoff/mahos.toml` with 26 of 26 rows and 3 of 3 faults. The
+efficiency stretch row is printed as unmet (4.41 % against 8 %) and gates
+nothing.
 
 The start-up bench prints the envelope's overshoot over its final amplitude
 and the time after which it stays within 1 dB of it. Every power window
@@ -136,16 +139,17 @@ opens after that time, and a bench whose window opens earlier fails.
 
 | Corner, supply | High range overshoot, dB | High range settles, ns | Low range overshoot, dB | Low range settles, ns |
 |---|---|---|---|---|
-| typical, 1.62 V | 3.24 | 22.54 | 1.07 | 7.40 |
-| slow_hot, 1.62 V | 3.34 | 27.54 | 0.84 | 3.77 |
-| slow_cold, 1.62 V | 3.65 | 20.95 | 1.34 | 9.96 |
-| fast_cold, 1.62 V | 3.15 | 18.47 | 1.17 | 7.24 |
-| slow_cold, 1.40 V | 1.64 | 18.79 | 0.78 | 4.88 |
+| typical, 1.62 V | 3.23 | 24.37 | 1.05 | 7.18 |
+| slow_hot, 1.62 V | 3.19 | 29.74 | 0.88 | 3.75 |
+| slow_cold, 1.62 V | 3.71 | 22.49 | 1.38 | 10.45 |
+| fast_cold, 1.62 V | 3.33 | 20.30 | 1.16 | 7.21 |
+| slow_cold, 1.40 V | 1.49 | 19.29 | 0.75 | 5.12 |
 
 The synthesis's own simulation of the final embedding, at typical with the
-wiring and plate fringe of the drawn core, gave -1.89 dBm and -13.63 dBm at
-2.378 and 2.403 GHz (`synth/embedding.report`); the extracted core gives
--2.86 and -14.75 dBm. `doc/crossings.md` records the crossing corners, and
+wiring and plate fringe of the drawn core, gave -1.46 dBm and -12.61 dBm at
+2.388 and 2.392 GHz (`synth/embedding.report`); the extracted core gives
+-2.48 and -13.74 dBm. `doc/crossings.md` records the crossing corners of
+the design with leg A at 3.0 mA, which have not been run again, and
 `doc/design_review.rst` the review findings and their status.
 
 ## Use
@@ -197,26 +201,26 @@ time-out of one run.
 
 | Configuration | Bench | Runs | Longest run | All runs | minutes |
 |---|---|---|---|---|---|
-| mahos | model | 4 | 378 s | 24.2 min | 20 |
-| mahos | carrier | 4 | 201 s | 12.1 min | 20 |
-| mahos | power | 4 | 127 s | 7.9 min | 15 |
-| mahos | startup | 5 | 103 s | 7.7 min | 10 |
-| mahos | yield | 80 | 8 s | 8.3 min | 5 |
-| mahos | detector | 1 | 94 s | 1.6 min | 6 |
-| mahos | detector_quiet | 40 | 21 s | 11.0 min | 2 |
+| mahos | model | 4 | 363 s | 23.6 min | 20 |
+| mahos | carrier | 4 | 183 s | 10.2 min | 20 |
+| mahos | power | 4 | 122 s | 7.4 min | 15 |
+| mahos | startup | 5 | 93 s | 7.3 min | 10 |
+| mahos | yield | 80 | 33 s | 9.6 min | 5 |
+| mahos | detector | 1 | 87 s | 1.4 min | 6 |
+| mahos | detector_quiet | 40 | 21 s | 9.9 min | 2 |
 | mahos | loopgain | 4 | 2 s | 0.1 min | 2 |
-| mahos | logic | 1 | 17 s | 0.3 min | 10 |
-| mahos | flow (built by `make flow` before sign-off, 2 threads) | 1 | 140 s | 2.3 min | 10 |
-| mahos | fault leg_a_fingers (loopgain) | 4 | 4 s | 0.1 min | |
-| mahos | fault reference_one_side (layout, model at typical) | 1 | 388 s | 6.5 min | |
-| mahos | fault ready_single_low (flow and logic) | 1 | 148 s | 2.5 min | |
-| mahos_core | core | 3 | 39 s | 2.0 min | 10 |
-| mahos_core | DRC, LVS, extraction | | 65 s | 2.3 min | |
-| mahos_core | fault c2_size (layout and LVS) | 1 | 72 s | 1.2 min | |
+| mahos | logic | 1 | 18 s | 0.3 min | 10 |
+| mahos | flow (built by `make flow` before sign-off, 2 threads) | 1 | 134 s | 2.2 min | 10 |
+| mahos | fault leg_a_fingers (loopgain) | 4 | 6 s | 0.1 min | |
+| mahos | fault reference_one_side (layout, model at typical) | 1 | 417 s | 7.0 min | |
+| mahos | fault ready_single_low (flow and logic) | 1 | 172 s | 2.9 min | |
+| mahos_core | core | 3 | under 78 s | under 3.9 min | 10 |
+| mahos_core | DRC, LVS, extraction | | 64 s | 2.4 min | |
+| mahos_core | fault c2_size (layout and LVS) | 1 | 70 s | 1.2 min | |
 
-The benches and checks add up to about 90 CPU-minutes, against the
+The benches and checks add up to about 88 CPU-minutes, against the
 120-minute budget. The whole CI run, with the layout, the flow, the
-synthesis check and the tests, took 1476 s of wall time. The first
+synthesis check and the tests, took 1455 s of wall time. The first
 landing's signoff run took 166 CPU-minutes on the schematic alone; the quiet
 detector samples now run without the carrier ramp, the yield run stops
 after 40 ns once a start is shown, the power and start-up bursts are 150 ns,

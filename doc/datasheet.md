@@ -97,8 +97,8 @@ While `en` is low, the decision history, the count of edges since `en` and
 falls, and it never carries over from one burst into the next, however short
 the gap.
 
-<!-- generated ready: written by doc/datasheet.py from /tmp/ci/build/signoff/mahos and /tmp/ci/build/signoff/mahos_core, edit the script instead -->
-In the carrier bench of the CI run of 2026-12-21 on commit 436d0b1, `ready` rose 65.3 to 65.6 ns after `en` and fell 0.20 to 0.47 ns after `en` fell, over 12 bursts at 4 corners.
+<!-- generated ready: written by doc/datasheet.py from build/signoff/mahos of the CI run on commit 096c251 and build/signoff/mahos_core of the release run on the same commit, edit the script instead -->
+In the carrier bench of the CI run of 2026-12-21 on commit 096c251, `ready` rose 65.3 to 65.6 ns after `en` and fell 0.20 to 0.46 ns after `en` fell, over 12 bursts at 4 corners.
 <!-- end of generated ready -->
 
 ### Reset and clock
@@ -137,28 +137,28 @@ gives its reason and the attempts made so far. A stretch row gates nothing
 but is printed all the same. A row that reads "not measured" had no bench
 in that run, and it too is listed in `signoff/pending`.
 
-<!-- generated electrical: written by doc/datasheet.py from /tmp/ci/build/signoff/mahos and /tmp/ci/build/signoff/mahos_core, edit the script instead -->
-Figures are from the CI run of 2026-12-21 on commit 436d0b1.
+<!-- generated electrical: written by doc/datasheet.py from build/signoff/mahos of the CI run on commit 096c251 and build/signoff/mahos_core of the release run on the same commit, edit the script instead -->
+Figures are from the CI run of 2026-12-21 on commit 096c251.
 
 Rows of the specification:
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Output power, high range, mahos_core alone | typical, slow_hot, fast_cold | -5.09 | -2.87 | -2.26 | at least -6 | dBm | extracted | met |
+| Output power, high range, mahos_core alone | typical, slow_hot, fast_cold | -4.84 | -2.49 | -1.80 | at least -6 | dBm | extracted | met |
 | Whole circuit, bursts passed | typical | 3 | 3 | 3 | at least 3 |  | extracted | met |
-| Whole circuit, bursts passed | every corner | 1 | 3 | 3 | at least 3 |  | extracted | unmet, in signoff/pending |
-| Output power, high range | every corner | -5.10 | -2.86 | -2.25 | at least -6 | dBm | extracted | met |
-| Output power, low range | every corner | -17.18 | -14.75 | -13.74 | -18 to -10 | dBm | extracted | met |
-| Start-up to 90% amplitude | high range, every corner, 1.62 V | 2.36 | 3.39 | 3.52 | at most 150 | ns | extracted | met |
-| Start-up to 90% amplitude | low range, every corner, 1.62 V | 2.01 | 2.61 | 3.83 | at most 150 | ns | extracted | met |
-| Low-range start to 39.8 mV | slow_hot, 1.62 V, -40 and 125 C, 40 samples | 2.88 |  | 4.10 | at most 200 | ns | extracted | met |
-| Carrier frequency | high range, every corner | 2.2552 | 2.3659 | 2.4967 | 2.2 to 2.6 | GHz | extracted | met |
-| Carrier frequency | low range, every corner | 2.2728 | 2.3858 | 2.5123 | 2.2 to 2.6 | GHz | extracted | met |
-| Supply current, high range | typical | 6.632 | 6.632 | 6.632 | at most 10 | mA | extracted | met |
-| Model output power error, worse range | every corner | 0.04 | 0.07 | 0.15 | at most 1 | dB | model | met |
-| DC-to-RF efficiency, high range | typical | 4.33 | 4.33 | 4.33 | at least 8 | % | extracted | unmet, stretch row, in signoff/pending |
-| Start-up to 90% amplitude | high range, slow_cold, 1.4 V | 6.79 |  | 6.79 | at most 150 | ns | extracted | met, stretch row |
-| Start-up to 90% amplitude | low range, slow_cold, 1.4 V | 4.92 |  | 4.92 | at most 150 | ns | extracted | met, stretch row |
+| Whole circuit, bursts passed | every corner | 3 | 3 | 3 | at least 3 |  | extracted | met |
+| Output power, high range | every corner | -4.86 | -2.48 | -1.79 | at least -6 | dBm | extracted | met |
+| Output power, low range | every corner | -16.18 | -13.74 | -12.76 | -18 to -10 | dBm | extracted | met |
+| Start-up to 90% amplitude | high range, every corner, 1.62 V | 2.26 | 4.41 | 4.41 | at most 150 | ns | extracted | met |
+| Start-up to 90% amplitude | low range, every corner, 1.62 V | 1.99 | 2.59 | 3.81 | at most 150 | ns | extracted | met |
+| Low-range start to 39.8 mV | slow_hot, 1.62 V, -40 and 125 C, 40 samples | 2.59 |  | 4.03 | at most 200 | ns | extracted | met |
+| Carrier frequency | high range, every corner | 2.2702 | 2.3789 | 2.5097 | 2.2 to 2.6 | GHz | extracted | met |
+| Carrier frequency | low range, every corner | 2.2642 | 2.3768 | 2.5040 | 2.2 to 2.6 | GHz | extracted | met |
+| Supply current, high range | typical | 7.116 | 7.116 | 7.116 | at most 10 | mA | extracted | met |
+| Model output power error, worse range | every corner | 0.01 | 0.01 | 0.08 | at most 1 | dB | model | met |
+| DC-to-RF efficiency, high range | typical | 4.41 | 4.41 | 4.41 | at least 8 | % | extracted | unmet, stretch row, in signoff/pending |
+| Start-up to 90% amplitude | high range, slow_cold, 1.4 V | 7.18 |  | 7.18 | at most 150 | ns | extracted | met, stretch row |
+| Start-up to 90% amplitude | low range, slow_cold, 1.4 V | 5.17 |  | 5.17 | at most 150 | ns | extracted | met, stretch row |
 | Logic bench, failed checks | typical | 0 | 0 | 0 | at most 0 |  | RTL and routed netlist | met |
 | Reset test, unknown outputs | typical | 0 | 0 | 0 | at most 0 |  | RTL and routed netlist | met |
 | Routed logic, violations | typical | 0 | 0 | 0 | at most 0 |  | routed layout | met |
@@ -169,23 +169,22 @@ The project's own rows:
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Small-signal loop gain, low range | every corner | 1.714 | 2.255 | 2.906 | at least 1.5 |  | schematic | met |
-| Frequency pull, supply inductance doubled | every corner | 0.003 | 0.003 | 0.003 | at most 0.5 | % | extracted | met |
-| Carrier current in the supply inductance | every corner | 0.673 | 0.750 | 0.750 | at most 1 | mA | extracted | met |
-| ready rise after half amplitude | every corner | 58.83 | 63.00 | 64.25 | at least 0 | ns | extracted | met |
+| Small-signal loop gain, low range | every corner | 1.726 | 2.277 | 2.920 | at least 1.5 |  | schematic | met |
+| Frequency pull, supply inductance doubled | every corner | 0.002 | 0.003 | 0.003 | at most 0.5 | % | extracted | met |
+| Carrier current in the supply inductance | every corner | 0.668 | 0.771 | 0.771 | at most 1 | mA | extracted | met |
+| ready rise after half amplitude | every corner | 57.77 | 63.06 | 64.31 | at least 0 | ns | extracted | met |
 | Detector margin, weakest carrier | slow_hot | 54.89 |  | 54.89 | at least 0 | mV | schematic | met |
 | Missed decisions, weakest carrier | slow_hot | 0 |  | 0 | at most 0 |  | schematic | met |
 | Detector margin, no carrier | fast_cold, 40 samples | 26.66 |  | 44.98 | at least 0 | mV | schematic | met |
 | False decisions, no carrier | fast_cold, 40 samples | 0 |  | 0 | at most 0 |  | schematic | met |
 | Detector offset, 3 sigma | fast_cold, 3 sigma of 40 samples | -13.99 |  | 12.27 | -25 to 25 | mV | schematic | met |
-| Model output power, high range | every corner | -5.26 | -2.93 | -2.37 | at least -6 | dBm | model | met |
-| Model output power, low range | every corner | -17.20 | -14.75 | -13.83 | -18 to -10 | dBm | model | met |
-| Model supply current, high range | typical | 6.620 | 6.620 | 6.620 | at most 10 | mA | model | met |
+| Model output power, high range | every corner | -4.96 | -2.50 | -1.90 | at least -6 | dBm | model | met |
+| Model output power, low range | every corner | -16.17 | -13.74 | -12.85 | -18 to -10 | dBm | model | met |
+| Model supply current, high range | typical | 7.093 | 7.093 | 7.093 | at most 10 | mA | model | met |
 
 Unmet rows:
 
-- The row `carrier` is unmet: 1 at slow_hot, against at least 3, listed in `signoff/pending`.
-- The stretch row `efficiency` is unmet: 4.33 % at typical, against at least 8, listed in `signoff/pending`.
+- The stretch row `efficiency` is unmet: 4.41 % at typical, against at least 8, listed in `signoff/pending`.
 <!-- end of generated electrical -->
 
 ![Output power over the corners](datasheet_power.png)
@@ -208,21 +207,21 @@ that measures power early in a burst will see this overshoot. Every power
 figure in this datasheet is measured over a window that opens 90 ns after
 `en`, and a bench whose window opens before the envelope has settled fails.
 
-<!-- generated startup: written by doc/datasheet.py from /tmp/ci/build/signoff/mahos and /tmp/ci/build/signoff/mahos_core, edit the script instead -->
-Figures are from the startup bench in the CI run of 2026-12-21 on commit 436d0b1.
+<!-- generated startup: written by doc/datasheet.py from build/signoff/mahos of the CI run on commit 096c251 and build/signoff/mahos_core of the release run on the same commit, edit the script instead -->
+Figures are from the startup bench in the CI run of 2026-12-21 on commit 096c251.
 
 | Corner | Supply, V | Range | Final amplitude at rfout, mV | t90, ns | Overshoot, dB | Settles within 1 dB, ns |
 |---|---|---|---|---|---|---|
-| typical | 1.62 | high | 217.91 | 3.39 | 3.24 | 22.54 |
-| typical | 1.62 | low | 55.30 | 2.61 | 1.07 | 7.40 |
-| slow_hot | 1.62 | high | 177.87 | 3.52 | 3.34 | 27.54 |
-| slow_hot | 1.62 | low | 44.03 | 3.83 | 0.84 | 3.77 |
-| slow_cold | 1.62 | high | 205.90 | 3.47 | 3.65 | 20.95 |
-| slow_cold | 1.62 | low | 51.82 | 2.73 | 1.34 | 9.96 |
-| slow_cold | 1.40 | high | 167.78 | 6.79 | 1.64 | 18.79 |
-| slow_cold | 1.40 | low | 42.29 | 4.92 | 0.78 | 4.88 |
-| fast_cold | 1.62 | high | 231.06 | 2.36 | 3.15 | 18.47 |
-| fast_cold | 1.62 | low | 61.14 | 2.01 | 1.17 | 7.24 |
+| typical | 1.62 | high | 227.21 | 4.41 | 3.23 | 24.37 |
+| typical | 1.62 | low | 62.03 | 2.59 | 1.05 | 7.18 |
+| slow_hot | 1.62 | high | 182.77 | 4.21 | 3.19 | 29.74 |
+| slow_hot | 1.62 | low | 49.41 | 3.81 | 0.88 | 3.75 |
+| slow_cold | 1.62 | high | 214.00 | 3.49 | 3.71 | 22.49 |
+| slow_cold | 1.62 | low | 58.09 | 2.73 | 1.38 | 10.45 |
+| slow_cold | 1.40 | high | 171.84 | 7.18 | 1.49 | 19.29 |
+| slow_cold | 1.40 | low | 46.63 | 5.17 | 0.75 | 5.12 |
+| fast_cold | 1.62 | high | 242.80 | 2.26 | 3.33 | 20.30 |
+| fast_cold | 1.62 | low | 68.45 | 1.99 | 1.16 | 7.21 |
 <!-- end of generated startup -->
 
 ![Start-up envelope at typical, 1.62 V](datasheet_startup.png)
@@ -310,7 +309,7 @@ iverilog -g2012 model/mahos_model.sv rtl/mahos_ctrl.sv your_bench.sv
 `doc/model_records.md` holds the model's long records: an OOK pattern of 120
 bursts with random gaps from 10 to 300 ns in both ranges, in which `ready`
 behaves in every burst, and a supply sweep from 1.62 to 1.98 V at the
-typical corner, in which the model stays within 0.07 dB of the transistors.
+typical corner, in which the model stays within 0.04 dB of the transistors.
 
 The model bench compares the model with the extracted core in each range at
 every corner. Its rows are `model_power` (the larger of the two ranges'
@@ -358,8 +357,8 @@ outside the cell, in the top level.
 
 ![mahos_core layout](mahos_core_layout.png)
 
-<!-- generated layout: written by doc/datasheet.py from /tmp/ci/build/signoff/mahos and /tmp/ci/build/signoff/mahos_core, edit the script instead -->
-Checks of mahos_core in the CI run of 2026-12-21 on commit 436d0b1: DRC pass, LVS pass, extraction pass.
+<!-- generated layout: written by doc/datasheet.py from build/signoff/mahos of the CI run on commit 096c251 and build/signoff/mahos_core of the release run on the same commit, edit the script instead -->
+Checks of mahos_core in the CI run of 2026-12-21 on commit 096c251: DRC pass, LVS pass, extraction pass.
 <!-- end of generated layout -->
 
 `layout/README.md` gives the floorplan, the port positions and the

@@ -76,3 +76,6 @@ With the gate held still, leg A drew 3.35 mA and leg B 3.74 mA at typical instea
 
 ## Sine-driven describing function under the oscillator's power
 In the first model bench run on all four corners the model's high range lay 0.57 to 0.80 dB under the transistors (p_error_db 0.69 at typical, 0.80 at slow_cold), and its p_high at slow_hot was -5.87 dBm against -5.11 dBm on the transistors. The oscillator's gate carries 8% of second harmonic (66 mV with 0.81 V of fundamental, typical), while the sine drive holds the gate free of it, and the core then gives less negative conductance, so the model's gate settled at 0.75 V instead of 0.81 V. A series trap and a parallel trap between the source and the gate, meant to leave the second harmonic free, let the core oscillate on its own beside the drive. Fix: a second driven run adds to each level the second harmonic that the passive gate network would carry from the core's second-harmonic current of the first run. The error at typical fell to 0.06 dB.
+
+## Planted fault against an old comment
+The leg A fault's patch was made before the tail mirror's comment on leg A gained a line, so in the CI run on commit ce92a8c it no longer applied and signoff counted the fault as an error. Fix: the patch was made again against the current file.
