@@ -161,7 +161,7 @@ You need the tools below on your PATH and the SKY130 PDK under `$PDK_ROOT`
 |---|---|
 | `make` | The main job: the synthesis check, the logic netlist, then the whole circuit (carrier bench) and the power bench at the typical corner, printing their figures |
 | `make layout` | Draws mahos_core in Magic, writes `build/layout/mahos_core.gds` and its merged extraction `build/layout/mahos_core.spice`, and redraws `doc/mahos_core_layout.png` |
-| `make test` | Continuous integration: builds everything from source, runs the tests, draws the core, then `signoff run` on `signoff/mahos_core.toml` and `signoff/mahos.toml`, and prints `signoff/pending` |
+| `make test` | Continuous integration: builds everything from source, runs the tests, draws the core, routes the control logic in the stock flow, then `signoff run` on `signoff/mahos_core.toml` and `signoff/mahos.toml`, and prints `signoff/pending` |
 | `make synth` | The full embedding synthesis, which rewrites `synth/embedding.report` (about 15 minutes of wall time on four ngspice processes). `make synth-check` holds the netlists to the committed report within 2% |
 | `make crossings` | Each block's shortest bench at the four crossing corners of `bench/crossings.toml`, outside CI (about 30 CPU-minutes); the logs stay in `build/crossings` |
 | `make logic` | Synthesizes the control logic and rewrites `spice/mahos_ctrl.spice` |
