@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/mahos.toml
 CORE_CONFIG := signoff/mahos_core.toml
 
-.PHONY: all synth synth-check logic logic-check layout flow model-params model-records datasheet unit test typical crossings clean
+.PHONY: all synth synth-check logic logic-check layout flow model-params model-records datasheet unit test typical crossings drive-margin clean
 
 # Synthesis check, logic netlist and the whole circuit at typical
 all: synth-check logic-check
@@ -106,6 +106,25 @@ crossings:
 				> build/crossings/{}.$$corner.log 2>&1 || status=1; \
 			echo "== {} at $$corner"; cat build/crossings/{}.$$corner.log; \
 		done; exit $$status'
+
+# The power bench at typical with an inv_1 on every control input against
+# the product's cells, outside CI (needs build/layout from make layout). The
+# inv_1 deck is bench/power.sp with its drive file swapped. Fails when
+# p_high or p_low moves by more than 0.1 dB.
+DRIVE_MARGIN_DB := 0.1
+drive-margin:
+	mkdir -p build/drive_margin
+	sed 's#^\.include bench/drive\.spice$$#.include bench/drive_inv1.spice#' bench/power.sp > build/drive_margin/power_inv1.sp
+	grep -q '^\.include bench/drive_inv1\.spice$$' build/drive_margin/power_inv1.sp
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) power --corner typical > build/drive_margin/power.log 2>&1 & product=$$!; \
+	$(SIGNOFF) sim bench/drive_margin.toml power_inv1 --corner typical > build/drive_margin/power_inv1.log 2>&1 || status=1; \
+	wait $$product || status=1; \
+	echo "== power, product cells"; cat build/drive_margin/power.log; \
+	echo "== power_inv1, inv_1 on every control input"; cat build/drive_margin/power_inv1.log; \
+	test $$status -eq 0
+	$(TCLSH) bench/drive_margin.tcl build/signoff/mahos.sim.power/spec/power/typical/post.log \
+		build/signoff/drive_margin.sim.power_inv1/spec/power_inv1/typical/post.log $(DRIVE_MARGIN_DB)
 
 clean:
 	rm -rf build

@@ -30,10 +30,11 @@ xload cmp 0 0 vdd vdd cmp_n sky130_fd_sc_hd__inv_1
 brf rf_src 0 v = {vdd} + {amplitude} * min(max((time - ten) / (tfull - ten), 0), 1) * sin(2 * pi * {frequency} * time)
 rrf rf_src coil 50
 
-* en and clk through kit inverters, 100 ohm source impedance
+* en and clk through kit inverters, 100 ohm source impedance. hold_rst comes
+* from an inv_1, as in mahos_ctrl
 ven en_src 0 pwl(0 0 {ten} 0 {ten + 0.2n} {vdd})
 ren en_src en_pad 100
-xen en_pad 0 0 vdd vdd hold_rst sky130_fd_sc_hd__inv_2
+xen en_pad 0 0 vdd vdd hold_rst sky130_fd_sc_hd__inv_1
 vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 rclk clk_src clk_pad 100
 xclk1 clk_pad 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_2

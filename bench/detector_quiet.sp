@@ -33,11 +33,12 @@ rrf rf_src coil 50
 * decision, as on the carrier ramp of the detector bench.
 itrip 0 det pwl(0 0 420n 0 430n 5u 830n 15u)
 
-* en and clk through kit inverters, 100 ohm source impedance
+* en and clk through kit inverters, 100 ohm source impedance. hold_rst comes
+* from an inv_1, as in mahos_ctrl
 .param ten=20n
 ven en_src 0 pwl(0 0 {ten} 0 {ten + 0.2n} {vdd})
 ren en_src en_pad 100
-xen en_pad 0 0 vdd vdd hold_rst sky130_fd_sc_hd__inv_2
+xen en_pad 0 0 vdd vdd hold_rst sky130_fd_sc_hd__inv_1
 vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 rclk clk_src clk_pad 100
 xclk1 clk_pad 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_2

@@ -15,14 +15,12 @@ ren en_src en_pad 100
 rrange range_src range_pad 100
 rclk clk_src clk_pad 100
 
-* on_a = en, hold_rst = not en
-xen1 en_pad 0 0 vdd vdd en_n sky130_fd_sc_hd__inv_2
-xen2 en_n 0 0 vdd vdd on_a sky130_fd_sc_hd__inv_4
-xen3 en_pad 0 0 vdd vdd hold_rst sky130_fd_sc_hd__inv_2
-
-* on_b = en and range_hi, low_on = not range_hi
-xonb en_pad range_pad 0 0 vdd vdd on_b sky130_fd_sc_hd__and2_4
-xlow range_pad 0 0 vdd vdd low_on sky130_fd_sc_hd__inv_4
+* Control cells as mahos_ctrl has them: on_a = buf_2(en),
+* hold_rst = inv_1(en), low_on = inv_1(range_hi), on_b = nor2_1(low_on, hold_rst)
+xon_a en_pad 0 0 vdd vdd on_a sky130_fd_sc_hd__buf_2
+xhold en_pad 0 0 vdd vdd hold_rst sky130_fd_sc_hd__inv_1
+xlow range_pad 0 0 vdd vdd low_on sky130_fd_sc_hd__inv_1
+xon_b low_on hold_rst 0 0 vdd vdd on_b sky130_fd_sc_hd__nor2_1
 
 * comparator clock
 xclk1 clk_pad 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_2

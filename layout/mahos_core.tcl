@@ -426,7 +426,7 @@ vwire m3 231.0 [expr {$yi + 0.3}] [expr {[lindex $gtrim 1] - 1.2}] 0.25
 hwire m3 231.0 [lindex $gtrim 0] [expr {[lindex $gtrim 1] - 1.2}] 0.25
 vwire m3 [lindex $gtrim 0] [expr {[lindex $gtrim 1] - 1.2}] [lindex $gtrim 1] 0.25
 
-# on_b to the driver and the leg B switch, on metal 4
+# Leg B's held gate to the trim driver and the leg B switch, on metal 4
 lassign $gtn x1 y1
 lassign $gtp x2 y2
 hwire m3 $x1 $x2 $y1 0.25
@@ -437,6 +437,130 @@ lassign $gon_b x3 y3
 vwire m3 $x3 $y3 46.5 0.25
 stack $x3 46.5 3 4
 hwire m4 $x3 $x1 46.5 0.3
+
+puts "mahos_core: switch gate drivers and gate capacitors"
+
+# Gate capacitors in a row right of the leg B switch, their diffusion
+# strapped into one vss plate on metal 2
+set ycap 39.6
+set capb [mos nfet 189 $ycap 10 1 24]
+set capa [mos nfet 215 $ycap 10 1 12]
+foreach cap [list $capb $capa] {
+    set n [dict get $cap nf]
+    set all {}
+    for {set k 0} {$k <= $n} {incr k} { lappend all $k }
+    strap $cap $all [expr {$ycap - 4.4}] [expr {$ycap + 4.4}]
+}
+set gcapb [gatejoin $capb left]
+set gcapa [gatejoin $capa left]
+
+# Plates down to the vss bus at free stripes of legs A and B
+foreach x {181.24 212.05} {
+    via v2 $x 36.0 0.14 0.3
+    vwire m3 $x 23.95 36.45 0.25
+    via v3 $x [busy vss]
+}
+
+# Inverter drawn as the trim driver: NMOS at x, PMOS 6 um right of it,
+# drains joined on metal 2, gates joined on metal 3, the PMOS source and
+# well up to the vdd rail. Returns the input, the output and the NMOS
+# source, each on metal 3.
+set yrail 58.0
+proc inverter {x y wn wp nf} {
+    set xp [expr {$x + 6}]
+    set n [mos nfet $x $y [expr {$wn / double($nf)}] 0.15 $nf]
+    set p [mos pfet $xp $y [expr {$wp / double($nf)}] 0.15 $nf]
+    set wfn [expr {$wn / double($nf)}]
+    set wfp [expr {$wp / double($nf)}]
+    set lon [expr {$wfn < 2 ? 0.1 : 0.15}]
+    set hin [expr {$wfn < 2 ? $wfn / 2.0 - 0.05 : $wfn / 2.0 - 0.15}]
+    set hip [expr {$wfp / 2.0 - 0.15}]
+    set src [expr {$nf == 1 ? {0} : {0 2}}]
+
+    # drains and sources
+    strap $n {1} [expr {$y + $lon}] [expr {$y + $hin}]
+    strap $n $src [expr {$y - $hin}] [expr {$y - $lon}]
+    strap $p {1} [expr {$y + 0.15}] [expr {$y + $hip}]
+    strap $p $src [expr {$y - $hip}] [expr {$y - 0.15}]
+    set dn [lindex [dict get $n stripes] 1]
+    set dp [lindex [dict get $p stripes] 1]
+    rect m2 $dn [expr {$y + $lon}] $dp [expr {$y + $hin}]
+
+    # gates
+    lassign [gatejoin $n left] xgn ygn
+    lassign [gatejoin $p left] xgp ygp
+    hwire m3 $xgn $xgp $ygn 0.25
+    vwire m3 $xgp $ygn $ygp 0.25
+
+    # output on metal 3
+    set yo [expr {$y + (0.15 + $hip) / 2.0}]
+    set hv [expr {min(0.6, ($hip - 0.15) / 2.0 - 0.06)}]
+    via v2 $dp $yo 0.14 $hv
+    rect m3 [expr {$dp - 0.25}] [expr {$yo - $hv - 0.07}] [expr {$dp + 0.25}] [expr {$yo + $hv + 0.07}]
+
+    # NMOS source down to a tab below the ring
+    set xs [lindex [dict get $n stripes] [lindex $src end]]
+    set ys [expr {$y - $wfn / 2.0 - 1.2}]
+    rect m2 [expr {$xs - 0.2}] [expr {$ys - 0.3}] [expr {$xs + 0.2}] [expr {$y - $lon}]
+    via v2 $xs $ys
+    rect m3 [expr {$xs - 0.25}] [expr {$ys - 0.21}] [expr {$xs + 0.25}] [expr {$ys + 0.21}]
+
+    # PMOS source and well up to the vdd rail
+    set xv [expr {$xp + 2.5}]
+    set ysp [expr {$y - (0.15 + $hip) / 2.0}]
+    lassign [dict get $p ring] rx1 ry1 rx2 ry2
+    rect m2 [lindex [dict get $p stripes] [lindex $src end]] [expr {$y - $hip}] [expr {$xv + 0.25}] [expr {$y - 0.15}]
+    rect m2 [expr {$xv - 0.25}] $ry1 [expr {$xv + 0.25}] [expr {$y - 0.15}]
+    hwire m1 $xp $xv $ry1 0.115
+    stack $xv $ry1 1 2
+    via v2 $xv $ysp 0.14 $hv
+    rect m3 [expr {$xv - 0.25}] [expr {$ysp - $hv - 0.07}] [expr {$xv + 0.25}] [expr {$ysp + $hv + 0.07}]
+    vwire m3 $xv $ysp $::yrail 0.25
+    stack $xv $::yrail 3 4
+    return [list [list $xgn $ygn] [list $dp $yo] [list $xs $ys]]
+}
+
+# Input and output inverters of each leg, in a row above the capacitors
+set ydrv 51.0
+set drivers {}
+foreach {leg x} {a 174.0 b 199.0} {
+    lassign [inverter $x $ydrv 1 2 1] input inner sourcein
+    lassign [inverter [expr {$x + 12.5}] $ydrv 4 8 2] gatein output sourceout
+    dict set drivers $leg input $input
+    dict set drivers $leg output $output
+
+    # inner node under the PMOS rings to the output inverter's gate
+    lassign $inner innerX innerY
+    lassign $gatein gateX gateY
+    set joinY [expr {$ydrv - 3.4}]
+    vwire m3 $innerX $innerY $joinY 0.25
+    hwire m3 $innerX $gateX $joinY 0.25
+    vwire m3 $gateX $joinY $gateY 0.25
+
+    # NMOS sources down to the capacitors' vss plate
+    foreach point [list $sourcein $sourceout] {
+        lassign $point sourceX sourceY
+        vwire m3 $sourceX $sourceY 43.29 0.25
+        via v2 $sourceX 43.5
+    }
+}
+hwire m4 181.0 240.4 $yrail 0.5
+
+# Leg B: output and capacitor onto the held-gate wire at 46.5
+foreach point [list [dict get $drivers b output] $gcapb] {
+    lassign $point pointX pointY
+    vwire m3 $pointX $pointY 46.5 0.25
+    stack $pointX 46.5 3 4
+}
+
+# Leg A: switch gate, output and capacitor joined on metal 4 at 36.5
+set yga 36.5
+foreach point [list $gon_a [dict get $drivers a output] $gcapa] {
+    lassign $point pointX pointY
+    vwire m3 $pointX $pointY $yga 0.25
+    stack $pointX $yga 3 4
+}
+hwire m4 [lindex $gon_a 0] [lindex $gcapa 0] $yga 0.3
 
 puts "mahos_core: detector and comparator"
 
@@ -784,8 +908,8 @@ proc portlabel {name layer x y} {
 portlabel vdd metal4 237.5 100.0
 portlabel vss metal5 4.5 100.0
 portlabel iref metal4 126.0 [busy iref]
-portlabel on_a metal3 {*}$gon_a
-portlabel on_b metal4 190.0 46.5
+portlabel on_a metal3 {*}[dict get $drivers a input]
+portlabel on_b metal3 {*}[dict get $drivers b input]
 portlabel low_on metal3 {*}$glow_on
 foreach net {hold_rst clk} { portlabel $net metal4 6.0 [track $net] }
 portlabel cmp metal4 6.0 [track out]

@@ -68,8 +68,29 @@ xd2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=0.725 as=1.45 pd=5.5
 * tail. They are kept narrow because their gate capacitance loads the source
 * node: doubling both cost 0.4 dB in the high range. The smaller diffusion
 * faces the oscillator source.
-xsa tail_a on_a drain_a vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xsb tail_b on_b drain_b vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xsa tail_a gate_a drain_a vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xsb tail_b gate_b drain_b vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+
+* Switch gate drivers. Each switch's gate-drain capacitance (about 10 fF
+* for leg A, 20 fF for leg B) puts the source's swing on its gate, and a
+* gate that follows it modulates the leg, so the gates are held here at an
+* RF ground and the logic sees only the input inverters.
+* input inverters, about 5 fF of load each
+xgai enable_a_n on_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgaip enable_a_n on_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgbi enable_b_n on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgbip enable_b_n on_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Output inverters. The 8 um PMOS, about 150 ohm in triode, holds the gate
+* at vdd and charges it with its capacitor within about 1 ns of the input.
+xgao gate_a enable_a_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xgaop gate_a enable_a_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xgbo gate_b enable_b_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xgbop gate_b enable_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* Gate decoupling, MOS capacitors to vss in inversion while the leg is on,
+* about 1 pF for leg A and 2 pF for leg B in 1 um gates: 66 and 33 ohm at
+* 2.4 GHz, a hundredth of each switch's gate-drain reactance.
+xcga vss gate_a vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xcgb vss gate_b vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
 
 * Range trim, closed with leg B. It adds 0.8 pF at sb, and so to c2 through
 * the sa-sb MIM, in the high range only. The high range's heavier gate load
@@ -81,9 +102,9 @@ xsb tail_b on_b drain_b vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as
 xctrim tail_b trim sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xstrim trim on_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98
 
-* Trim gate driver. It holds the PMOS gate at an RF ground, so it is sized
-* well above what the edge alone would need.
-xtn on_b_n on_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xtp on_b_n on_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* Trim gate driver, fed from leg B's held gate. It holds the PMOS gate at an
+* RF ground, so it is sized well above what the edge alone would need.
+xtn on_b_n gate_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xtp on_b_n gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 .ends tail_mirror

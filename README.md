@@ -164,6 +164,7 @@ You need the tools below on your PATH and the SKY130 PDK under `$PDK_ROOT`
 | `make test` | Continuous integration: builds everything from source, runs the tests, draws the core, routes the control logic in the stock flow, then `signoff run` on `signoff/mahos_core.toml` and `signoff/mahos.toml`, and prints `signoff/pending` |
 | `make synth` | The full embedding synthesis, which rewrites `synth/embedding.report` (about 15 minutes of wall time on four ngspice processes). `make synth-check` holds the netlists to the committed report within 2% |
 | `make crossings` | Each block's shortest bench at the four crossing corners of `bench/crossings.toml`, outside CI (about 30 CPU-minutes); the logs stay in `build/crossings` |
+| `make drive-margin` | The power bench at typical with the product's control cells and with an inv_1 on every control input, outside CI; prints p_high and p_low of both and fails when either moves by more than 0.1 dB (needs `make layout` first) |
 | `make logic` | Synthesizes the control logic and rewrites `spice/mahos_ctrl.spice` |
 | `make flow` | Places and routes the control logic in the stock OpenROAD flow (sky130hd, slow and fast corners) into `build/flow`; `tclsh flow/report.tcl build/flow` prints its figures |
 | `make model-params` | Runs the model bench at every corner and copies each corner's parameter file to `model/params/` (about 7 minutes of wall time on four ngspice processes; needs `make layout` first) |

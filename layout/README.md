@@ -6,7 +6,7 @@
 
 ## Floorplan
 
-The RF cluster sits in the middle. The split device (segments A and B, 48 fingers of 5 um) is one generator device with one guard ring, and its two-finger units alternate A B A so that both segments are centred. Its sa and sb straps rise straight into the six sa-sb MIM units above it, in two rows of 25.32 um units on a 28.6 um pitch, and c2 (27.75 um) sits to the right of the lower row. c1 is two 22.48 um units placed one above the other to the left of the array, with the coil trunk running between them, so both top plates drop straight onto the trunk. The upper unit's bottom plate joins the sa bus between the rows, and the lower unit's joins leg A's source riser on metal 3. cc and the tap MIM sit to the left of c1 with the coil port. The tail mirror lies below the cluster as five identical rows of the mirror-symmetric order D B1 A1 R1 SD1 SR1 SR2 SD2 R2 A2 B2 D, with the sinks and dummies in the middle row only. Every row holds 35 fingers of leg A and 35 of leg B on each side, and the mirror spans x 41.4 um to 248.6 um. cdet's plates sit over its left end and the vdd strap runs down past its right end, so the dummies are tied on metal 2 to leg B's outer source stripes instead of rising to the vss bus, and leg B's outer stripes at both ends have no collectors, because cdet's plates and the det and ref drops to the channel sit over the left end and the vdd strap runs down past the right end. The leg switches sit between the mirror and the device. The switched shunt (cl_low and its switch) fills the left side, the range trim the right side, and the detector and comparator sit in a row below the mirror, wired through a channel of metal 4 tracks. The follower and its 20 kohm bias sit beside the tap MIM, which keeps the tap node short. The decoupling fills the top: eight rows of 80 MOS fingers (10 um by 2 um) under sixteen 30 um MIM units.
+The RF cluster sits in the middle. The split device (segments A and B, 48 fingers of 5 um) is one generator device with one guard ring, and its two-finger units alternate A B A so that both segments are centred. Its sa and sb straps rise straight into the six sa-sb MIM units above it, in two rows of 25.32 um units on a 28.6 um pitch, and c2 (27.75 um) sits to the right of the lower row. c1 is two 22.48 um units placed one above the other to the left of the array, with the coil trunk running between them, so both top plates drop straight onto the trunk. The upper unit's bottom plate joins the sa bus between the rows, and the lower unit's joins leg A's source riser on metal 3. cc and the tap MIM sit to the left of c1 with the coil port. The tail mirror lies below the cluster as five identical rows of the mirror-symmetric order D B1 A1 R1 SD1 SR1 SR2 SD2 R2 A2 B2 D, with the sinks and dummies in the middle row only. Every row holds 35 fingers of leg A and 35 of leg B on each side, and the mirror spans x 41.4 um to 248.6 um. cdet's plates sit over its left end and the vdd strap runs down past its right end, so the dummies are tied on metal 2 to leg B's outer source stripes instead of rising to the vss bus, and leg B's outer stripes at both ends have no collectors, because cdet's plates and the det and ref drops to the channel sit over the left end and the vdd strap runs down past the right end. The leg switches sit between the mirror and the device. Their gate capacitors and drivers fill the space right of the leg B switch: the two capacitors in a row (leg B's 24 fingers, then leg A's 12), and above them the four inverters, leg A's input and output inverter and then leg B's. Leg B's held gate runs on metal 4 at y 46.5 from its switch past its capacitor and driver to the trim driver, and leg A's on metal 4 at y 36.5 back to its switch. The switched shunt (cl_low and its switch) fills the left side, the range trim the right side, and the detector and comparator sit in a row below the mirror, wired through a channel of metal 4 tracks. The follower and its 20 kohm bias sit beside the tap MIM, which keeps the tap node short. The decoupling fills the top: eight rows of 80 MOS fingers (10 um by 2 um) under sixteen 30 um MIM units.
 
 | Block | Centre (um) | Notes |
 |---|---|---|
@@ -14,6 +14,8 @@ The RF cluster sits in the middle. The split device (segments A and B, 48 finger
 | sa-sb MIM array | 145, 91.5 | bottom plates (sb) joined on metal 3, tops (sa) on a metal 4 bus |
 | c1 | 105.2, 62.25 | two units at y 77 and 47.5, tops (coil) on the trunk, bottoms on sa |
 | Tail mirror | 145, 12 | 2.5 um by 1 um fingers, drains on the inner stripes |
+| Switch gate capacitors | 198, 39.6 | leg B's at 189, leg A's at 215, 10 um by 1 um fingers, diffusion on one vss plate |
+| Switch gate drivers | 197, 51 | NMOS and PMOS 6 um apart, inverters at x 174, 186.5 (leg A) and 199, 211.5 (leg B), vdd rail on metal 4 at y 58 |
 | Detector and comparator | 160, -15 | NMOS row, 19 tracks, PMOS row |
 | Decoupling | 120, 175 | metal 3 vss sheet under the MIM bottoms, metal 4 vdd plane over their tops |
 
@@ -24,7 +26,7 @@ The RF cluster sits in the middle. The split device (segments A and B, 48 finger
 | vdd | metal 4 | right-hand strap, 237.5, 100 |
 | vss | metal 5 | left-hand strap, 4.5, 100 |
 | iref | metal 4 | mirror gate bus, 126, 29.6 |
-| on_a, on_b | metal 3, metal 4 | leg switch gates, below the device |
+| on_a, on_b | metal 3 | gates of the drivers' input inverters, 172.4, 51.8 and 197.4, 51.8 |
 | low_on | metal 3 | shunt switch gate |
 | hold_rst, clk, cmp | metal 4 | channel tracks at the left edge |
 | coil | metal 4 | end of the coil trunk, 73, 59.8 |
@@ -47,9 +49,9 @@ The coil's vdd end is off the cell. Wherever it lands on the decoupling plane, t
 
 ## Checks
 
-You check the cell with `signoff run signoff/mahos_core.toml --only drc,lvs,pex`. The kit's KLayout deck and Magic's full rules find no violation, and LVS matches 118 devices and the 11 ports.
+You check the cell with `signoff run signoff/mahos_core.toml --only drc,lvs,pex`. The kit's KLayout deck and Magic's full rules find no violation, and LVS matches 128 devices and the 11 ports.
 
-Magic extracts every finger as its own transistor, so its flat netlist holds 1586 devices (1473 NMOS, 76 PMOS, 35 MIM units and 2 resistors). `layout/extract.tcl` repeats the same flat, capacitance-only extraction and merges parallel fingers into one instance each with `m`, which leaves 81 devices (28 NMOS, 16 PMOS, 35 MIM units and 2 resistors) with the same wiring capacitance, 7485 fF. The configuration signs off on that netlist through its `extracted` key. The merged devices keep one finger's junction areas, so leg B's drain junction is about 1.8 times the drawn one. The sa, sb, lowsw and trim junctions equal the flat extraction's.
+Magic extracts every finger as its own transistor, so its flat netlist holds 1684 devices (1565 NMOS, 82 PMOS, 35 MIM units and 2 resistors). `layout/extract.tcl` repeats the same flat, capacitance-only extraction and merges parallel fingers into one instance each with `m`, which leaves 91 devices (34 NMOS, 20 PMOS, 35 MIM units and 2 resistors) with the same wiring capacitance, 7759 fF. The configuration signs off on that netlist through its `extracted` key. The merged devices keep one finger's junction areas, so leg B's drain junction is about 1.8 times the drawn one. The sa, sb, lowsw and trim junctions equal the flat extraction's.
 
 The merged extraction puts the parasitic capacitance of the tank nets here:
 
@@ -63,3 +65,21 @@ The merged extraction puts the parasitic capacitance of the tank nets here:
 | cl_low's bottom plates (lowsw) to vss | 171 |
 
 The core bench (`bench/core.sp`) simulates the merged extraction alone in the high range. In the CI run of 2026-12-21 on commit cef675c it gave -2.87 dBm at 2.3666 GHz at typical, -5.09 dBm at slow_hot and -2.26 dBm at fast_cold, against the -6 dBm of `core_p_high`.
+
+## Switch gates
+
+The leg switches (xsa, xsb) are cascodes whose drains sit on sa and sb, so their gate-drain capacitance puts the source's swing on their gates. A gate that follows it modulates its leg, and with the control logic's own cells on the old core (a buf_2 on `on_a`, a nor2_1 on `on_b`) the power bench lost 0.78 dB in the high range and 0.79 dB in the low range at typical against the inv_4 and and2_4 that the benches then used (design review, finding H9). The core now holds both gates itself. Each leg has a small input inverter (1 um NMOS, 2 um PMOS), a strong output inverter (4 um and 8 um, as the trim driver) and a MOS capacitor from the gate to vss (leg A 1 pF in 12 fingers, leg B 2 pF in 24 fingers, 10 um by 1 um). The capacitors hold the gates to about a hundredth of the switches' gate-drain reactance at 2.4 GHz. The trim driver takes its input from leg B's held gate, so `on_a` and `on_b` see only an input inverter each (about 5 fF).
+
+`low_on`, `hold_rst` and `clk` get no local driver. `low_on` drives the shunt switch's 600 um gate (about 1 pF), whose source is vss and whose drain carries little swing while it is closed, so the gate is already an RF ground: an inv_1 there moved neither range. Its load is in the logic's timing constraints (1 pF on `low_on`), and it changes only while `en` is low. `hold_rst` drives the detector's reset switch and its inverter (about 5 fF), and `clk` the comparator's clock devices (under 10 fF), and neither gate sees the carrier.
+
+You check the margin with `make drive-margin`. It runs the power bench at typical with the product's cells (`bench/drive.spice`) and with an inv_1 on every control input (`bench/drive_inv1.spice`, configuration `bench/drive_margin.toml`), and fails when p_high or p_low moves by more than 0.1 dB. The run of 2026-12-21 on branch gates, on the extracted core, printed:
+
+| Drive | p_high, dBm | p_low, dBm |
+|---|---|---|
+| Product cells (buf_2, nor2_1, inv_1, inv_1) | -2.31 | -13.84 |
+| inv_1 on on_a, on_b, low_on and hold_rst | -2.31 | -13.84 |
+| Change | 0.00 | 0.00 |
+
+The output inverters add about 1 ns to the legs' turn-on. In the start-up bench at typical and 1.62 V (signoff sim, 2026-12-21, branch gates) t90 is 5.74 ns in the high range and 6.72 ns in the low range, against 4.41 and 2.59 ns with the bench's earlier drive on the earlier core.
+
+Extraction holds no gate resistance, so it was estimated from the drawing: about 60 ohm from leg A's capacitor to its switch's channel (the switch's 5 um poly fingers, contacts, the metal 4 run of 84 um and its vias), 40 ohm for leg B, and 15 and 10 ohm in the capacitors' own 1 um fingers. Inserted into the merged extraction, these moved the power bench at slow_hot from -4.26 to -4.20 dBm in the high range, from -15.77 to -15.73 dBm in the low range, and the frequency by -0.08% (signoff sim power at slow_hot, 2026-12-21, branch gates).
