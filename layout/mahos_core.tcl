@@ -454,8 +454,9 @@ foreach cap [list $capb $capa] {
 set gcapb [gatejoin $capb left]
 set gcapa [gatejoin $capa left]
 
-# Plates down to the vss bus at free stripes of legs A and B
-foreach x {181.24 212.05} {
+# Plates down to the vss bus at stripes of legs A and B that carry no
+# collector
+foreach x [list [expr {$X0 + $xa + (22 - $nfa / 2.0) * $pm}] [expr {$X0 + $xb + (10 - $nfb / 2.0) * $pm}]] {
     via v2 $x 36.0 0.14 0.3
     vwire m3 $x 23.95 36.45 0.25
     via v3 $x [busy vss]

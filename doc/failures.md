@@ -81,4 +81,4 @@ In the first model bench run on all four corners the model's high range lay 0.57
 The leg A fault's patch was made before the tail mirror's comment on leg A gained a line, so in the CI run on commit ce92a8c it no longer applied and signoff counted the fault as an error. Fix: the patch was made again against the current file.
 
 ## Benches drove the core harder than the product
-The benches' drive file put an inv_4 on `on_a`, an and2_4 on `on_b` and an inv_4 on `low_on`, while the product drives them from the control logic's buf_2, nor2_1 and inv_1. The leg switches are cascodes on sa and sb, so their gate-drain capacitance puts the carrier on their gates, and a weak driver lets the gates follow and modulate the legs. With the product's cells the power bench gave -3.26 and -14.53 dBm at typical against -2.48 and -13.74 dBm with the bench's drivers, and -5.52 dBm of p_high at slow_hot (design review, finding H9). Fix: the tail mirror drives its own switch gates through a small input inverter and a strong output inverter, with a MOS capacitor of 1 pF (leg A) and 2 pF (leg B) at each gate, and every bench drives the control inputs with the logic's own cells (a test holds them to the logic netlist). On the extracted core with the product's cells, the power bench gave -2.31 and -13.84 dBm at typical and -4.26 and -15.77 dBm at slow_hot, and an inv_1 on every control input left both ranges unchanged at the bench's 0.01 dB resolution (`make drive-margin`, signoff sim, 2026-12-21, branch gates).
+The benches' drive file put an inv_4 on `on_a`, an and2_4 on `on_b` and an inv_4 on `low_on`, while the product drives them from the control logic's buf_2, nor2_1 and inv_1. The leg switches are cascodes on sa and sb, so their gate-drain capacitance puts the carrier on their gates, and a weak driver lets the gates follow and modulate the legs. With the product's cells the power bench gave -3.26 and -14.53 dBm at typical against -2.48 and -13.74 dBm with the bench's drivers, and -5.52 dBm of p_high at slow_hot (design review, finding H9). Fix: the tail mirror drives its own switch gates through a small input inverter and a strong output inverter, with a MOS capacitor of 1 pF (leg A) and 2 pF (leg B) at each gate, and every bench drives the control inputs with the logic's own cells (a test holds them to the logic netlist). On the extracted core with the product's cells, the power bench gave -2.31 and -13.84 dBm at typical and -4.26 and -15.77 dBm at slow_hot, and an inv_1 on every control input left both ranges unchanged at the bench's 0.01 dB resolution (`make drive-margin`, signoff sim, 2026-12-21, branch gates). The carrier bench, which runs the logic itself, read its bursts at 63.65, 236.95 and 63.38 mV at typical, within 0.2 dB of the power bench, where it had read 0.6 dB under it (signoff sim carrier at typical, 2026-12-21, branch gates).
