@@ -707,12 +707,38 @@ stack 4.5 [track vss] 4 5
 rect m4 2.0 [expr {[track vss] - 0.8}] 5.0 [expr {[track vss] + 0.3}]
 for {set x 84.0} {$x < 232} {set x [expr {$x + 6.0}]} { stack $x 23.8 4 5 }
 
-# Decoupling: sixteen MIM units over eight rows of MOS capacitors
+# Decoupling: sixteen MIM units over eight rows of MOS capacitors. The
+# columns sit on a 34.1 um pitch, because a vdd island in a gap must keep
+# 1.34 um from both MIMs (capm.11) and 0.4 um from the bottom plate's metal 3.
+# The array's centre keeps the bottom-plate strips clear of c2's vdd riser.
+set dpitch 34.1
+set dcentre 134.0
 set dmim {}
 foreach yr {142.0 174.5 207.0} n {6 5 5} {
     for {set c 0} {$c < $n} {incr c} {
-        lappend dmim [list [expr {135.0 + ($c - ($n - 1) / 2.0) * 32.5}] $yr]
+        lappend dmim [list [expr {$dcentre + ($c - ($n - 1) / 2.0) * $dpitch}] $yr]
     }
+}
+
+# Feed columns of each MIM row: one in every gap, where the vdd plane
+# resumes past the bottom-plate strip, and one left of the first unit
+set feedx {}
+foreach yr {142.0 174.5 207.0} {
+    set xs {}
+    foreach u $dmim {
+        lassign $u cx cy
+        if {$cy != $yr} continue
+        if {$xs eq ""} { lappend xs [expr {$cx - 17.45}] }
+        lappend xs [expr {$cx + 16.68}]
+    }
+    dict set feedx $yr [lrange $xs 0 end-1]
+}
+
+proc nearfeed {x} {
+    dict for {yr xs} $::feedx {
+        foreach xf $xs { if {abs($x - $xf) < 1.8} { return 1 } }
+    }
+    return 0
 }
 
 # Positions along a row that are clear of every MIM plate above it, since
@@ -737,7 +763,7 @@ foreach y $ydec {
     foreach k $ks {
         set x [lindex $st $k]
         if {[clear $x [expr {$y - 4.5}] [expr {$y + 4.5}]]} { via v2 $x $y 0.14 4.2 }
-        if {$k % 3 == 0 && [clear $x [expr {$ry1 - 0.4}] [expr {$ry1 + 0.4}]]} { stack $x $ry1 1 3 }
+        if {$k % 3 == 0 && ![nearfeed $x] && [clear $x [expr {$ry1 - 0.4}] [expr {$ry1 + 0.4}]]} { stack $x $ry1 1 3 }
     }
     foreach yb [list [dict get $d ytop] [dict get $d ybot]] {
         hwire m1 [dict get $d bx2] 238.6 $yb 0.115
@@ -756,6 +782,84 @@ foreach yb $bars {
     erase m3
 }
 foreach yb $bars { stack 238.6 $yb 1 4 }
+
+# Gate bar feeds at the MIM gaps and at the left end. Each is a two-cut via 1
+# on the bar and a single-cut via 2 and via 3 through an island cut out of
+# the vss sheet. The left ends reach their islands on metal 2 sheets that run
+# under the first MIM unit of each row, because no via 2 may sit under it.
+proc feedstack {x y from to} {
+    if {$from == 1} {
+        rect m1 [expr {$x - 0.35}] [expr {$y - 0.13}] [expr {$x + 0.35}] [expr {$y + 0.13}]
+        via v1 $x $y 0.3 0.13
+        rect m2 [expr {$x - 0.35}] [expr {$y - 0.16}] [expr {$x + 0.35}] [expr {$y + 0.16}]
+    }
+    if {$to == 4} {
+        set yh [expr {$y - 0.65 < 127.0 ? 126.45 : $y - 0.65}]
+        box values [f [expr {$x - 0.9}]]um [f $yh]um [f [expr {$x + 0.65}]]um [f [expr {$y + 0.65}]]um
+        erase m3
+        rect m2 [expr {$x - 0.25}] [expr {$y - 0.16}] [expr {$x + 0.25}] [expr {$y + 0.16}]
+        via v2 $x $y
+        rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        via v3 $x $y
+        rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+}
+
+set xbar [expr {[dict get $d bx1] + 0.35}]
+set leftsheet {}
+dict for {yr xs} $feedx {
+    set mine {}
+    foreach yb $bars { if {abs($yb - $yr) < 15.2} { lappend mine $yb } }
+    set mine [lsort -real $mine]
+    set xl [lindex $xs 0]
+
+    # Draw the gap feeds
+    foreach yb $mine {
+        foreach xf [lrange $xs 1 end] { feedstack $xf $yb 1 4 }
+    }
+
+    # Draw the left-end sheet, the bar taps and the islands
+    set ylo [expr {max([lindex $mine 0] - 1.5, 126.6)}]
+    set yhi [expr {min([lindex $mine end] + 1.5, 222.0)}]
+    rect m2 [expr {$xl - 0.35}] $ylo 52.6 $yhi
+    dict set leftsheet $yr [list [llength $mine] [expr {$yhi - $ylo}]]
+    foreach yb $mine {
+        rect m2 52.5 [expr {$yb - 0.3}] [expr {$xbar + 0.35}] [expr {$yb + 0.3}]
+        feedstack $xbar $yb 1 2
+        feedstack $xl $yb 2 4
+    }
+}
+
+# Feed estimate for the gate network check: every bar, its fingers and its
+# feeds with their resistance from the kit's sheet and via values
+set rate {m1 0.125 m2 0.125 v1 4.5 v23 3.41 poly 48.0 pcon 150.0}
+proc ohm {key} { dict get $::rate $key }
+set pitch [dict get $d pitch]
+set rbar [expr {[ohm m1] * $pitch / 0.23}]
+set rgap [expr {[ohm v1] / 2 + 2 * [ohm v23]}]
+set rright [expr {[ohm m1] * (238.6 - [dict get $d bx2]) / 0.23 + [ohm v1] + 2 * [ohm v23]}]
+
+# Each finger end has five poly contacts and 0.275 um of poly head; the
+# 10 um gate, fed from both ends, adds a sixth of its resistance at each end.
+set rend [expr {[ohm pcon] / 5 + [ohm poly] * 0.275 / 2.0 + [ohm poly] * 5.0 / 6.0}]
+set feedtext "# mahos_core decoupling gate feed, written by layout/mahos_core.tcl\n"
+append feedtext [format "finger %.2f\n" $rend]
+set x0 [lindex [dict get $d fingers] 0]
+foreach y $ydec r {0 1 2 3 4 5 6 7} {
+    foreach side {t b} yb [list [expr {$y + 5.275}] [expr {$y - 5.275}]] {
+        append feedtext [format "bar r%d%s %d %.3f %.3f 80 %.4f\n" $r $side $r $x0 $pitch $rbar]
+        dict for {yr xs} $feedx {
+            if {abs($yb - $yr) >= 15.2} continue
+            # The left sheet's width is shared by the bars that it serves
+            lassign [dict get $leftsheet $yr] n span
+            set xl [lindex $xs 0]
+            set rleft [expr {$rgap + [ohm m2] * (($xbar - 52.6) / 0.6 + (52.6 - $xl) * $n / $span)}]
+            append feedtext [format "feed r%d%s %.3f %.3f\n" $r $side [dict get $d bx1] $rleft]
+            foreach xf [lrange $xs 1 end] { append feedtext [format "feed r%d%s %.3f %.3f\n" $r $side $xf $rgap] }
+        }
+        append feedtext [format "feed r%d%s %.3f %.3f\n" $r $side [dict get $d bx2] $rright]
+    }
+}
 foreach y $ydec { rect m3 237.0 [expr {$y - 0.5}] 241.5 [expr {$y + 0.5}] }
 rect m3 241.0 $ysheet1 249.0 $ysheet2
 for {set y 131.0} {$y < 220} {set y [expr {$y + 10.0}]} {
@@ -768,7 +872,7 @@ for {set y 131.0} {$y < 220} {set y [expr {$y + 10.0}]} {
 foreach yr {142.0 174.5 207.0} n {6 5 5} {
     set xa 8.8
     for {set c 0} {$c < $n} {incr c} {
-        set u [mim [expr {135.0 + ($c - ($n - 1) / 2.0) * 32.5}] $yr 30 30]
+        set u [mim [expr {$dcentre + ($c - ($n - 1) / 2.0) * $dpitch}] $yr 30 30]
         lassign [dict get $u strip] sl y1 sr y2
         rect m4 $xa [expr {$yr - 16.25}] [expr {$sl - 0.85}] [expr {$yr + 16.25}]
         set xa [expr {$sr + 0.85}]
@@ -798,4 +902,8 @@ puts [format "mahos_core: %.1f um x %.1f um" [expr {[box width] * 0.005}] [expr 
 set gds [expr {[info exists ::env(MAHOS_GDS)] ? $::env(MAHOS_GDS) : "build/layout/mahos_core.gds"}]
 gds write $gds
 puts "mahos_core: wrote $gds"
+set out [open [file rootname $gds].feed w]
+puts -nonewline $out $feedtext
+close $out
+puts "mahos_core: wrote [file rootname $gds].feed"
 quit -noprompt
