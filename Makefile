@@ -5,18 +5,22 @@ export TMPDIR := /tmp
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CONFIG := signoff/mahos.toml
 CORE_CONFIG := signoff/mahos_core.toml
 
-.PHONY: all synth synth-check logic logic-check layout flow model-params model-records datasheet unit test typical crossings clean
+.PHONY: banner-test all synth synth-check logic logic-check layout flow model-params model-records datasheet unit test typical crossings feed-check clean
 
-# Synthesis check, logic netlist and the whole circuit at typical
-all: synth-check logic-check
+# Synthesis check, logic netlist, the drawn core, then the whole circuit at typical
+all: synth-check logic-check layout
+	@echo "== make: carrier and power benches at typical (about 5 minutes)"
 	$(SIGNOFF) sim $(CONFIG) carrier --corner typical
 	$(SIGNOFF) sim $(CONFIG) power --corner typical
 
 # Full embedding synthesis: load-pull, Y-parameters, Pi solve and PSO
 synth:
+	@echo "== make synth: tclsh synth/synth.tcl (about 15 minutes on four ngspice processes)"
 	$(TCLSH) synth/synth.tcl
 
 # Re-solve the committed report and compare it with the netlists
@@ -33,25 +37,41 @@ logic-check:
 	$(TCLSH) rtl/netlist.tcl build/logic/mahos_ctrl.spice
 	cmp spice/mahos_ctrl.spice build/logic/mahos_ctrl.spice
 
-# Drawn core: GDS, merged extraction and the layout picture
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout:
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && MAHOS_GDS=mahos_core.gds $(MAGIC) ../../layout/mahos_core.tcl
-	cd build/layout && $(MAGIC) ../../layout/extract.tcl mahos_core.gds mahos_core.spice
-	$(PYTHON_EXE) layout/plot.py build/layout/mahos_core.gds doc/mahos_core_layout.png
+# Drawn core: GDS, merged extraction, feed estimate and the layout picture.
+# Everything is built in a new folder that replaces LAYOUT_DIR only once
+# every step has passed, so a failed run keeps the last good build.
+LAYOUT_DIR ?= build/layout
+LAYOUT_SCRIPT ?= layout/mahos_core.tcl
+LAYOUT_PLOT ?= doc/mahos_core_layout.png
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/run.tcl)
+LAYOUT := $(LAYOUT_DIR)/mahos_core.spice
+layout: $(LAYOUT)
+$(LAYOUT): $(LAYOUT_SCRIPT) layout/extract.tcl layout/run.tcl layout/plot.py
+	@echo "== make layout: Magic draws and extracts mahos_core into $(LAYOUT_DIR) (about 1 minute)"
+	@test -f $(MAGICRC) || { echo "layout: no Magic start-up file $(MAGICRC); PDK_ROOT ($(PDK_ROOT)) must hold the SKY130 kit" >&2; exit 1; }
+	rm -rf $(LAYOUT_DIR).new
+	mkdir -p $(LAYOUT_DIR).new
+	cd $(LAYOUT_DIR).new && MAHOS_GDS=mahos_core.gds MAHOS_SCRIPT=$(abspath $(LAYOUT_SCRIPT)) $(MAGIC)
+	@test -s $(LAYOUT_DIR).new/mahos_core.gds || { echo "layout: $(LAYOUT_SCRIPT) wrote no mahos_core.gds" >&2; exit 1; }
+	cd $(LAYOUT_DIR).new && MAHOS_SCRIPT=$(abspath layout/extract.tcl) $(MAGIC) mahos_core.gds mahos_core.spice
+	@grep -q '^\.subckt mahos_core ' $(LAYOUT_DIR).new/mahos_core.spice 2>/dev/null || { echo "layout: the extraction wrote no mahos_core subcircuit" >&2; exit 1; }
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT_DIR).new/mahos_core.gds $(LAYOUT_PLOT)
+	rm -rf $(LAYOUT_DIR)
+	mv $(LAYOUT_DIR).new $(LAYOUT_DIR)
 
 # Control logic through the stock OpenROAD flow, rerun when the RTL or flow/ changes
 FLOW_STAMP := build/flow/flow.stamp
 flow: $(FLOW_STAMP)
 $(FLOW_STAMP): rtl/mahos_ctrl.sv $(wildcard flow/*)
+	@echo "== make flow: tclsh flow/run.tcl, the stock OpenROAD flow on the control logic (about 3 minutes)"
 	$(TCLSH) flow/run.tcl
 
 # The model's parameter file of every corner, from the model bench's runs of
 # the extracted core (needs build/layout from make layout)
 MODEL_CORNERS := typical slow_hot slow_cold fast_cold
-model-params:
+model-params: $(LAYOUT)
+	@echo "== make model-params: signoff sim $(CONFIG) model at every corner (about 7 minutes)"
 	$(SIGNOFF) sim $(CONFIG) model
 	for corner in $(MODEL_CORNERS); do \
 		cp build/signoff/mahos.sim.model/spec/model/$$corner/params.txt model/params/$$corner.txt || exit 1; \
@@ -63,6 +83,7 @@ model-params:
 # model-params copies from, so the two must not run at the same time.
 RECORD_SUPPLIES := 1.62,1.71,1.8,1.89,1.98
 model-records:
+	@echo "== make model-records: the model bench over the supply and 120 OOK bursts of the model (about 7 minutes)"
 	mkdir -p build/records
 	touch build/records/sweep.stamp
 	status=0; \
@@ -86,7 +107,7 @@ unit:
 
 # Continuous integration: everything from source, the tests, then sign-off
 # of the drawn core and of the whole
-test: synth-check logic-check unit layout flow
+test: banner-test synth-check logic-check unit layout flow
 	status=0; \
 	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
@@ -98,7 +119,8 @@ test: synth-check logic-check unit layout flow
 # because a second sim of a bench empties its run folder.
 CROSSINGS := slow_cold_rc_typical fast_hot_low_supply slow_hot_rc_low fast_cold_rc_high
 CROSSING_BENCHES := power startup detector yield detector_quiet loopgain
-crossings:
+crossings: $(LAYOUT)
+	@echo "== make crossings: $(CROSSING_BENCHES) at $(CROSSINGS) (about 30 CPU-minutes, two at a time)"
 	mkdir -p build/crossings
 	printf '%s\n' $(CROSSING_BENCHES) | xargs -P 2 -I{} sh -c \
 		'status=0; for corner in $(CROSSINGS); do \
@@ -106,6 +128,23 @@ crossings:
 				> build/crossings/{}.$$corner.log 2>&1 || status=1; \
 			echo "== {} at $$corner"; cat build/crossings/{}.$$corner.log; \
 		done; exit $$status'
+
+# The power bench with the decoupling's gate feed inserted into the merged
+# extraction, outside CI; fails when supply_carrier exceeds 1 mA
+FEED_CORNERS := typical fast_cold
+feed-check: $(LAYOUT)
+	@echo "== make feed-check: layout/feed.tcl, then signoff sim bench/feed.toml power at $(FEED_CORNERS) (about 6 minutes)"
+	$(TCLSH) layout/feed.tcl $(LAYOUT) $(LAYOUT_DIR)/mahos_core.feed build/feed/mahos_core.spice
+	status=0; \
+	for corner in $(FEED_CORNERS); do \
+		$(SIGNOFF) sim bench/feed.toml power --corner $$corner > build/feed/power.$$corner.log 2>&1; \
+		$(TCLSH) bench/feed_check.tcl build/signoff/feed.sim.power/spec/values.csv $$corner build/feed/power.$$corner.log || status=1; \
+	done; \
+	exit $$status
+
+# Announce a long target before its prerequisites run
+banner-test:
+	@echo "== make test: tests, layout, flow, then signoff run on $(CORE_CONFIG) and $(CONFIG) (about 25 minutes of wall time)"
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@
 
 ## Floorplan
 
-The RF cluster sits in the middle. The split device (segments A and B, 48 fingers of 5 um) is one generator device with one guard ring, and its two-finger units alternate A B A so that both segments are centred. Its sa and sb straps rise straight into the six sa-sb MIM units above it, in two rows of 25.32 um units on a 28.6 um pitch, and c2 (27.75 um) sits to the right of the lower row. c1 is two 22.48 um units placed one above the other to the left of the array, with the coil trunk running between them, so both top plates drop straight onto the trunk. The upper unit's bottom plate joins the sa bus between the rows, and the lower unit's joins leg A's source riser on metal 3. cc and the tap MIM sit to the left of c1 with the coil port. The tail mirror lies below the cluster as five identical rows of the mirror-symmetric order D B1 A1 R1 SD1 SR1 SR2 SD2 R2 A2 B2 D, with the sinks and dummies in the middle row only. Every row holds 35 fingers of leg A and 35 of leg B on each side, and the mirror spans x 41.4 um to 248.6 um. cdet's plates sit over its left end and the vdd strap runs down past its right end, so the dummies are tied on metal 2 to leg B's outer source stripes instead of rising to the vss bus, and leg B's outer stripes at both ends have no collectors, because cdet's plates and the det and ref drops to the channel sit over the left end and the vdd strap runs down past the right end. The leg switches sit between the mirror and the device. The switched shunt (cl_low and its switch) fills the left side, the range trim the right side, and the detector and comparator sit in a row below the mirror, wired through a channel of metal 4 tracks. The follower and its 20 kohm bias sit beside the tap MIM, which keeps the tap node short. The decoupling fills the top: eight rows of 80 MOS fingers (10 um by 2 um) under sixteen 30 um MIM units.
+The RF cluster sits in the middle. The split device (segments A and B, 48 fingers of 5 um) is one generator device with one guard ring, and its two-finger units alternate A B A so that both segments are centred. Its sa and sb straps rise straight into the six sa-sb MIM units above it, in two rows of 25.32 um units on a 28.6 um pitch, and c2 (27.75 um) sits to the right of the lower row. c1 is two 22.48 um units placed one above the other to the left of the array, with the coil trunk running between them, so both top plates drop straight onto the trunk. The upper unit's bottom plate joins the sa bus between the rows, and the lower unit's joins leg A's source riser on metal 3. cc and the tap MIM sit to the left of c1 with the coil port. The tail mirror lies below the cluster as five identical rows of the mirror-symmetric order D B1 A1 R1 SD1 SR1 SR2 SD2 R2 A2 B2 D, with the sinks and dummies in the middle row only. Every row holds 35 fingers of leg A and 35 of leg B on each side, and the mirror spans x 41.4 um to 248.6 um. cdet's plates sit over its left end and the vdd strap runs down past its right end, so the dummies are tied on metal 2 to leg B's outer source stripes instead of rising to the vss bus, and leg B's outer stripes at both ends have no collectors, because cdet's plates and the det and ref drops to the channel sit over the left end and the vdd strap runs down past the right end. The leg switches sit between the mirror and the device. The switched shunt (cl_low and its switch) fills the left side, the range trim the right side, and the detector and comparator sit in a row below the mirror, wired through a channel of metal 4 tracks. The follower and its 20 kohm bias sit beside the tap MIM, which keeps the tap node short. The decoupling fills the top: eight rows of 80 MOS fingers (10 um by 2 um) under sixteen 30 um MIM units in rows of six, five and five on a 34.1 um pitch. The gaps between MIM units are wide enough for a vdd island that keeps 1.34 um from both MIMs (capm.11), and every island feeds the gate bars below it.
 
 | Block | Centre (um) | Notes |
 |---|---|---|
@@ -44,6 +44,32 @@ Extraction is capacitance only, so the return path between the decoupling and th
 | Decoupling to the mirror sources | metal 5, 8 um by 102 um, then 10 um by 169 um over the mirror; 25 via 4 cuts; vss bus and 39 collectors | 0.6 ohm |
 
 The coil's vdd end is off the cell. Wherever it lands on the decoupling plane, the plane adds under 0.1 ohm on its way to c2.
+
+### Decoupling gate feed
+
+Extraction is capacitance only and the kit's MOS models have no gate resistance, so the feed of the decoupling's gates is estimated from the drawing as well. Each of the eight rows joins its 80 fingers with two metal 1 gate bars (0.23 um wide, 1.245 ohm a 2.29 um finger pitch), one along the top contacts and one along the bottom contacts. Every bar is fed from the vdd plane at both ends and at every gap between the MIM units above it, which gives seven feeds a bar under the row of six units and six under the rows of five. The resistances below use the kit's sheet and via values (metal 1 and 2: 0.125 ohm, metal 3 and 4: 0.047 ohm per square, via 1: 4.5 ohm, via 2 and 3: 3.41 ohm per cut, poly 48 ohm per square, a poly contact about 150 ohm).
+
+| Path | Drawn as | Resistance |
+|---|---|---|
+| Bar to one finger's gate, each end | five poly contacts, 0.275 um of poly head 2 um wide, and a sixth of the 10 um gate's 240 ohm, since the gate is fed from both ends | 76.6 ohm |
+| Feed at a MIM gap | two via 1 cuts on the bar, one via 2 and one via 3 through a metal 3 island in the vss sheet | 9.07 ohm |
+| Feed at the left end | two via 1 cuts on the bar, metal 2 under the first MIM unit to an island beside it, one via 2 and one via 3 | 9.46 to 9.86 ohm |
+| Feed at the right end | 2.1 um of bar, one cut each of via 1, 2 and 3 (x 238.6 um) | 12.49 ohm |
+
+The drawing script writes these figures, with every bar and every feed position, to `build/layout/mahos_core.feed`. `layout/feed.tcl` joins them into a network and prints each row's series resistance (the power lost in the network when every finger draws the same current, over that current squared):
+
+| Rows | Series resistance, ohm | Fingers' own share, ohm |
+|---|---|---|
+| 0 and 1 (seven feeds a bar) | 1.39 | 0.48 |
+| 2 (seven and six) | 1.45 | 0.48 |
+| 3 to 7 (six feeds a bar) | 1.55 | 0.48 |
+| All eight in parallel | 0.187 | 0.060 |
+
+These figures are from a network of 40 sections a row. With the right-end feeds alone, as the bars were fed before, the same network gives 23.3 ohm a row. At 2.39 GHz a row's series resistance times its 12.75 pF gives an ωRC of about 0.3, so the row still acts mostly as a lumped capacitor. The estimate leaves out the local interconnect and the five licon-to-metal 1 contacts at each finger end, the metal 4 plane (under 0.1 ohm to any feed) and the vss side of the fingers.
+
+`make feed-check` inserts the network into a copy of the merged extraction, `build/feed/mahos_core.spice`. It splits the decoupling's merged device into ten sections a row, each a device with its gate on its own node, and joins each section's gate to both bars and each bar's feeds to vdd through the estimated resistances. Ten sections read 0.196 ohm for the eight rows in parallel, 5% above the finer network, so the check errs on the safe side. It then runs the power bench on that netlist at typical and fast_cold through `bench/feed.toml`, prints supply_carrier and fails when it exceeds the specification's 1 mA.
+
+FEEDCHECK
 
 ## Checks
 
