@@ -133,7 +133,7 @@ crossings: $(LAYOUT)
 # extraction, outside CI; fails when supply_carrier exceeds 1 mA
 FEED_CORNERS := typical fast_cold
 feed-check: $(LAYOUT)
-	@echo "== make feed-check: layout/feed.tcl, then signoff sim bench/feed.toml power at $(FEED_CORNERS) (about 6 minutes)"
+	@echo "== make feed-check: layout/feed.tcl, then signoff sim bench/feed.toml power at $(FEED_CORNERS) (about 9 minutes)"
 	$(TCLSH) layout/feed.tcl $(LAYOUT) $(LAYOUT_DIR)/mahos_core.feed build/feed/mahos_core.spice
 	status=0; \
 	for corner in $(FEED_CORNERS); do \

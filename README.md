@@ -163,7 +163,7 @@ You need the tools below on your PATH and the SKY130 PDK under `$PDK_ROOT`
 | `make layout` | Draws mahos_core in Magic, writes `build/layout/mahos_core.gds`, its merged extraction `build/layout/mahos_core.spice` and the decoupling's feed estimate `build/layout/mahos_core.feed`, and redraws `doc/mahos_core_layout.png`. It builds into a new folder that replaces `build/layout` only when every step has passed, and a Tcl error in either Magic script stops it with that error |
 | `make test` | Continuous integration: builds everything from source, runs the tests, draws the core, routes the control logic in the stock flow, then `signoff run` on `signoff/mahos_core.toml` and `signoff/mahos.toml`, and prints `signoff/pending` |
 | `make synth` | The full embedding synthesis, which rewrites `synth/embedding.report` (about 15 minutes of wall time on four ngspice processes). `make synth-check` holds the netlists to the committed report within 2% |
-| `make feed-check` | The power bench at typical and fast_cold on the merged extraction with the decoupling's estimated gate feed inserted (`bench/feed.toml`, outside CI, about 6 minutes); fails when supply_carrier exceeds 1 mA |
+| `make feed-check` | The power bench at typical and fast_cold on the merged extraction with the decoupling's estimated gate feed inserted (`bench/feed.toml`, outside CI, about 9 minutes); fails when supply_carrier exceeds 1 mA |
 | `make crossings` | Each block's shortest bench at the four crossing corners of `bench/crossings.toml`, outside CI (about 30 CPU-minutes); the logs stay in `build/crossings` |
 | `make logic` | Synthesizes the control logic and rewrites `spice/mahos_ctrl.spice` |
 | `make flow` | Places and routes the control logic in the stock OpenROAD flow (sky130hd, slow and fast corners) into `build/flow`; `tclsh flow/report.tcl build/flow` prints its figures |

@@ -81,7 +81,7 @@ In the first model bench run on all four corners the model's high range lay 0.57
 The leg A fault's patch was made before the tail mirror's comment on leg A gained a line, so in the CI run on commit ce92a8c it no longer applied and signoff counted the fault as an error. Fix: the patch was made again against the current file.
 
 ## Decoupling gates fed from one end
-Each row's two gate bars (metal 1, 0.23 um wide, about 185 um long) reached the vdd plane through one via stack at their right end, so a row acted as a lossy line of about 50 ohm over 12.75 pF. The power bench at typical with the bars modelled as a 10-section ladder gave supply_carrier 2.14 mA against the specification's 1 mA. Extraction is capacitance only and the kit's models have no gate resistance, so no bench saw it. Fix: every bar is fed at both ends and at every gap between MIM units, which brings a row's series resistance from 23.3 ohm to 1.4 to 1.6 ohm by the drawing's estimate, and `make feed-check` runs the power bench with that estimate inserted (figures in the layout README).
+Each row's two gate bars (metal 1, 0.23 um wide, about 185 um long) reached the vdd plane through one via stack at their right end, so a row acted as a lossy line of about 50 ohm over 12.75 pF. The power bench at typical with the bars modelled as a 10-section ladder gave supply_carrier 2.14 mA (Design review, H1) against the specification's 1 mA. Extraction is capacitance only and the kit's models have no gate resistance, so no bench saw it. Fix: every bar is fed at both ends and at every gap between MIM units, which brings a row's series resistance from 23.3 ohm to 1.4 to 1.6 ohm by the drawing's estimate, and `make feed-check` runs the power bench with that estimate inserted (figures in the layout README).
 
 ## vdd islands too close to the MIMs
 The first feed islands sat in 1.64 um gaps (MIM columns on a 33.6 um pitch, 1.1 um further apart), with 0.3 um of metal 3 clearance on each side. `signoff run signoff/mahos_core.toml --only drc,lvs,pex` (2026-12-21, branch feed) passed LVS and failed DRC: capm.11 in Magic's rules (856 errors) and capm.2b_a in the kit's KLayout deck (85), and the 0.4 um spacing to wide metal 3 (met3.3d, 1114). The kit keeps unrelated metal 3 1.34 um from a MIM's top plate, not just the 0.3 um of metal 3 spacing, and the vss sheet counts as wide metal. Fix: a 34.1 um pitch, islands 1.44 um from the next MIM, 0.4 um holes around the islands, and the array's centre moved from 135 um to 134 um, so that no bottom-plate strip lands over c2's vdd riser.

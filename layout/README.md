@@ -65,17 +65,24 @@ The drawing script writes these figures, with every bar and every feed position,
 | 3 to 7 (six feeds a bar) | 1.55 | 0.48 |
 | All eight in parallel | 0.187 | 0.060 |
 
-These figures are from a network of 40 sections a row. With the right-end feeds alone, as the bars were fed before, the same network gives 23.3 ohm a row. At 2.39 GHz a row's series resistance times its 12.75 pF gives an ωRC of about 0.3, so the row still acts mostly as a lumped capacitor. The estimate leaves out the local interconnect and the five licon-to-metal 1 contacts at each finger end, the metal 4 plane (under 0.1 ohm to any feed) and the vss side of the fingers.
+These figures are from a network of 40 sections a row (`tclsh layout/feed.tcl -sections 40`, 2026-12-21, branch feed). With the right-end feeds alone, as the bars were fed before, the same network gives 23.3 ohm a row. At 2.39 GHz a row's series resistance times its 12.75 pF gives an ωRC of about 0.3, so the row still acts mostly as a lumped capacitor. The estimate leaves out the local interconnect and the five metal 1 contacts (mcon) at each finger end, the metal 4 plane (under 0.1 ohm to any feed) and the vss side of the fingers.
 
 `make feed-check` inserts the network into a copy of the merged extraction, `build/feed/mahos_core.spice`. It splits the decoupling's merged device into ten sections a row, each a device with its gate on its own node, and joins each section's gate to both bars and each bar's feeds to vdd through the estimated resistances. Ten sections read 0.196 ohm for the eight rows in parallel, 5% above the finer network, so the check errs on the safe side. It then runs the power bench on that netlist at typical and fast_cold through `bench/feed.toml`, prints supply_carrier and fails when it exceeds the specification's 1 mA.
 
-FEEDCHECK
+In the run of 2026-12-21 on branch feed (`make feed-check`, 8 minutes of wall time with the layout step), both corners passed. The last column is the same bench on the merged extraction without the network (`signoff sim signoff/mahos.toml power`, same date and drawing).
+
+| Corner | supply_carrier, mA | p_high, dBm | p_low, dBm | freq_pull, % | supply_carrier without the network, mA |
+|---|---|---|---|---|---|
+| typical | 0.794 | -2.55 | -13.84 | 0.006 | 0.770 |
+| fast_cold | 0.793 | -1.85 | -12.85 | 0.006 | 0.763 |
+
+The network costs about 0.03 mA of supply carrier and 0.07 to 0.10 dB of output power.
 
 ## Checks
 
 You check the cell with `signoff run signoff/mahos_core.toml --only drc,lvs,pex`. The kit's KLayout deck and Magic's full rules find no violation, and LVS matches 118 devices and the 11 ports.
 
-Magic extracts every finger as its own transistor, so its flat netlist holds 1586 devices (1473 NMOS, 76 PMOS, 35 MIM units and 2 resistors). `layout/extract.tcl` repeats the same flat, capacitance-only extraction and merges parallel fingers into one instance each with `m`, which leaves 81 devices (28 NMOS, 16 PMOS, 35 MIM units and 2 resistors) with the same wiring capacitance, 7485 fF. The configuration signs off on that netlist through its `extracted` key. The merged devices keep one finger's junction areas, so leg B's drain junction is about 1.8 times the drawn one. The sa, sb, lowsw and trim junctions equal the flat extraction's.
+Magic extracts every finger as its own transistor, so its flat netlist holds 1586 devices (1473 NMOS, 76 PMOS, 35 MIM units and 2 resistors). `layout/extract.tcl` repeats the same flat, capacitance-only extraction and merges parallel fingers into one instance each with `m`, which leaves 81 devices (28 NMOS, 16 PMOS, 35 MIM units and 2 resistors) with the same wiring capacitance, 7744 fF (7485 fF before the decoupling's gate feeds were drawn). The configuration signs off on that netlist through its `extracted` key. The merged devices keep one finger's junction areas, so leg B's drain junction is about 1.8 times the drawn one. The sa, sb, lowsw and trim junctions equal the flat extraction's.
 
 The merged extraction puts the parasitic capacitance of the tank nets here:
 
