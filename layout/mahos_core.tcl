@@ -734,6 +734,7 @@ foreach yr {142.0 174.5 207.0} {
     dict set feedx $yr [lrange $xs 0 end-1]
 }
 
+# Keep the rings' vss stacks out of the feed islands' holes
 proc nearfeed {x} {
     dict for {yr xs} $::feedx {
         foreach xf $xs { if {abs($x - $xf) < 1.8} { return 1 } }
