@@ -82,3 +82,12 @@ The leg A fault's patch was made before the tail mirror's comment on leg A gaine
 
 ## Benches drove the core harder than the product
 The benches' drive file put an inv_4 on `on_a`, an and2_4 on `on_b` and an inv_4 on `low_on`, while the product drives them from the control logic's buf_2, nor2_1 and inv_1. The leg switches are cascodes on sa and sb, so their gate-drain capacitance puts the carrier on their gates, and a weak driver lets the gates follow and modulate the legs. With the product's cells the power bench gave -3.26 and -14.53 dBm at typical against -2.48 and -13.74 dBm with the bench's drivers, and -5.52 dBm of p_high at slow_hot (design review, finding H9). Fix: the tail mirror drives its own switch gates through a small input inverter and a strong output inverter, with a MOS capacitor of 1 pF (leg A) and 2 pF (leg B) at each gate, and every bench drives the control inputs with the logic's own cells (a test holds them to the logic netlist). On the extracted core with the product's cells, the power bench gave -2.31 and -13.84 dBm at typical and -4.26 and -15.77 dBm at slow_hot, and an inv_1 on every control input left both ranges unchanged at the bench's 0.01 dB resolution (`make drive-margin`, signoff sim, 2026-12-21, branch gates). The carrier bench, which runs the logic itself, read its bursts at 63.65, 236.95 and 63.38 mV at typical, within 0.2 dB of the power bench, where it had read 0.6 dB under it (signoff sim carrier at typical, 2026-12-21, branch gates).
+
+## Decoupling gates fed from one end
+Each row's two gate bars (metal 1, 0.23 um wide, about 185 um long) reached the vdd plane through one via stack at their right end, so a row acted as a lossy line of about 50 ohm over 12.75 pF. The power bench at typical with the bars modelled as a 10-section ladder gave supply_carrier 2.14 mA (Design review, H1) against the specification's 1 mA. Extraction is capacitance only and the kit's models have no gate resistance, so no bench saw it. Fix: every bar is fed at both ends and at every gap between MIM units, which brings a row's series resistance from 23.3 ohm to 1.4 to 1.6 ohm by the drawing's estimate, and `make feed-check` runs the power bench with that estimate inserted (figures in the layout README).
+
+## vdd islands too close to the MIMs
+The first feed islands sat in 1.64 um gaps (MIM columns on a 33.6 um pitch, 1.1 um further apart), with 0.3 um of metal 3 clearance on each side. `signoff run signoff/mahos_core.toml --only drc,lvs,pex` (2026-12-21, branch feed) passed LVS and failed DRC: capm.11 in Magic's rules (856 errors) and capm.2b_a in the kit's KLayout deck (85), and the 0.4 um spacing to wide metal 3 (met3.3d, 1114). The kit keeps unrelated metal 3 1.34 um from a MIM's top plate, not just the 0.3 um of metal 3 spacing, and the vss sheet counts as wide metal. Fix: a 34.1 um pitch, islands 1.44 um from the next MIM, 0.4 um holes around the islands, and the array's centre moved from 135 um to 134 um, so that no bottom-plate strip lands over c2's vdd riser.
+
+## Layout step that hid its own errors
+`make layout` with a wrong kit path or a garbled line in the drawing script ended in a Python traceback from the picture step, because Magic prints a Tcl error in its script and still exits 0, and the extraction step then printed "wrote" for a file that it never wrote. The same run had already deleted the last good build. Fix: both Magic scripts run under `layout/run.tcl`, which exits 1 with the script's line and error; the Makefile checks the start-up file under `PDK_ROOT` and every file that a step should have written, and builds into a new folder that replaces `build/layout` only at the end (tests in `tests/layout.test`).
