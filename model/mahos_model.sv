@@ -380,8 +380,21 @@ module mahos_model #(
         idd = (iref / reference) * (current_off + ((on_a === 1'b1) ? lookup(CORE, range_index, 2, gate) : 0.0));
 
     // Warn outside the supply that the parameters were taken at
-    always @(vdd)
-        if (vdd > 0.0 && supply > 0.0 && (vdd < supply - 0.005 || vdd > supply + 0.005))
+    real warned_vdd = -1.0;
+
+    task automatic check_supply();
+        if (vdd > 0.0 && supply > 0.0 && vdd != warned_vdd && (vdd < supply - 0.005 || vdd > supply + 0.005)) begin
             $display("mahos_model: warning: vdd %.3f V differs from the parameters' %.3f V (%s)", vdd, supply, PARAMS);
+            warned_vdd = vdd;
+        end
+    endtask
+
+    // Check once at time zero too, because a supply given in its declaration
+    // never changes and so never wakes the always block. The #0 lets the
+    // parameters and a testbench's own time-zero assignment come first.
+    initial #0 check_supply();
+
+    always @(vdd)
+        check_supply();
 
 endmodule

@@ -178,4 +178,33 @@ test model-icarus-missing {model refuses a missing parameter file} -body {
     removeDirectory model_icarus
 } -returnCodes error -match glob -result {*cannot open*}
 
+# The supply check on a testbench that gives vdd in its declaration only
+proc supply_run {folder vdd} {
+    global root
+    set binary [file join $folder supply_tb.vvp]
+    set sources [lmap name {model/mahos_model.sv rtl/mahos_ctrl.sv tests/cases/model_supply_tb.sv} {file join $root $name}]
+    set parameters [file join $root tests cases model_params_known.txt]
+    puts "model: supply check with vdd declared at $vdd V"
+    exec iverilog -g2012 -I [file join $root model] -o $binary "-Pmodel_supply_tb.PARAMS=\"$parameters\"" \
+        -Pmodel_supply_tb.VDD=$vdd {*}$sources 2>@1
+    exec vvp -n $binary -none 2>@1
+}
+
+test model-supply-declared-differs {a declared supply of 1.62 V on parameters taken at 1.8 V warns once} -body {
+    set folder [makeDirectory model_supply]
+    set output [supply_run $folder 1.62]
+    list [regexp -all {warning: vdd 1\.620 V differs from the parameters' 1\.800 V} $output] \
+        [string match "*model_supply_tb: done*" $output]
+} -cleanup {
+    removeDirectory model_supply
+} -result {1 1}
+
+test model-supply-declared-matches {a declared supply of 1.8 V on parameters taken at 1.8 V is silent} -body {
+    set folder [makeDirectory model_supply]
+    set output [supply_run $folder 1.8]
+    list [string match "*warning*" $output] [string match "*model_supply_tb: done*" $output]
+} -cleanup {
+    removeDirectory model_supply
+} -result {0 1}
+
 cleanupTests
