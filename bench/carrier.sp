@@ -15,11 +15,11 @@ xcoil coil vdd coil_model
 rload rfout 0 50
 xready ready 0 0 vdd vdd ready_n sky130_fd_sc_hd__inv_1
 
-* Bursts: low range 20-330 ns, high range 380-690 ns, then low range
-* 720-1030 ns after a 30 ns gap. range_hi moves only while en is low.
-ven en_src 0 pwl(0 0 20n 0 20.2n {vdd} 330n {vdd} 330.2n 0 380n 0 380.2n {vdd}
-+ 690n {vdd} 690.2n 0 720n 0 720.2n {vdd} 1030n {vdd} 1030.2n 0)
-vrange range_src 0 pwl(0 0 355n 0 355.2n {vdd} 705n {vdd} 705.2n 0)
+* Bursts: low range 20-180 ns, high range 230-390 ns, then low range
+* 420-580 ns after a 30 ns gap. range_hi moves only while en is low.
+ven en_src 0 pwl(0 0 20n 0 20.2n {vdd} 180n {vdd} 180.2n 0 230n 0 230.2n {vdd}
++ 390n {vdd} 390.2n 0 420n 0 420.2n {vdd} 580n {vdd} 580.2n 0)
+vrange range_src 0 pwl(0 0 205n 0 205.2n {vdd} 405n {vdd} 405.2n 0)
 vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 * reset asserted until 10 ns
 vrst rst_src 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
@@ -37,15 +37,18 @@ xclk2 clk_n 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
 rrst rst_src rst_pad 100
 xrst rst_pad 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_2
 
+* largest step, also the print step
+.param max_step=10p
+.csparam max_step={max_step}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(en) v(ready)
 
-* The step is bounded by the 1 ns print step alone, so the simulator takes
-* long steps while the carrier is off and truncation error sets them while
-* it runs.
-tran 1n 1200n
+* Bound the step, which would otherwise default to the print step and leave
+* truncation error alone to set it while the carrier runs.
+tran $&max_step 600n 0 $&max_step
 wrdata carrier.txt v(rfout) v(en) v(ready)
 .endc
 

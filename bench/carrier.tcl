@@ -1,6 +1,6 @@
 # Carrier bench measurements
 
-source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+source [file join [file dirname [file normalize [info script]]] power.tcl]
 
 namespace eval carrier {
     # Limits of a passing burst, in seconds
@@ -32,12 +32,29 @@ proc carrier::first_high {time values level t0 t1} {
     return $t
 }
 
+# Power into 50 ohm and frequency over the power bench's window after the
+# en edge at RISE, once the envelope has settled
+proc carrier::settled {time rfout rise fall} {
+    variable floor
+    lassign [dict get $power::settings window] start stop
+    set t0 [expr {$rise + $start}]
+    set t1 [expr {$rise + $stop}]
+    if {$t1 > $fall} {
+        error [format "en falls %.1f ns after it rises, before the window ends" [expr {1e9 * ($fall - $rise)}]]
+    }
+    waveform::require_settled $time $rfout $rise $t0 $t1 $floor
+    set watts [waveform::power $time $rfout $t0 $t1 50]
+    return [dict create dbm [expr {10 * log10($watts / 1e-3)}] frequency [waveform::frequency $time $rfout $t0 $t1]]
+}
+
 # Judge every burst of a loaded record; returns a list of dicts
 #
 # Keys: rise, fall (en edges), amplitude (final, V), t90 and t50 (from the en
 # edge), ready_rise (from the en edge), ready_fall (from the falling en edge),
-# lead (ready_rise less t50), pass (0 or 1) and reasons. Keys whose figure
-# could not be taken are left out.
+# lead (ready_rise less t50), dbm and frequency (settled, or unsettled with
+# the reason), pass (0 or 1) and reasons. Keys whose figure could not be
+# taken are left out. The settled power and frequency are printed for
+# comparison with the power bench and do not judge the burst.
 proc carrier::judge {data} {
     variable t90Limit
     variable readyRiseLimit
@@ -67,6 +84,11 @@ proc carrier::judge {data} {
             set amplitude 0.0
         }
         dict set result amplitude $amplitude
+        if {[catch {settled $time $rfout $rise $fall} figures]} {
+            dict set result unsettled $figures
+        } else {
+            set result [dict merge $result $figures]
+        }
         set t50 {}
         if {[catch {waveform::settle_time $time $rfout $rise $fall 0.9 $floor} t90]} {
             lappend reasons "carrier never starts ($t90)"
@@ -152,6 +174,12 @@ proc carrier::report {results} {
             if {[dict exists $result $key]} {
                 waveform::figure burst${index}_$name [format %.2f [expr {$scale * [dict get $result $key]}]]
             }
+        }
+        if {[dict exists $result dbm]} {
+            waveform::figure burst${index}_power_dbm [format %.2f [dict get $result dbm]]
+            waveform::figure burst${index}_freq_ghz [format %.4f [expr {[dict get $result frequency] / 1e9}]]
+        } else {
+            puts "burst $index has no settled power: [dict get $result unsettled]"
         }
         if {[dict exists $result lead]} {lappend leads [dict get $result lead]}
     }

@@ -9,7 +9,8 @@ namespace eval waveform {
 }
 
 # Read a wrdata file written with wr_singlescale and wr_vecnames, whose
-# first column is SCALE (time, or frequency for an ac run)
+# first column is SCALE (time, or frequency for an ac run). Lines that begin
+# with # ahead of the column names are skipped, for written test records.
 proc waveform::load {file {scale time}} {
     if {![file readable $file]} {
         error "waveform: cannot read $file"
@@ -20,6 +21,7 @@ proc waveform::load {file {scale time}} {
 
     set lines {}
     foreach line [split $text \n] {
+        if {[llength $lines] == 0 && [string index [string trimleft $line] 0] eq "#"} continue
         if {[string trim $line] ne ""} {lappend lines $line}
     }
     if {[llength $lines] < 2} {

@@ -51,8 +51,10 @@ proc record {bursts span} {
     dict create time $time v(rfout) $rfout v(en) $enable v(ready) $ready
 }
 
-# Written cases: en 20-380 ns, 0.15 V, tau 20 ns, so t50 = 13.9 ns and
-# t90 = 46.1 ns from the true edge (the en crossing is read 0.25 ns early)
+# Written cases (tests/cases/carrier_cases.tcl): en 20-180 ns, 0.15 V, tau
+# 20 ns, so t50 = 13.9 ns and t90 = 46.1 ns from the true edge (the en
+# crossing is read 0.25 ns early). Linear interpolation between 8 samples a
+# cycle reads the power 0.45 dB under the -6.48 dBm of 0.15 V.
 
 test good-passes {a good burst passes with its known times} -body {
     set result [lindex [judge_case good] 0]
@@ -64,9 +66,14 @@ test good-passes {a good burst passes with its known times} -body {
         [near [dict get $result amplitude] 0.15 0.003]
 } -result {1 1 1 1 1 1}
 
+test good-settled {a good burst gives its settled power and frequency} -body {
+    set result [lindex [judge_case good] 0]
+    list [near [dict get $result dbm] -6.93 0.05] [near [dict get $result frequency] 250e6 0.5e6]
+} -result {1 1}
+
 test good-report {a good burst prints its figures and one pass} -body {
     carrier::report [judge_case good]
-} -match regexp -output {burst 1 passes\nburst1_amplitude_mv = 149\.\d+\nburst1_t90_ns = 46\.\d+\nburst1_half_ns = 14\.\d+\nburst1_ready_rise_ns = 80\.00\nburst1_ready_fall_ns = 2\.00\nbursts_ok = 1\nready_lead_ns = 65\.\d+\n} -result 1
+} -match regexp -output {burst 1 passes\nburst1_amplitude_mv = 149\.\d+\nburst1_t90_ns = 46\.\d+\nburst1_half_ns = 14\.\d+\nburst1_ready_rise_ns = 80\.00\nburst1_ready_fall_ns = 2\.00\nburst1_power_dbm = -6\.9\d\nburst1_freq_ghz = 0\.2500\nbursts_ok = 1\nready_lead_ns = 65\.\d+\n} -result 1
 
 test ready-early {ready high before half amplitude fails, with a negative lead} -body {
     set result [lindex [judge_case ready_early] 0]
@@ -93,7 +100,7 @@ test no-start {a carrier that only rings fails and prints no t90} -body {
 
 test no-start-report {no t90 figure is printed for a carrier that never starts} -body {
     carrier::report [judge_case no_start]
-} -match regexp -output {^burst 1 fails: [^\n]+\nburst1_amplitude_mv = [0-9.]+\nburst1_ready_fall_ns = 0\.00\nbursts_ok = 0\n$} -result 0
+} -match regexp -output {^burst 1 fails: [^\n]+\nburst1_amplitude_mv = [0-9.]+\nburst1_ready_fall_ns = 0\.00\nburst 1 has no settled power: [^\n]*not started\nbursts_ok = 0\n$} -result 0
 
 # Cases built in memory
 
@@ -103,6 +110,18 @@ test slow-start {a carrier reaching 90% after 176 ns fails} -body {
     list [dict get $result pass] [near [dict get $result t90] 176e-9 2e-9] \
         [string match "*t90 of*over 150 ns*" [dict get $result reasons]]
 } -result {0 1 1}
+
+test short-burst {a burst that ends before the power window ends passes and has no settled power} -body {
+    set data [record {{20e-9 140e-9 0.15 20e-9 100e-9 142e-9}} 240e-9]
+    set result [lindex [carrier::judge $data] 0]
+    list [dict get $result pass] [dict exists $result dbm] [dict get $result unsettled]
+} -result {1 0 {en falls 120.0 ns after it rises, before the window ends}}
+
+test late-settling {a burst still growing when the power window opens has no settled power} -body {
+    set data [record {{20e-9 180e-9 0.15 60e-9 120e-9 182e-9}} 280e-9]
+    set result [lindex [carrier::judge $data] 0]
+    list [dict get $result pass] [dict exists $result dbm] [string match "*before the envelope settles*" [dict get $result unsettled]]
+} -result {1 0 1}
 
 test ready-carried-over {ready held from the previous burst fails the next one} -body {
     set data [record {{20e-9 380e-9 0.15 20e-9 100e-9 {}} {410e-9 770e-9 0.15 20e-9 {} {}}} 860e-9]

@@ -61,6 +61,15 @@ test load-columns {a wrdata file gives its columns by name} -body {
     list [dict keys $data] [dict get $data v(rfout)] [lindex [dict get $data time] 2]
 } -result {{time v(rfout) v(coil)} {0.0 0.15 -0.05} 3e-10}
 
+test load-comment {lines that begin with # ahead of the column names are skipped} -body {
+    set data [waveform::load [file join $cases wave_comment.txt]]
+    list [dict keys $data] [dict get $data v(rfout)]
+} -result {{time v(rfout) v(coil)} {0.0 0.15 -0.05}}
+
+test load-comment-inside {a # line among the rows fails} -body {
+    waveform::load [file join $cases wave_comment_inside.txt]
+} -returnCodes error -match glob -result {*line 3 has 6 fields, expected 3*}
+
 test load-missing-file {a missing file fails} -body {
     waveform::load [file join $cases wave_does_not_exist.txt]
 } -returnCodes error -match glob -result {*cannot read*}
