@@ -13,6 +13,8 @@ iiref vbat iref 100u
 xmahos vdd 0 en range_hi clk rst_n iref coil rfout ready mahos
 xcoil coil vdd coil_model
 rload rfout 0 50
+* coil pin, connection estimate
+cpad_coil coil 0 50f
 xready ready 0 0 vdd vdd ready_n sky130_fd_sc_hd__inv_1
 
 * Bursts: low range 20-180 ns, high range 230-390 ns, then low range

@@ -26,12 +26,14 @@ cwire_sa sa 0 40f
 cwire_sb sb 0 148f
 vcore gcore vq dc 0 ac 1
 
-* Tank copy: coil, transformer with its pad, 50 ohm and range switch,
-* detector tap, driven by a current so the coil keeps the gate's DC level
+* Tank copy: coil with its pin, transformer with its pad, 50 ohm and range
+* switch, detector tap, driven by a current so the coil keeps the gate's DC
+* level
 xcoil gtank vq coil_model
 xmatch gtank rftank low_on 0 cap_match
 rload rftank 0 50
 cpad rftank 0 150f
+cpad_coil gtank 0 50f
 xdet gtank hold_rst dettank reftank vq 0 peak_detector
 xbias ireftank 0 0 vq vq dettank reftank vq 0 tail_mirror
 iireftank vq ireftank 100u

@@ -6,6 +6,8 @@ xcoil coil vdd coil_model
 rload rfout 0 50
 * rfout pad, capacitance estimate
 cpad rfout 0 150f
+* coil pin, connection estimate
+cpad_coil coil 0 50f
 
 * high range burst, then low range, with 200 ps edges
 ven en_src 0 pwl(0 0 2n 0 2.2n {vdd} 152n {vdd} 152.2n 0 162n 0 162.2n {vdd})

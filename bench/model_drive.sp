@@ -6,6 +6,8 @@ xcoil coil vdd coil_model
 rload rfout 0 50
 * rfout pad, capacitance estimate
 cpad rfout 0 150f
+* coil pin, connection estimate
+cpad_coil coil 0 50f
 
 * Gate driven about the supply node, as the coil holds it, through a meter.
 * The amplitude, second harmonic, frequency, en and range schedules and the

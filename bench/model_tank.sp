@@ -6,6 +6,8 @@ xcoil coil vdd coil_model
 rload rfout 0 50
 * rfout pad, capacitance estimate
 cpad rfout 0 150f
+* coil pin, connection estimate
+cpad_coil coil 0 50f
 
 * en low holds both tails off; range_src picks the range switch
 ven en_src 0 0

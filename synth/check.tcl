@@ -28,7 +28,12 @@ namespace eval check {
         set found [estimates::read $path]
         puts "Synthesis estimates against the report"
         foreach name $estimates::names {
-            compare "estimate $name" [report::number $r [estimates::key $name]] [dict get $found $name] 0.001
+            # A name that the report lacks is a miss, and the rest are still compared
+            if {[catch {report::number $r [estimates::key $name]} expected]} {
+                require "estimate $name in the report" 0
+                continue
+            }
+            compare "estimate $name" $expected [dict get $found $name] 0.001
         }
         return $found
     }
@@ -68,7 +73,7 @@ namespace eval check {
             compare "cl MIM (F)" [report::number $r cl_f] $cl 0.001
         }
         compare "cl_low (F)" [report::number $r cl_low_f] $cllow 0.001
-        compare "gate fixed capacitance (F)" $fixed [expr {$cin + [dict get $estimates wire_coil] + [report::number $r det_c_f]}] 0.001
+        compare "gate fixed capacitance (F)" $fixed [expr {$cin + [dict get $estimates wire_coil] + [dict get $estimates pad_coil] + [report::number $r det_c_f]}] 0.001
     }
 
     # Units of a MIM array: present, equal, at most 30 um a side and at

@@ -43,6 +43,7 @@ set wire_gate [dict get $estimates wire_coil]
 set wire_source [dict get $estimates wire_sa]
 set wire_rfout [dict get $estimates wire_rfout]
 set pad [dict get $estimates pad]
+set pad_coil [dict get $estimates pad_coil]
 
 # Refuse estimate capacitors in the cells, which the fixtures would count
 # twice beside the synthesis input
@@ -535,19 +536,20 @@ proc gate_side {} {
 
 # Step 4: finite-Q Pi, load between gate and drain (position 3). Branch 1
 # is c1, branch 2 is c2, branch 3 is the coil beside lossless capacitance
-# (the transformer, the detector tap and the gate wire), so the coil's Q
-# applies to the coil's own susceptance. The detector's conductance is part
-# of branch 3's conductance, so the load is what remains.
+# (the transformer, the detector tap, the gate wire and the coil pin), so
+# the coil's Q applies to the coil's own susceptance. The detector's
+# conductance is part of branch 3's conductance, so the load is what
+# remains.
 set vgs_opt [cx::abs [cx::sub $v1 $v2]]
 lassign [gate_side] ydet yoff yon
 set cdet [expr {[cx::im $ydet]/$w}]
 set gdet [cx::re $ydet]
 proc solve_embedding {a} {
-    global y qcap qcoil w wire_gate wire_source wire_rfout pad low_ratio cdet gdet yoff yon
+    global y qcap qcoil w wire_gate wire_source wire_rfout pad pad_coil low_ratio cdet gdet yoff yon
     set cin 0.3e-12
     set reasons {}
     for {set pass 0} {$pass < 8} {incr pass} {
-        set cfix [expr {$wire_gate + $cdet + $cin}]
+        set cfix [expr {$wire_gate + $pad_coil + $cdet + $cin}]
         set rows [pi::enumerate $y $a $qcap $qcoil 3 [expr {$w*$cfix}]]
         set mahos {}
         foreach row $rows {if {[dict get $row choice] eq "CCL"} {set mahos $row}}
@@ -662,7 +664,7 @@ set mos_width_max 1000.0
 # coil model, the mirror and detector of spice/, and the core level of
 # spice/mahos_core.spice without its comparator. The core level keeps its
 # decoupling, which carries the load's return, and gains the wire
-# estimates of its nodes. The pad sits outside it, as in the benches.
+# estimates of its nodes. The pads sit outside it, as in the benches.
 proc candidate_cells {values} {
     global root mos_width_max
     set core [netlist::instances spice/osc_core.spice]
@@ -711,7 +713,7 @@ proc transient_deck {values range tag} {
     set high [expr {$range eq "high"}]
     set text "[header tt nom nom 27 $vdd][candidate_cells $values][drive_text]"
     append text "ven en_src 0 pwl(0 0 1n 0 1.2n $vdd)\nvrange range_src 0 [expr {$high*$vdd}]\nvclk clk_src 0 0\n"
-    append text "xcore vdd 0 iref on_a on_b low_on hold_rst clk coil rfout cmp mahos_core\nxcoil coil vdd coil_model\nrload rfout 0 50\n[estimate_lines {pad rfout}]"
+    append text "xcore vdd 0 iref on_a on_b low_on hold_rst clk coil rfout cmp mahos_core\nxcoil coil vdd coil_model\nrload rfout 0 50\n[estimate_lines {pad rfout pad_coil coil}]"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nsave v(coil) v(rfout) i(vsup)\n"
     append text "tran 5p 70n 0 5p\nwrdata [file normalize $work]/$tag.txt v(coil) v(rfout) i(vsup)\n.endc\n.end\n"
 }
@@ -730,7 +732,7 @@ proc loopgain_deck {values corner} {
     append text "xosc gcore sa sb vq 0 osc_core\nxtail iref on_a on_b sa sb vq vq vq 0 tail_mirror\nvcore gcore vq dc 0 ac 1\n"
     append text "xcoil gtank vq coil_model\nxmatch gtank rftank low_on 0 cap_match\nrload rftank 0 50\n"
     append text "xdet gtank hold_rst dettank reftank vq 0 peak_detector\nxbias ireftank 0 0 vq vq dettank reftank vq 0 tail_mirror\niireftank vq ireftank $iref\n"
-    append text [estimate_lines {wire_sa sa wire_sb sb wire_coil gtank pad rftank wire_rfout rftank wire_det dettank wire_ref reftank}]
+    append text [estimate_lines {wire_sa sa wire_sb sb wire_coil gtank pad_coil gtank pad rftank wire_rfout rftank wire_det dettank wire_ref reftank}]
     append text "itank 0 gtank dc 0 ac 1\n"
     append text ".control\nset num_threads=1\nac lin 401 1.6g 3.2g\nlet ycore = -i(vcore)\nlet ytank = 1/v(gtank)\n"
     append text "let btotal = imag(ycore+ytank)\nlet gc = real(ycore)\nlet gt = real(ytank)\n"

@@ -18,14 +18,15 @@ proc misses_of {script} {
 puts "embedding: synthesis estimates"
 test estimates_good {every estimate is read with its own value and suffix} -body {
     set found [estimates::read [file join $root tests/cases/estimates_good.txt]]
-    list [dict size $found] [near [dict get $found pad] 150e-15 1e-9] [near [dict get $found wire_sa] 11e-15 1e-9] \
+    list [dict size $found] [near [dict get $found pad] 150e-15 1e-9] [near [dict get $found pad_coil] 50e-15 1e-9] \
+        [near [dict get $found wire_sa] 11e-15 1e-9] \
         [near [dict get $found wire_rfout] 15e-15 1e-9] [near [dict get $found wire_lowsw] 5e-15 1e-9] \
         [near [dict get $found wire_tap] 6e-15 1e-9] [near [dict get $found mim_fringe] 0.045 1e-9]
-} -result {10 1 1 1 1 1 1}
+} -result {11 1 1 1 1 1 1 1}
 
 test estimates_project_input {the project's synthesis input reads completely} -body {
     dict size [estimates::read [file join $root synth/estimates.txt]]
-} -result 10
+} -result 11
 
 test estimates_missing {an input without the tap's wire fails} -body {
     estimates::read [file join $root tests/cases/estimates_missing.txt]
@@ -33,7 +34,7 @@ test estimates_missing {an input without the tap's wire fails} -body {
 
 test estimates_garbled {a value that is not a number fails} -body {
     estimates::read [file join $root tests/cases/estimates_garbled.txt]
-} -returnCodes error -match glob -result {*line 4: not a SPICE number: 'l0f'}
+} -returnCodes error -match glob -result {*line 5: not a SPICE number: 'l0f'}
 
 test estimates_lost_suffix {a pad of 150 F fails} -body {
     estimates::read [file join $root tests/cases/estimates_no_suffix.txt]
@@ -67,6 +68,12 @@ test estimates_match_report {the check passes estimates that the report states} 
 test estimates_differ_from_report {the check fails a report with twice the pad and a wire of the opposite sign} -body {
     set report $estimates_report
     dict set report pad_f 300e-15
+    dict set report wire_tap_f -6e-15
+    misses_of {check::estimates $estimates_case $report}
+} -result 2
+
+test estimates_absent_from_report {an estimate that the report lacks is one miss, and the rest are still compared} -body {
+    set report [dict remove $estimates_report pad_coil_f]
     dict set report wire_tap_f -6e-15
     misses_of {check::estimates $estimates_case $report}
 } -result 2

@@ -1,0 +1,8 @@
+* Pad test deck without the coil pin
+
+xcore vdd 0 iref on_a on_b low_on hold_rst clk coil rfout cmp mahos_core
+xcoil coil vdd coil_model
+rload rfout 0 50
+cpad rfout 0 150f
+
+.end

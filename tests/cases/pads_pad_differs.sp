@@ -1,0 +1,9 @@
+* Pad test deck with an rfout pad of 200 fF
+
+xcore vdd 0 iref on_a on_b low_on hold_rst clk coil rfout cmp mahos_core
+xcoil coil vdd coil_model
+rload rfout 0 50
+cpad rfout 0 200f
+cpad_coil coil 0 50f
+
+.end
