@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/mahos.toml
 CORE_CONFIG := signoff/mahos_core.toml
 
-.PHONY: all synth synth-check logic logic-check layout flow model-params model-records datasheet unit test typical crossings clean
+.PHONY: all synth synth-check logic logic-check layout flow model-params model-records coil-quality coil-pin datasheet unit test typical crossings clean
 
 # Synthesis check, logic netlist and the whole circuit at typical
 all: synth-check logic-check
@@ -69,6 +69,21 @@ model-records:
 	$(SIGNOFF) sim $(CONFIG) model --corner typical --at vdd=$(RECORD_SUPPLIES) || status=$$?; \
 	$(TCLSH) model/records.tcl -params model/params/typical.txt -supplies $(RECORD_SUPPLIES) \
 		-sweep-status $$status -stamp build/records/sweep.stamp
+
+# The power bench over the coil's Q at slow_hot and over capacitance added
+# at the coil pin at slow_cold, outside CI, two runs at a time; each writes
+# its record under doc/ (needs build/layout from make layout)
+COIL_QUALITIES := 7.5,8.5,10,12
+coil-quality:
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) power --corner slow_hot --at qcoil=$(COIL_QUALITIES) -j 2 --out build/coil_quality || status=$$?; \
+	$(TCLSH) bench/coil_sweep.tcl quality build/coil_quality doc/coil_quality.md $(COIL_QUALITIES) $$status
+
+COIL_PIN_ADDED := 0,50f,100f,150f
+coil-pin:
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) power --corner slow_cold --at coil_pin_added=$(COIL_PIN_ADDED) -j 2 --out build/coil_pin || status=$$?; \
+	$(TCLSH) bench/coil_sweep.tcl pin build/coil_pin doc/coil_pin.md $(COIL_PIN_ADDED) $$status
 
 # Datasheet tables and plots from a signoff run, outside CI. The run's date
 # and commit come from RUN_DATE and RUN_COMMIT, or from MAHOS_RUN_DATE and
