@@ -39,8 +39,9 @@ xclk2 clk_n 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
 rrst rst_src rst_pad 100
 xrst rst_pad 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_2
 
-* largest step, also the print step
-.param max_step=10p
+* Largest step, also the print step. At typical 15 ps read every burst
+* within 0.04 dB and 0.4% of a 5 ps run, in under a third of its time.
+.param max_step=15p
 .csparam max_step={max_step}
 
 .control

@@ -87,7 +87,7 @@ proc sweep::rows {runs parameter corner} {
     set rows {}
     foreach folder $folders {
         regexp "_${parameter}_(\[^_\]+)\$" [file tail $folder] -> text
-        set row [dict create value [number $text] verdict [verdict [file join $folder run.log]]]
+        set row [dict create value [number $text] verdict [verdict [file join $folder post.log]]]
         puts "sweep: reading [file tail $folder]"
         if {[catch {measure $folder} figures]} {
             dict set row error $figures
