@@ -118,7 +118,8 @@ proc sweep::write {kind rows output values status} {
     set parameter [dict get $settings parameter]
     set corner [dict get $settings corner]
     set commit [exec git -C $sweep::root rev-parse --short HEAD]
-    set dirty [expr {[exec git -C $sweep::root status --porcelain --untracked-files=no] ne "" ? " with uncommitted changes" : ""}]
+    set changed [lmap line [split [exec git -C $sweep::root status --porcelain --untracked-files=no] \n] {string range $line 3 end}]
+    set dirty [expr {[llength $changed] ? " with uncommitted changes to [join $changed {, }]" : ""}]
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 
     set channel [open $output w]

@@ -39,6 +39,10 @@ rclk clk_src clk_pad 100
 xclk1 clk_pad 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_2
 xclk2 clk_n 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
+* largest step, also the print step
+.param max_step=20p
+.csparam max_step={max_step}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -47,7 +51,7 @@ set wr_vecnames
 * Decisions come on clk edges at 5 ns + k x 20 ns. The run without a carrier
 * is the detector_quiet bench.
 save v(coil) v(det) v(ref) v(cmp) v(clk)
-tran 20p 1412n
+tran $&max_step 1412n 0 $&max_step
 wrdata detector_ramp.txt v(coil) v(det) v(ref) v(cmp) v(clk)
 .endc
 

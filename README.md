@@ -110,9 +110,13 @@ which the carrier counts as started; at 3.5 mA, with the embedding
 synthesized again and the RF cluster redrawn on a wider pitch for its larger
 capacitors, they settle at 44.08 and 44.21 mV (`doc/failures.md` gives the attempts).
 
-In the carrier run at typical, the three bursts reach 58.8, 213.8 and
-58.5 mV at rfout, with t90 of 3.26, 3.53 and 2.66 ns after `en`; `ready`
-rises 65.3 ns after `en` in each burst and falls 0.3 ns after `en` falls.
+In the carrier run at typical (`signoff sim` of 2026-12-21 on branch bench,
+with the 50 fF coil pin and the step bounded at 15 ps), the three bursts
+reach 58.5, 215.9 and 58.4 mV at rfout, or -14.76, -3.48 and -14.78 dBm at
+2.338, 2.346 and 2.337 GHz over the power bench's window, with t90 of 3.03,
+3.34 and 2.35 ns after `en`. `ready` rises on the fourth clock edge after
+`en`, 65.3, 75.3 and 65.3 ns after it for the bursts' clock phases, and
+falls 0.3 ns after `en` falls.
 
 The real-number model (`model/mahos_model.sv`) takes its parameters from the
 model bench's runs at the extracted core's ports at each corner: the tank
@@ -204,7 +208,7 @@ time-out of one run.
 | Configuration | Bench | Runs | Longest run | All runs | minutes |
 |---|---|---|---|---|---|
 | mahos | model | 4 | 363 s | 23.6 min | 20 |
-| mahos | carrier | 4 | 183 s | 10.2 min | 20 |
+| mahos | carrier | 4 | 183 s | 10.2 min | 9 |
 | mahos | power | 4 | 122 s | 7.4 min | 15 |
 | mahos | startup | 5 | 93 s | 7.3 min | 10 |
 | mahos | yield | 80 | 33 s | 9.6 min | 5 |

@@ -79,3 +79,15 @@ In the first model bench run on all four corners the model's high range lay 0.57
 
 ## Planted fault against an old comment
 The leg A fault's patch was made before the tail mirror's comment on leg A gained a line, so in the CI run on commit ce92a8c it no longer applied and signoff counted the fault as an error. Fix: the patch was made again against the current file.
+
+## Carrier bench's step set by truncation error
+The carrier bench ran `tran 1n 1200n` with no bound on the step. ngspice's largest step defaults to the print step, so truncation-error control alone chose 55 to 70 ps steps while the carrier ran, about 7.5 points a cycle. The trapezoidal rule then lags the carrier's phase and the record's linear segments cut its peaks, and the bursts were read low in power and frequency, at slow_hot 5% under the power bench (design review, H2). Fix: the deck bounds the step with its parameter `max_step`, at 15 ps, and its bursts are 160 ns long, 600 ns in all instead of 1200 ns, to pay for the finer step. The bound was chosen against a 5 ps run of the same deck (`signoff sim signoff/mahos.toml carrier --corner typical --at max_step=...`, 2026-12-21, branch bench, with the 50 fF coil pin). Each burst's power and frequency are taken over the power bench's window once settled, and CPU time is that of the ngspice process.
+
+| Bound | Low range, dBm and GHz | High range, dBm and GHz | Low range after 30 ns, dBm and GHz | t90, ns | CPU, s |
+|---|---|---|---|---|---|
+| 5 ps | -14.73, 2.3467 | -3.45, 2.3545 | -14.74, 2.3455 | 3.01, 3.31, 2.32 | 585 |
+| 10 ps | -14.74, 2.3435 | -3.46, 2.3513 | -14.76, 2.3423 | 3.02, 3.32, 2.33 | 321 |
+| 15 ps | -14.76, 2.3383 | -3.48, 2.3460 | -14.78, 2.3371 | 3.03, 3.34, 2.35 | 172 |
+| none (1 ns print step) | -15.25, 2.2365 | -4.06, 2.2553 | -15.33, 2.2336 | 3.33, 3.58, 2.75 | 57 |
+
+At 15 ps every burst lies within 0.04 dB and 0.36% of the 5 ps run. At fast_cold, where the carrier is fastest, the same comparison gave -13.70, -2.78 and -13.71 dBm at 2.4558, 2.4699 and 2.4546 GHz against -13.67, -2.74 and -13.68 dBm at 2.4656, 2.4799 and 2.4643 GHz (0.04 dB and 0.40%, 165 s against 450 s of CPU). Without a bound the same deck read every burst 0.5 to 0.6 dB low and 4.2 to 4.7% low in frequency. The power bench at typical on the same branch gives -2.68 dBm at 2.3493 GHz and -13.97 dBm at 2.3468 GHz. The carrier bench's bursts lie 0.77 dB under it because mahos_ctrl's own cells drive the core there, where the power bench has stronger drivers, while the frequencies agree within 0.22%.
