@@ -33,7 +33,7 @@ proc sweep::number {text} {
 }
 
 # The bench's own verdict from a run's log: the line that the power bench
-# failed with, or ok when it printed p_high_dbm and p_low_dbm
+# failed with, or that it printed its figures
 proc sweep::verdict {log} {
     if {![file readable $log]} {
         return "no log"
@@ -42,7 +42,7 @@ proc sweep::verdict {log} {
     set text [read $channel]
     close $channel
     if {[regexp -line {^p_high_dbm = } $text] && [regexp -line {^p_low_dbm = } $text]} {
-        return ok
+        return "figures printed"
     }
     if {[regexp -line {^power: (.+)$} $text -> message] && ![string match "reading records*" $message]} {
         return "fails: [string trim $message]"
@@ -138,10 +138,12 @@ proc sweep::write {kind rows output values status} {
         puts $channel "(bench/coil.spice, parameter coil_pin_added), beside the 50 fF connection"
         puts $channel "estimate that every bench carries."
     }
+    puts $channel ""
     puts $channel "Power and frequency are taken as the power bench takes them, over its window"
     puts $channel "after the envelope has settled. A range whose amplitude stays under the"
     puts $channel "bench's 39.8 mV floor is still measured here and is marked, and the bench"
-    puts $channel "then fails, as its last column says."
+    puts $channel "then fails, as its last column says. The specification's limits are judged"
+    puts $channel "by signoff sim, not here."
     puts $channel ""
     puts $channel "| [dict get $settings heading] | p_high, dBm | p_low, dBm | High range, GHz | Low range, GHz | Power bench |"
     puts $channel "|---|---|---|---|---|---|"
@@ -158,7 +160,8 @@ proc sweep::write {kind rows output values status} {
     }
     if {$status != 0} {
         puts $channel ""
-        puts $channel "signoff sim exited with status $status."
+        puts $channel "signoff sim exited with status $status, because a run above failed or"
+        puts $channel "missed one of the specification's limits."
     }
     close $channel
     puts "sweep: wrote $output"
