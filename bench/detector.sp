@@ -39,7 +39,8 @@ rclk clk_src clk_pad 100
 xclk1 clk_pad 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_2
 xclk2 clk_n 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
-* largest step, also the print step
+* Largest step, also the print step. At slow_hot 10 ps moved the signal
+* margin by 0.01 mV against 20 ps, for 1.7 times the run time.
 .param max_step=20p
 .csparam max_step={max_step}
 

@@ -61,6 +61,31 @@ The logic inputs swing between vss and vdd. Every bench drives them through
 takes `iref` from a 100 uA source at the supply, and loads `rfout` with
 50 ohm.
 
+## The coil
+
+The benches simulate the specification's coil, 2.499 nH with Q = 10 at
+2.4 GHz at every temperature, and 50 fF at the `coil` pin for its
+connection (a short top-metal feed to a coil beside the macro, with the
+coil's inner terminal). You must keep the coil's Q at 10 or more at 125 C.
+A metal coil's resistance rises by about a third from 30 to 125 C, and the
+output falls with Q. The power bench at slow_hot gave these figures
+(`make coil-quality` of 2026-12-21, record "Coil Q at slow_hot"):
+
+| Coil Q | p_high, dBm | p_low, dBm |
+|---|---|---|
+| 7.5 | -8.73 | -20.92, under the 39.8 mV floor |
+| 8.5 | -6.79 | -18.57, under the 39.8 mV floor |
+| 10 | -5.06 | -16.43 |
+| 12 | -3.57 | -14.55 |
+
+Capacitance at `coil` beyond the 50 fF lowers the carrier. At slow_cold,
+where the carrier is slowest, the low range runs at 2.2388 GHz with the
+50 fF alone, 2.2136 GHz with 50 fF added and 2.1888 GHz with 100 fF added,
+under the specification's 2.2 GHz (`make coil-pin` of 2026-12-21, record
+"Coil pin capacitance at slow_cold"). The pin can therefore carry about
+75 fF more than the estimate, 125 fF in all, by linear interpolation and
+with no margin.
+
 ## Operation
 
 ### Keying the carrier
@@ -265,7 +290,8 @@ own rate. The current is the sum of the reference, detector and comparator
 current and the legs' current at the present amplitude, scaled with `iref`.
 
 The parameter file of a corner holds these tables, all from runs at the
-ports of the extracted core with the coil model, the 150 fF pad and 50 ohm:
+ports of the extracted core with the coil model and its 50 fF pin, the
+150 fF pad and 50 ohm:
 
 | Entry | Source |
 |---|---|
