@@ -75,15 +75,17 @@ model-records:
 # its record under doc/ (needs build/layout from make layout)
 COIL_QUALITIES := 7.5,8.5,10,12
 coil-quality:
+	$(TCLSH) bench/coil_sweep.tcl stamp build/coil_quality.stamp
 	status=0; \
 	$(SIGNOFF) sim $(CONFIG) power --corner slow_hot --at qcoil=$(COIL_QUALITIES) -j 2 --out build/coil_quality || status=$$?; \
-	$(TCLSH) bench/coil_sweep.tcl quality build/coil_quality doc/coil_quality.md $(COIL_QUALITIES) $$status
+	$(TCLSH) bench/coil_sweep.tcl quality build/coil_quality doc/coil_quality.md $(COIL_QUALITIES) $$status build/coil_quality.stamp
 
 COIL_PIN_ADDED := 0,50f,100f,150f
 coil-pin:
+	$(TCLSH) bench/coil_sweep.tcl stamp build/coil_pin.stamp
 	status=0; \
 	$(SIGNOFF) sim $(CONFIG) power --corner slow_cold --at coil_pin_added=$(COIL_PIN_ADDED) -j 2 --out build/coil_pin || status=$$?; \
-	$(TCLSH) bench/coil_sweep.tcl pin build/coil_pin doc/coil_pin.md $(COIL_PIN_ADDED) $$status
+	$(TCLSH) bench/coil_sweep.tcl pin build/coil_pin doc/coil_pin.md $(COIL_PIN_ADDED) $$status build/coil_pin.stamp
 
 # Datasheet tables and plots from a signoff run, outside CI. The run's date
 # and commit come from RUN_DATE and RUN_COMMIT, or from MAHOS_RUN_DATE and

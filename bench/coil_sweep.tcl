@@ -1,8 +1,11 @@
 # Coil sweep records
 #
-# Usage: tclsh bench/coil_sweep.tcl quality|pin RUNS OUTPUT VALUES STATUS
+# Usage: tclsh bench/coil_sweep.tcl stamp STAMP
+#        tclsh bench/coil_sweep.tcl quality|pin RUNS OUTPUT VALUES STATUS STAMP
 #
-# VALUES is the sweep as given to signoff sim's --at, STATUS its exit status.
+# The first form, run before the sweep, writes the date, the commit and the
+# files with uncommitted changes to STAMP. VALUES is the sweep as given to
+# signoff sim's --at, STATUS its exit status.
 
 source [file join [file dirname [file normalize [info script]]] power.tcl]
 
@@ -44,8 +47,10 @@ proc sweep::verdict {log} {
     if {[regexp -line {^p_high_dbm = } $text] && [regexp -line {^p_low_dbm = } $text]} {
         return "figures printed"
     }
-    if {[regexp -line {^power: (.+)$} $text -> message] && ![string match "reading records*" $message]} {
-        return "fails: [string trim $message]"
+    foreach {-> message} [regexp -all -inline -line {^power: (.+)$} $text] {
+        if {![string match "reading records*" $message]} {
+            return "fails: [string trim $message]"
+        }
     }
     return "printed no power"
 }
@@ -112,15 +117,33 @@ proc sweep::cell {row range key format scale} {
     return $text
 }
 
-proc sweep::write {kind rows output values status} {
+# Write the date, the commit and the files with uncommitted changes
+proc sweep::stamp {file} {
+    variable root
+    set lines [list [clock format [clock seconds] -format %Y-%m-%d -gmt 1] [exec git -C $root rev-parse --short HEAD]]
+    foreach line [split [exec git -C $root status --porcelain --untracked-files=no] \n] {
+        if {$line ne ""} {lappend lines [string range $line 3 end]}
+    }
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts "sweep: wrote $file"
+}
+
+proc sweep::write {kind rows output values status stamp} {
     variable kinds
     set settings [dict get $kinds $kind]
     set parameter [dict get $settings parameter]
     set corner [dict get $settings corner]
-    set commit [exec git -C $sweep::root rev-parse --short HEAD]
-    set changed [lmap line [split [exec git -C $sweep::root status --porcelain --untracked-files=no] \n] {string range $line 3 end}]
+    set channel [open $stamp]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 2} {
+        error "sweep: $stamp holds no date and commit"
+    }
+    set changed [lassign $lines date commit]
     set dirty [expr {[llength $changed] ? " with uncommitted changes to [join $changed {, }]" : ""}]
-    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 
     set channel [open $output w]
     puts $channel "# [dict get $settings title]"
@@ -169,17 +192,21 @@ proc sweep::write {kind rows output values status} {
 
 proc sweep::main {arguments} {
     variable kinds
-    if {[llength $arguments] != 5 || ![dict exists $kinds [lindex $arguments 0]]} {
-        error "usage: tclsh bench/coil_sweep.tcl quality|pin RUNS OUTPUT VALUES STATUS"
+    if {[llength $arguments] == 2 && [lindex $arguments 0] eq "stamp"} {
+        stamp [lindex $arguments 1]
+        return
     }
-    lassign $arguments kind runs output values status
+    if {[llength $arguments] != 6 || ![dict exists $kinds [lindex $arguments 0]]} {
+        error "usage: tclsh bench/coil_sweep.tcl stamp STAMP, or quality|pin RUNS OUTPUT VALUES STATUS STAMP"
+    }
+    lassign $arguments kind runs output values status stamp
     set settings [dict get $kinds $kind]
     set rows [rows $runs [dict get $settings parameter] [dict get $settings corner]]
     set expected [llength [split $values ,]]
     if {[llength $rows] != $expected} {
         error "sweep: found [llength $rows] runs in $runs, expected $expected"
     }
-    write $kind $rows $output $values $status
+    write $kind $rows $output $values $status $stamp
     foreach row $rows {
         if {[dict exists $row error]} {
             error "sweep: a run could not be measured: [dict get $row error]"
