@@ -10,7 +10,7 @@ export PDK_ROOT
 CONFIG := signoff/mahos.toml
 CORE_CONFIG := signoff/mahos_core.toml
 
-.PHONY: banner-test all synth synth-check logic logic-check layout flow model-params model-records datasheet unit test typical crossings drive-margin feed-check clean
+.PHONY: banner-test all synth synth-check logic logic-check layout flow model-params model-records coil-quality coil-pin datasheet unit test typical crossings drive-margin feed-check clean
 
 # Synthesis check, logic netlist, the drawn core, then the whole circuit at typical
 all: synth-check logic-check layout
@@ -90,6 +90,23 @@ model-records:
 	$(SIGNOFF) sim $(CONFIG) model --corner typical --at vdd=$(RECORD_SUPPLIES) || status=$$?; \
 	$(TCLSH) model/records.tcl -params model/params/typical.txt -supplies $(RECORD_SUPPLIES) \
 		-sweep-status $$status -stamp build/records/sweep.stamp
+
+# The power bench over the coil's Q at slow_hot and over capacitance added
+# at the coil pin at slow_cold, outside CI, two runs at a time; each writes
+# its record under doc/ (needs build/layout from make layout)
+COIL_QUALITIES := 7.5,8.5,10,12
+coil-quality:
+	$(TCLSH) bench/coil_sweep.tcl stamp build/coil_quality.stamp
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) power --corner slow_hot --at qcoil=$(COIL_QUALITIES) -j 2 --out build/coil_quality || status=$$?; \
+	$(TCLSH) bench/coil_sweep.tcl quality build/coil_quality doc/coil_quality.md $(COIL_QUALITIES) $$status build/coil_quality.stamp
+
+COIL_PIN_ADDED := 0,50f,100f,150f
+coil-pin:
+	$(TCLSH) bench/coil_sweep.tcl stamp build/coil_pin.stamp
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) power --corner slow_cold --at coil_pin_added=$(COIL_PIN_ADDED) -j 2 --out build/coil_pin || status=$$?; \
+	$(TCLSH) bench/coil_sweep.tcl pin build/coil_pin doc/coil_pin.md $(COIL_PIN_ADDED) $$status build/coil_pin.stamp
 
 # Datasheet tables and plots from a signoff run, outside CI. The run's date
 # and commit come from RUN_DATE and RUN_COMMIT, or from MAHOS_RUN_DATE and

@@ -110,9 +110,13 @@ which the carrier counts as started; at 3.5 mA, with the embedding
 synthesized again and the RF cluster redrawn on a wider pitch for its larger
 capacitors, they settle at 44.08 and 44.21 mV (`doc/failures.md` gives the attempts).
 
-In the carrier run at typical, the three bursts reach 58.8, 213.8 and
-58.5 mV at rfout, with t90 of 3.26, 3.53 and 2.66 ns after `en`; `ready`
-rises 65.3 ns after `en` in each burst and falls 0.3 ns after `en` falls.
+In the carrier run at typical (`signoff sim` of 2026-12-21 on branch bench,
+with the 50 fF coil pin and the step bounded at 15 ps), the three bursts
+reach 58.5, 215.9 and 58.4 mV at rfout, or -14.76, -3.48 and -14.78 dBm at
+2.338, 2.346 and 2.337 GHz over the power bench's window, with t90 of 3.03,
+3.34 and 2.35 ns after `en`. `ready` rises on the fourth clock edge after
+`en`, 65.3, 75.3 and 65.3 ns after it for the bursts' clock phases, and
+falls 0.3 ns after `en` falls.
 
 The real-number model (`model/mahos_model.sv`) takes its parameters from the
 model bench's runs at the extracted core's ports at each corner: the tank
@@ -170,6 +174,8 @@ You need the tools below on your PATH and the SKY130 PDK under `$PDK_ROOT`
 | `make flow` | Places and routes the control logic in the stock OpenROAD flow (sky130hd, slow and fast corners) into `build/flow`; `tclsh flow/report.tcl build/flow` prints its figures |
 | `make model-params` | Runs the model bench at every corner and copies each corner's parameter file to `model/params/` (about 7 minutes of wall time on four ngspice processes; builds the layout first when it is missing or out of date) |
 | `make model-records` | Long runs of the real-number model outside CI: 120 random OOK bursts on the typical parameters, and the model bench at typical from 1.62 to 1.98 V; writes `doc/model_records.md` and `doc/model_ook.txt` (about 7 minutes of wall time, five cores for the sweep) |
+| `make coil-quality` | The power bench at slow_hot with coil Q of 7.5, 8.5, 10 and 12, two runs at a time; writes `doc/coil_quality.md` (outside CI, needs `make layout` first) |
+| `make coil-pin` | The power bench at slow_cold with 0, 50, 100 and 150 fF added at the coil pin, two runs at a time; writes `doc/coil_pin.md` (outside CI, needs `make layout` first) |
 | `make datasheet RUN_DATE=... RUN_COMMIT=...` | Rewrites the tables and plots of `doc/datasheet.md` from the run folders `build/signoff/mahos` and `build/signoff/mahos_core` (outside CI) |
 
 `signoff` is the project's sign-off command. It runs every bench at the
@@ -204,7 +210,7 @@ time-out of one run.
 | Configuration | Bench | Runs | Longest run | All runs | minutes |
 |---|---|---|---|---|---|
 | mahos | model | 4 | 363 s | 23.6 min | 20 |
-| mahos | carrier | 4 | 183 s | 10.2 min | 20 |
+| mahos | carrier | 4 | 183 s | 10.2 min | 9 |
 | mahos | power | 4 | 122 s | 7.4 min | 15 |
 | mahos | startup | 5 | 93 s | 7.3 min | 10 |
 | mahos | yield | 80 | 33 s | 9.6 min | 5 |
