@@ -10,7 +10,7 @@ export PDK_ROOT
 CONFIG := signoff/mahos.toml
 CORE_CONFIG := signoff/mahos_core.toml
 
-.PHONY: banner-test all synth synth-check logic logic-check layout flow model-params model-records coil-quality coil-pin datasheet unit test typical crossings drive-margin feed-check clean
+.PHONY: banner-test all synth synth-check logic logic-check layout flow model-params model-records coil-quality coil-pin datasheet unit test typical crossings drive-margin feed-check reference-ends clean
 
 # Synthesis check, logic netlist, the drawn core, then the whole circuit at typical
 all: synth-check logic-check layout
@@ -93,20 +93,31 @@ model-records:
 
 # The power bench over the coil's Q at slow_hot and over capacitance added
 # at the coil pin at slow_cold, outside CI, two runs at a time; each writes
-# its record under doc/ (needs build/layout from make layout)
+# its record under doc/
 COIL_QUALITIES := 7.5,8.5,10,12
-coil-quality:
+coil-quality: $(LAYOUT)
+	@echo "== make coil-quality: signoff sim power at slow_hot over coil Q $(COIL_QUALITIES) (about 6 minutes)"
 	$(TCLSH) bench/coil_sweep.tcl stamp build/coil_quality.stamp
 	status=0; \
 	$(SIGNOFF) sim $(CONFIG) power --corner slow_hot --at qcoil=$(COIL_QUALITIES) -j 2 --out build/coil_quality || status=$$?; \
 	$(TCLSH) bench/coil_sweep.tcl quality build/coil_quality doc/coil_quality.md $(COIL_QUALITIES) $$status build/coil_quality.stamp
 
 COIL_PIN_ADDED := 0,50f,100f,150f
-coil-pin:
+coil-pin: $(LAYOUT)
+	@echo "== make coil-pin: signoff sim power at slow_cold over added pin capacitance $(COIL_PIN_ADDED) (about 6 minutes)"
 	$(TCLSH) bench/coil_sweep.tcl stamp build/coil_pin.stamp
 	status=0; \
 	$(SIGNOFF) sim $(CONFIG) power --corner slow_cold --at coil_pin_added=$(COIL_PIN_ADDED) -j 2 --out build/coil_pin || status=$$?; \
 	$(TCLSH) bench/coil_sweep.tcl pin build/coil_pin doc/coil_pin.md $(COIL_PIN_ADDED) $$status build/coil_pin.stamp
+
+# The rows that the reference can move but CI holds at 100 uA only (start-up,
+# yield, the detector's margins) and the supply current with en low, run
+# once with iref at both ends of its tolerance, outside CI
+REFERENCE_ENDS := 90u,110u
+REFERENCE_BENCHES := startup yield detector detector_quiet quiet
+reference-ends: $(LAYOUT)
+	@echo "== make reference-ends: signoff sim $(REFERENCE_BENCHES) with iref at $(REFERENCE_ENDS) (about 60 CPU-minutes on eight cores)"
+	$(SIGNOFF) sim $(CONFIG) $(REFERENCE_BENCHES) --at iref=$(REFERENCE_ENDS) -j 8 --out build/reference_ends
 
 # Datasheet tables and plots from a signoff run, outside CI. The run's date
 # and commit come from RUN_DATE and RUN_COMMIT, or from MAHOS_RUN_DATE and
@@ -126,8 +137,10 @@ unit:
 # of the drawn core and of the whole
 test: banner-test synth-check logic-check unit layout flow
 	status=0; \
-	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	$(SIGNOFF) run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$core || status=1; \
+	echo "== signoff run $(CORE_CONFIG)"; cat build/signoff_core.log; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
@@ -180,7 +193,7 @@ feed-check: $(LAYOUT)
 
 # Announce a long target before its prerequisites run
 banner-test:
-	@echo "== make test: tests, layout, flow, then signoff run on $(CORE_CONFIG) and $(CONFIG) (about 25 minutes of wall time)"
+	@echo "== make test: tests, layout, flow, then signoff run on $(CORE_CONFIG) and $(CONFIG) (about 30 minutes of wall time)"
 
 clean:
 	rm -rf build

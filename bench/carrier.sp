@@ -3,11 +3,14 @@
 .include spice/mahos.spice
 .include bench/coil.spice
 
+* reference current, 100 uA with a 10% tolerance
+.param iref=100u
+
 * supply through the package
 vsup vbat 0 {vdd}
 rsup vbat vl 0.2
 lsup vl vdd 0.5n
-iiref vbat iref 100u
+iiref vbat iref {iref}
 
 * top level with its coil, 50 ohm load and a logic load on ready
 xmahos vdd 0 en range_hi clk rst_n iref coil rfout ready mahos

@@ -4,11 +4,14 @@
 .include spice/peak_detector.spice
 .include spice/latch_comparator.spice
 
+* reference current, 100 uA with a 10% tolerance
+.param iref=100u
+
 * supply through the package
 vsup vbat 0 {vdd}
 rsup vbat vl 0.2
 lsup vl vdd 0.5n
-iiref vbat iref 100u
+iiref vbat iref {iref}
 
 * mirror for the detector sinks, tail legs off
 xtail iref 0 0 vdd vdd det ref vdd 0 tail_mirror

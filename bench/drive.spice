@@ -1,5 +1,8 @@
 * Bench supply and control drivers
 
+* reference current, 100 uA with a 10% tolerance
+.param iref=100u
+
 * supply through the package
 .param lsupply=0.5n
 vsup vbat 0 {vdd}
@@ -8,7 +11,7 @@ lsup vl vdd {lsupply}
 
 * The reference comes from the battery node, so its 100 uA is counted in the
 * supply current.
-iiref vbat iref 100u
+iiref vbat iref {iref}
 
 * control inputs through a 100 ohm source impedance
 ren en_src en_pad 100

@@ -36,7 +36,7 @@ cpad rftank 0 150f
 cpad_coil gtank 0 50f
 xdet gtank hold_rst dettank reftank vq 0 peak_detector
 xbias ireftank 0 0 vq vq dettank reftank vq 0 tail_mirror
-iireftank vq ireftank 100u
+iireftank vq ireftank {iref}
 * wiring of the drawn core
 cwire_coil gtank 0 47f
 cwire_rfout rftank 0 47f

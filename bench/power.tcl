@@ -102,6 +102,7 @@ proc power::report {figures} {
     puts "low range"
     waveform::figure p_low_dbm [format %.2f [dict get $low dbm]]
     waveform::figure freq_ghz [format %.4f [expr {[dict get $low frequency] / 1e9}]]
+    waveform::figure idd_low_ma [format %.3f [expr {[dict get $low current] * 1e3}]]
     waveform::figure supply_carrier_low_ma [format %.4f [expr {[dict get $low supply_carrier] * 1e3}]]
     waveform::figure settle_low_ns [format %.2f [expr {[dict get $low settle] * 1e9}]]
 
