@@ -255,7 +255,7 @@ puts "mahos_core: tail mirror and leg switches"
 set pm 1.29
 set wm 2.5
 set nfa 35
-set nfb 35
+set nfb 45
 proc gx {nf} { expr {$nf * 1.29 + 1.14} }
 set rows {}
 for {set r 0} {$r < 5} {incr r} { lappend rows [expr {4 + 4.07 * $r}] }
