@@ -178,18 +178,21 @@ rect m4 [expr {$X0 - 11.5}] [expr {$YM + 4.2}] [expr {$X0 + 11.5}] [expr {$YM + 
 
 # Tank MIMs: c2 right of the sa-sb array, and c1's two units left of it,
 # one above and one below the coil trunk
-set wab 25.32
+set wab 24.99
 set pab 28.6
 set cab {}
 foreach {col y} {-0.5 77 0.5 77 -1.5 106.8 -0.5 106.8 0.5 106.8 1.5 106.8} {
     lappend cab [mim [expr {$X0 + $col * $pab}] $y $wab $wab]
 }
 set xc1 [expr {$X0 - 41.5}]
-set c1 [list [mim $xc1 77 22.48 22.48] [mim $xc1 47.5 22.48 22.48]]
+set c1 [list [mim $xc1 77 21.86 21.86] [mim $xc1 47.5 21.86 21.86]]
 
 # Raise c2 0.6 um above the lower row, because at y 77 its plates come too
-# close to the metal 3 drain strap below for Magic's spacing rules.
-set c2 [mim [expr {$X0 + 44.4}] 77.6 27.75 27.75]
+# close to the metal 3 drain strap below for Magic's spacing rules. Its
+# lower left corner stays where a 27.75 um unit put it, since the strap from
+# the drains meets the plate there and a notch between them breaks met3.3c.
+set wc2 27.39
+set c2 [mim [expr {$X0 + 44.4 - (27.75 - $wc2) / 2}] [expr {77.6 - (27.75 - $wc2) / 2}] $wc2 $wc2]
 
 # Join the sb bottom plates
 rect m3 [expr {$X0 - 1.0}] 66 [expr {$X0 + 1.0}] 88.4
@@ -218,7 +221,7 @@ lassign [dict get [lindex $c1 1] top] x3 y3 x4 y4
 rect m4 [expr {$xc1 - 3}] [expr {$y4 - 0.5}] [expr {$xc1 + 3}] [expr {$y1 + 0.5}]
 
 # Output series arm and tap
-set cc [mim 73 70.75 20.0 13.39]
+set cc [mim 73 70.75 20.0 13.17]
 set ctap [mim 74 92 14 14]
 rect m4 74 $ytr 78 65.8
 lassign [dict get $ctap strip] x1 y1 x2 y2
@@ -230,7 +233,7 @@ stack 67 62.8 3 4
 rect m4 11.5 62.2 67.3 63.4
 
 # Switched shunt, four units
-set wl 27.58
+set wl 27.51
 set cl {}
 foreach {x y} {14.95 78 44.41 78 14.95 107.8 44.41 107.8} { lappend cl [mim $x $y $wl $wl] }
 foreach x {14.95 44.41} {
@@ -255,7 +258,7 @@ puts "mahos_core: tail mirror and leg switches"
 set pm 1.29
 set wm 2.5
 set nfa 35
-set nfb 45
+set nfb 35
 proc gx {nf} { expr {$nf * 1.29 + 1.14} }
 set rows {}
 for {set r 0} {$r < 5} {incr r} { lappend rows [expr {4 + 4.07 * $r}] }

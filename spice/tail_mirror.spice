@@ -40,19 +40,17 @@ xa2_3 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=
 xa2_4 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
 xa2_5 drain_a iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
 
-* Leg B, 450 fingers for 4.5 mA, in the high range only. With the
-* reference 10% low, 3.5 mA left p_high at slow_hot about 0.5 dB above
-* its limit, and 1 mA more bought about 0.7 dB there.
-xb1_1 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=112.5 l=1 nf=45 ad=16.675 as=16.675 pd=128.34 ps=128.34
-xb1_2 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=112.5 l=1 nf=45 ad=16.675 as=16.675 pd=128.34 ps=128.34
-xb1_3 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=112.5 l=1 nf=45 ad=16.675 as=16.675 pd=128.34 ps=128.34
-xb1_4 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=112.5 l=1 nf=45 ad=16.675 as=16.675 pd=128.34 ps=128.34
-xb1_5 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=112.5 l=1 nf=45 ad=16.675 as=16.675 pd=128.34 ps=128.34
-xb2_1 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=112.5 l=1 nf=45 ad=16.675 as=16.675 pd=128.34 ps=128.34
-xb2_2 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=112.5 l=1 nf=45 ad=16.675 as=16.675 pd=128.34 ps=128.34
-xb2_3 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=112.5 l=1 nf=45 ad=16.675 as=16.675 pd=128.34 ps=128.34
-xb2_4 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=112.5 l=1 nf=45 ad=16.675 as=16.675 pd=128.34 ps=128.34
-xb2_5 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=112.5 l=1 nf=45 ad=16.675 as=16.675 pd=128.34 ps=128.34
+* leg B, 350 fingers for 3.5 mA
+xb1_1 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb1_2 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb1_3 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb1_4 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb1_5 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb2_1 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb2_2 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb2_3 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb2_4 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
+xb2_5 drain_b iref vss vss sky130_fd_pr__nfet_01v8 w=87.5 l=1 nf=35 ad=13.05 as=13.05 pd=100.44 ps=100.44
 
 * detector bias sinks, 2 fingers each for 20 uA
 xsd1 sink_det iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58

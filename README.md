@@ -34,7 +34,7 @@ simulated output power.
 ```
 
 The analog blocks and the decoupling form one drawn cell, mahos_core
-(`layout/mahos_core.tcl`, 261.5 um by 251.7 um). The pad's 150 fF and the
+(`layout/mahos_core.tcl`, 248.8 um by 251.7 um). The pad's 150 fF and the
 control logic sit outside it, in the top level `mahos`. The decoupling holds
 the carrier's return inside the core: the load current and cl_low's current
 reach vdd through it instead of through the supply pin.

@@ -374,7 +374,7 @@ the logic bench and the flow have run.
 ## Layout
 
 mahos_core is drawn in Magic from the kit's device generators and measures
-261.5 um by 251.7 um. The RF cluster sits in the middle, the tail mirror
+248.8 um by 251.7 um. The RF cluster sits in the middle, the tail mirror
 below it, the detector and comparator below the mirror, and the decoupling
 (131 pF of MOS capacitors under MIM) fills the top. The `coil` and `rfout`
 ports are on metal 4 on the left side, vdd is a metal 4 strap on the right

@@ -103,3 +103,6 @@ The carrier bench ran `tran 1n 1200n` with no bound on the step. ngspice's large
 | none (1 ns print step) | -15.25, 2.2365 | -4.06, 2.2553 | -15.33, 2.2336 | 3.33, 3.58, 2.75 | 57 |
 
 At 15 ps every burst lies within 0.04 dB and 0.36% of the 5 ps run. At fast_cold, where the carrier is fastest, the same comparison gave -13.70, -2.78 and -13.71 dBm at 2.4558, 2.4699 and 2.4546 GHz against -13.67, -2.74 and -13.68 dBm at 2.4656, 2.4799 and 2.4643 GHz (0.04 dB and 0.40%, 165 s against 450 s of CPU). Without a bound the same deck read every burst 0.5 to 0.6 dB low and 4.2 to 4.7% low in frequency. The power bench at typical on the same branch gives -2.68 dBm at 2.3493 GHz and -13.97 dBm at 2.3468 GHz. The carrier bench's bursts lie 0.77 dB under it because mahos_ctrl's own cells drive the core there, where the power bench has stronger drivers, while the frequencies agree within 0.22%. At slow_hot the bounded bench read -17.32, -5.84 and -17.33 dBm at 2.2353, 2.2440 and 2.2340 GHz (138 s of CPU), within 0.21% of the power bench's 2.2387 and 2.2445 GHz in the Q = 10 run of `make coil-quality` on the same day, and its low-range bursts settled at 43.40 and 43.35 mV, 0.75 dB over the 39.8 mV floor. The other benches that carry the carrier already bounded their step (5 ps in the power, start-up, core and model benches, 10 ps in the yield bench and the model bench's driven runs). The detector bench's ideal carrier ran at its 20 ps print step, and a 10 ps bound moved its signal margin at slow_hot from 54.89 to 54.90 mV (`signoff sim signoff/mahos.toml detector --corner slow_hot --at max_step=10p,20p`, 2026-12-21, branch bench, 55 s against 90 s of CPU), so it keeps 20 ps, now written as its bound.
+
+## Leg B raised for the reference's low end
+With iref at 90 uA, p_high at slow_hot keeps only about half a decibel over the specification's -6 dBm once the switch gates are held, so leg B was tried at 4.5 and 4.0 mA with the embedding synthesized again for each (`make synth`, 2026-12-21). On the old embedding, 4.5 mA gave -4.52 dBm at slow_hot with 90 uA against -5.25 dBm at 3.5 mA (power bench, extracted core, switch gates held by ideal drivers). At 4.5 mA the synthesis accepted no candidate: its best kept a low-range loop gain of 1.96 at typical (against 2) and 1.52 at slow_hot, with the coil pin's 50 fF at the gate, and it made c2 two units and the sa-sb units 27.69 um, which no longer fit the cluster's pitch. At 4.0 mA it found -1.67 dBm at typical against -1.74 dBm at 3.5 mA, with the ranges 1.4% apart against 0.34%, and its larger MIMs (the sa-sb units 25.64 um, c2 28.10 um) broke the metal 3, metal 4 and MIM spacing rules in 437 to 601 places (signoff run mahos_core --only drc,lvs,pex). Leg B stays at 3.5 mA. The synthesis at 3.5 mA with the coil pin's estimate shrank every MIM slightly, and c2's corner then left a notch against the drain strap that broke met3.3c; c2 keeps its lower left corner where the 27.75 um unit had it. The margin at the reference's low end comes from the held switch gates: -5.46 dBm of p_high and -16.92 dBm of p_low at slow_hot with 90 uA, and low-range carrier bursts of 45.2 mV against the 39.8 mV floor (signoff sim power and carrier, 2026-12-21).

@@ -1,12 +1,12 @@
 # Drawn core
 
-`mahos_core` is drawn as one Magic cell from the kit's device generators by `layout/mahos_core.tcl`. It is 261.5 um by 251.7 um and matches `spice/mahos_core.spice` with its five blocks and the decoupling. You build it with `make layout`, which writes the GDS and a merged extraction to `build/layout/` and redraws the picture `doc/mahos_core_layout.png`. The picture is made by `layout/plot.py` with KLayout's Python module.
+`mahos_core` is drawn as one Magic cell from the kit's device generators by `layout/mahos_core.tcl`. It is 248.8 um by 251.7 um and matches `spice/mahos_core.spice` with its five blocks and the decoupling. You build it with `make layout`, which writes the GDS and a merged extraction to `build/layout/` and redraws the picture `doc/mahos_core_layout.png`. The picture is made by `layout/plot.py` with KLayout's Python module.
 
 ![mahos_core](../doc/mahos_core_layout.png)
 
 ## Floorplan
 
-The RF cluster sits in the middle. The split device (segments A and B, 48 fingers of 5 um) is one generator device with one guard ring, and its two-finger units alternate A B A so that both segments are centred. Its sa and sb straps rise straight into the six sa-sb MIM units above it, in two rows of 25.32 um units on a 28.6 um pitch, and c2 (27.75 um) sits to the right of the lower row. c1 is two 22.48 um units placed one above the other to the left of the array, with the coil trunk running between them, so both top plates drop straight onto the trunk. The upper unit's bottom plate joins the sa bus between the rows, and the lower unit's joins leg A's source riser on metal 3. cc and the tap MIM sit to the left of c1 with the coil port. The tail mirror lies below the cluster as five identical rows of the mirror-symmetric order D B1 A1 R1 SD1 SR1 SR2 SD2 R2 A2 B2 D, with the sinks and dummies in the middle row only. Every row holds 35 fingers of leg A and 45 of leg B on each side, and the mirror spans x 28.5 um to 261.5 um, so its right end reaches past the right-hand vss strap and sets the cell's width. cdet's plates and the det and ref drops to the channel sit over the left end of the mirror, and the vdd strap runs down over its right end. The dummies are therefore tied on metal 2 to leg B's outer source stripes instead of rising to the vss bus, and the outer 17 stripes of leg B at each end (x below 54.5 um and above 236 um) have no collectors. They reach the nearest collector along their own metal 2 straps, which drops their sources by at most about 0.2 mV (170 uA a row over 22 um of 1 um metal 2). The leg switches sit between the mirror and the device. Their gate capacitors and drivers fill the space right of the leg B switch: the two capacitors in a row (leg B's 24 fingers, then leg A's 12), and above them the four inverters, leg A's input and output inverter and then leg B's. Leg B's held gate runs on metal 4 at y 46.5 from its switch past its capacitor and driver to the trim driver, and leg A's on metal 4 at y 36.5 back to its switch. The switched shunt (cl_low and its switch) fills the left side, the range trim the right side, and the detector and comparator sit in a row below the mirror, wired through a channel of metal 4 tracks. The follower and its 20 kohm bias sit beside the tap MIM, which keeps the tap node short. The decoupling fills the top: eight rows of 80 MOS fingers (10 um by 2 um) under sixteen 30 um MIM units in rows of six, five and five on a 34.1 um pitch. The gaps between MIM units are wide enough for a vdd island that keeps 1.34 um from both MIMs (capm.11), and every island feeds the gate bars below it.
+The RF cluster sits in the middle. The split device (segments A and B, 48 fingers of 5 um) is one generator device with one guard ring, and its two-finger units alternate A B A so that both segments are centred. Its sa and sb straps rise straight into the six sa-sb MIM units above it, in two rows of 24.99 um units on a 28.6 um pitch, and c2 (27.39 um) sits to the right of the lower row. c1 is two 21.86 um units placed one above the other to the left of the array, with the coil trunk running between them, so both top plates drop straight onto the trunk. The upper unit's bottom plate joins the sa bus between the rows, and the lower unit's joins leg A's source riser on metal 3. cc and the tap MIM sit to the left of c1 with the coil port. The tail mirror lies below the cluster as five identical rows of the mirror-symmetric order D B1 A1 R1 SD1 SR1 SR2 SD2 R2 A2 B2 D, with the sinks and dummies in the middle row only. Every row holds 35 fingers of leg A and 35 of leg B on each side, and the mirror spans x 41.4 um to 248.6 um. cdet's plates and the det and ref drops to the channel sit over the left end of the mirror, and the vdd strap runs down over its right end. The dummies are therefore tied on metal 2 to leg B's outer source stripes instead of rising to the vss bus, and the outer stripes of leg B at each end (x below 54.5 um and above 236 um) have no collectors. They reach the nearest collector along their own metal 2 straps. The leg switches sit between the mirror and the device. Their gate capacitors and drivers fill the space right of the leg B switch: the two capacitors in a row (leg B's 24 fingers, then leg A's 12), and above them the four inverters, leg A's input and output inverter and then leg B's. Leg B's held gate runs on metal 4 at y 46.5 from its switch past its capacitor and driver to the trim driver, and leg A's on metal 4 at y 36.5 back to its switch. The switched shunt (cl_low and its switch) fills the left side, the range trim the right side, and the detector and comparator sit in a row below the mirror, wired through a channel of metal 4 tracks. The follower and its 20 kohm bias sit beside the tap MIM, which keeps the tap node short. The decoupling fills the top: eight rows of 80 MOS fingers (10 um by 2 um) under sixteen 30 um MIM units in rows of six, five and five on a 34.1 um pitch. The gaps between MIM units are wide enough for a vdd island that keeps 1.34 um from both MIMs (capm.11), and every island feeds the gate bars below it.
 | Block | Centre (um) | Notes |
 |---|---|---|
 | Split device | 145, 57 | sa on two units of every three, sb on the third |
@@ -81,9 +81,9 @@ The network costs about 0.03 mA of supply carrier and 0.07 to 0.10 dB of output 
 
 ## Checks
 
-You check the cell with `signoff run signoff/mahos_core.toml --only drc,lvs,pex`. The kit's KLayout deck and Magic's full rules find no violation, and LVS matches 128 devices and the 11 ports (signoff run, 2026-12-21, branch mirror). The device counts and the wiring capacitance below are from `make layout` on the same drawing. With leg B at 450 fingers, the power bench on the merged extraction draws 8.07 mA in the high range at typical (signoff sim power at typical, 2026-12-21, branch mirror).
+You check the cell with `signoff run signoff/mahos_core.toml --only drc,lvs,pex`. The kit's KLayout deck and Magic's full rules find no violation, and LVS matches 128 devices and the 11 ports (signoff run of 2026-12-21 on the drawing with the embedding of `synth/embedding.report`). The device counts and the wiring capacitance below are from `make layout` on the same drawing.
 
-Magic extracts every finger as its own transistor, so its flat netlist holds 1784 devices (1665 NMOS, 82 PMOS, 35 MIM units and 2 resistors). `layout/extract.tcl` repeats the same flat, capacitance-only extraction and merges parallel fingers into one instance each with `m`, which leaves 91 devices (34 NMOS, 20 PMOS, 35 MIM units and 2 resistors) with the same wiring capacitance, 8033 fF (7879 fF with 35 fingers of leg B a side). The configuration signs off on that netlist through its `extracted` key. The merged mirror devices carry half a stripe's junction area on every finger, so leg B's drain junction is 163 um2 against the flat extraction's 167 um2. The sa, sb, lowsw and trim junctions equal the flat extraction's.
+Magic extracts every finger as its own transistor, so its flat netlist holds 1684 devices (1565 NMOS, 82 PMOS, 35 MIM units and 2 resistors). `layout/extract.tcl` repeats the same flat, capacitance-only extraction and merges parallel fingers into one instance each with `m`, which leaves 91 devices (34 NMOS, 20 PMOS, 35 MIM units and 2 resistors) with the same wiring capacitance, 7860 fF. The configuration signs off on that netlist through its `extracted` key. The merged mirror devices carry half a stripe's junction area on every finger, so leg B's drain junction is 163 um2 against the flat extraction's 167 um2. The sa, sb, lowsw and trim junctions equal the flat extraction's.
 The merged extraction puts the parasitic capacitance of the tank nets here:
 
 | Capacitance | Value (fF) |
