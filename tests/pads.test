@@ -82,7 +82,7 @@ foreach deck [lsort [glob [file join $root bench *.sp]]] {
 
 test benches-with-coil {every bench that has the coil is checked} -body {
     set checked
-} -result {carrier core loopgain model_core model_drive model_tank power startup yield}
+} -result {carrier core loopgain model_core model_drive model_tank power quiet startup yield}
 
 puts "pads: cases"
 test case-good {a deck with both estimates passes} -body {
