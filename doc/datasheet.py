@@ -47,6 +47,11 @@ ROWS = {
     "detector_quiet": ("Detector margin, no carrier", 2),
     "detector_false": ("False decisions, no carrier", 0),
     "detector_offset": ("Detector offset, 3 sigma", 2),
+    "p_high_iref_low": ("Output power, high range", 2),
+    "p_low_iref_low": ("Output power, low range", 2),
+    "carrier_iref_low": ("Whole circuit, bursts passed", 0),
+    "p_low_iref_high": ("Output power, low range", 2),
+    "supply_current_iref_high": ("Supply current, high range", 3),
 }
 PER_RANGE = {"startup", "frequency", "startup_1v40"}
 
@@ -65,6 +70,7 @@ SOURCES = {
     "model": "model",
     "logic": "RTL and routed netlist",
     "flow": "routed layout",
+    "quiet": "extracted",
 }
 
 STATUS = re.compile(r"^(?:(met|missed)(?: on the [a-z ]+)?|(not measured))( \(stretch\))?$")
@@ -231,6 +237,8 @@ def conditions(row, corners, every):
     if "temp" in at:
         temps = at["temp"] if isinstance(at["temp"], list) else [at["temp"]]
         parts.append(" and ".join(f"{temp:g}" for temp in temps) + " C")
+    if "iref" in at:
+        parts.append("iref " + re.sub(r"u$", " uA", str(at["iref"])))
     if "samples" in row:
         if row.get("statistic") == "3sigma":
             parts.append(f"3 sigma of {row['samples']} samples")

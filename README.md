@@ -176,6 +176,7 @@ You need the tools below on your PATH and the SKY130 PDK under `$PDK_ROOT`
 | `make model-records` | Long runs of the real-number model outside CI: 120 random OOK bursts on the typical parameters, and the model bench at typical from 1.62 to 1.98 V; writes `doc/model_records.md` and `doc/model_ook.txt` (about 7 minutes of wall time, five cores for the sweep) |
 | `make coil-quality` | The power bench at slow_hot with coil Q of 7.5, 8.5, 10 and 12, two runs at a time; writes `doc/coil_quality.md` (outside CI, needs `make layout` first) |
 | `make coil-pin` | The power bench at slow_cold with 0, 50, 100 and 150 fF added at the coil pin, two runs at a time; writes `doc/coil_pin.md` (outside CI, needs `make layout` first) |
+| `make reference-ends` | The start-up, yield, detector, detector_quiet and quiet benches with iref at 90 and 110 uA, outside CI (about 60 CPU-minutes on eight cores); the logs stay in `build/reference_ends` |
 | `make datasheet RUN_DATE=... RUN_COMMIT=...` | Rewrites the tables and plots of `doc/datasheet.md` from the run folders `build/signoff/mahos` and `build/signoff/mahos_core` (outside CI) |
 
 `signoff` is the project's sign-off command. It runs every bench at the
