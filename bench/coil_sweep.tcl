@@ -91,7 +91,9 @@ proc sweep::rows {runs parameter corner} {
     }
     set rows {}
     foreach folder $folders {
-        regexp "_${parameter}_(\[^_\]+)\$" [file tail $folder] -> text
+        # Skip the runs of the reference-tolerance rows, whose folders add
+        # iref after the swept value
+        if {![regexp "^${corner}_${parameter}_(\[^_\]+)\$" [file tail $folder] -> text]} continue
         set row [dict create value [number $text] verdict [verdict [file join $folder post.log]]]
         puts "sweep: reading [file tail $folder]"
         if {[catch {measure $folder} figures]} {

@@ -277,3 +277,152 @@ Review of plan revision 3
        are met in the CI run of 2026-12-21 on commit 096c251. The mirror's
        reference drawn on one side doubles the legs, and ``model_current``
        fails it (13.66 mA) in the same run.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The landings of the drawn core, the model and the logic were read, and
+runs on copies of them, each one bench at one corner, gave the failing
+cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - H1
+     - The decoupling's MOS gates reached the vdd plane through one via
+       stack at the right end of each row, so a row was a lossy line of
+       about 50 ohm over 12.75 pF. With that feed modelled, the power bench
+       at typical gave 2.14 mA of carrier current in the supply.
+     - High
+     - Every gate bar is fed from the vdd plane at both ends and at every
+       gap between MIM columns, through vdd islands in the gaps (columns on
+       a 34.1 um pitch). The feed's resistance is estimated from the
+       drawing in ``layout/README.md``.
+     - ``supply_carrier`` in CI, and ``make feed-check``, which inserts the
+       estimated feed into a copy of the merged extraction. ``make feed-check`` of 2026-12-21 on commit 6042349 gave 0.783 mA at typical and 0.770 mA at fast_cold with the estimated feed inserted (1.4 to 1.6 ohm a row, 0.19 ohm for the eight rows), against 0.756 and 0.739 mA without it. Met.
+   * - H2
+     - The carrier bench's step was bounded only by its 1 ns print step,
+       about 7.5 points a carrier cycle, which read the bursts 0.2 to
+       0.3 dB low, their t90 0.3 to 0.4 ns late and the frequency about 5%
+       low.
+     - Medium
+     - The carrier bench bounds its step at 15 ps, chosen against a 5 ps
+       run (within 0.04 dB and 0.4% at typical and fast_cold), and prints
+       each burst's settled power and frequency. Its bursts are 160 ns.
+       Every other transient that carries the carrier was already bounded
+       at 5 or 10 ps; the detector bench's 20 ps bound moved its margin by
+       0.01 mV against 10 ps.
+     - Carrier bench against the power bench at the same corner. On the present design at typical the carrier bench read -14.05, -2.56 and -14.06 dBm against the power bench's -14.02 and -2.53 dBm, and 2.3693 and 2.3823 GHz against 2.3770 and 2.3914 GHz; at slow_hot -15.96, -4.46 and -15.97 dBm against -15.90 and -4.43 dBm (signoff sim carrier and power, 2026-12-21, commit 3162a36). Met: within 0.06 dB and 0.4%.
+   * - H3
+     - With iref 10% low, p_high at slow_hot fell to -5.94 dBm and the low
+       range's carrier bursts under the 39.8 mV floor.
+     - Medium
+     - iref is 100 uA ± 10%, and the benches take it as a parameter. The margin comes from the held switch gates of H9. Leg B at 4.5 and 4.0 mA was tried with the embedding synthesized again and not kept (design failures, leg B raised for the reference's low end).
+     - Rows ``p_high_iref_low``, ``p_low_iref_low``, ``carrier_iref_low``,
+       ``p_low_iref_high`` and ``supply_current_iref_high``, and
+       ``make reference-ends`` for the start-up, yield and detector rows.
+       On the present design at slow_hot with 90 uA, p_high -5.46 dBm, p_low -16.92 dBm and low-range bursts of 45.2 mV against the 39.8 mV floor; p_low at fast_cold with 110 uA -12.61 dBm; supply current at typical with 110 uA 7.789 mA (signoff sim power and carrier, 2026-12-21, commit 3162a36). ``make reference-ends`` of 2026-12-21 on commit 6042349 met every start-up, yield and detector row at both ends. Met.
+   * - H4
+     - A coil of Q 7.5 (a metal coil's resistance rises by about a third
+       from 30 to 125 C) left p_high at -8.27 dBm at slow_hot and the low
+       range under its floor.
+     - Medium
+     - The rows keep Q = 10, as the specification states it. The datasheet
+       states that the coil must hold Q of at least 10 at 125 C and gives
+       both ranges' power against Q.
+     - ``make coil-quality`` and its record ``doc/coil_quality.md``. ``make coil-quality`` of 2026-12-21 on commit 6042349 gave p_high -7.76, -6.04, -4.43 and -3.03 dBm for Q 7.5, 8.5, 10 and 12; at Q 7.5 the low range settles under its floor. Recorded.
+   * - H5
+     - A fresh clone's ``make`` stopped at once, ``make layout`` with a
+       wrong kit path or a garbled script ended in a Python traceback
+       because Magic exits 0 after a Tcl error, a failed ``make layout``
+       deleted the last good build, and PDK_ROOT had no default.
+     - Medium
+     - ``make`` builds the layout as a file target; both Magic scripts run
+       under ``layout/run.tcl``, which exits 1 with the script's line and
+       error; the build goes to a new folder that replaces
+       ``build/layout`` only on success; PDK_ROOT defaults to /opt/pdk.
+     - ``tests/layout.test`` (kit path ``nokit``, a garbled line in a copy
+       of the drawing script). Passing in CI.
+   * - H6
+     - The deliverable is mahos_core alone: the datasheet's pins belong to
+       ``mahos``, which has no drawing or LEF.
+     - Medium
+     - Mahos drawn as one macro with its LEF, in the next step of the
+       work. The datasheet's ports table now gives iref's tolerance and
+       pin voltage, the current with ``en`` low and the low range's
+       current.
+     - Not built yet: ``signoff/pending`` lists the macro.
+   * - H7
+     - The crossings were run on the design with leg A at 3.0 mA.
+     - Low
+     - ``make crossings`` again on the present design.
+     - ``doc/crossings.md``. ``make crossings`` of 2026-12-21 on commit 6042349: every row that the benches print was met at the four crossings. Done.
+   * - H8
+     - The model's supply warning never fired for a supply given in a
+       declaration.
+     - Low
+     - The check also runs once at time zero.
+     - Two Icarus tests in ``tests/model.test`` (1.62 V declared on the
+       1.8 V file must warn, 1.8 V must not). Passing in CI.
+   * - H9
+     - The benches drove ``on_a``, ``on_b`` and ``low_on`` with an inv_4,
+       an and2_4 and an inv_4, while the product drives them from the
+       logic's buf_2, nor2_1 and inv_1. The leg switches' gates followed
+       the source's swing through their gate-drain capacitance, and with
+       the product's cells p_high at slow_hot fell from -4.86 to
+       -5.52 dBm.
+     - High
+     - The tail mirror holds its switch gates itself: a small input
+       inverter and a strong output inverter for each leg, and a MOS
+       capacitor of 1 pF (leg A) and 2 pF (leg B) at each gate, so the
+       logic sees about 5 fF. Every bench drives the control inputs with
+       the logic's own cells.
+     - ``tests/drive.test`` holds the benches' cells to the logic netlist;
+       ``make drive-margin``. ``make drive-margin`` of 2026-12-21 on commit 6042349: 0.00 dB in both ranges with an inv_1 on every control input. Met.
+
+Review of plan revision 4
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - I1
+     - The coil pin's capacitance was in no bench. About 115 fF more at
+       ``coil`` crossed 2.2 GHz at slow_cold, and the gate swings to
+       vdd + 1.3 V in the overshoot, so a pad diode to vdd would clamp it.
+     - High
+     - A 50 fF estimate of the coil connection (``pad_coil``) in the
+       synthesis input beside the rfout pad, carried by every bench with
+       the coil and by the synthesis. The datasheet gives the largest
+       capacitance that the pin may carry and says that it takes no diode
+       to vdd.
+     - ``tests/pads.test`` holds the benches to the synthesis input;
+       ``make coil-pin`` and its record ``doc/coil_pin.md``. ``make coil-pin`` of 2026-12-21 on commit 6042349 and one power run at slow_hot: up to 100 fF beyond the estimate keeps every row (2.2166 GHz at slow_cold, p_high -5.95 dBm at slow_hot with 90 uA). Done.
+   * - I2
+     - No vdd stack fitted in the gaps between decoupling MIM columns, and
+       end feeds alone left about 1.2 mA in the supply.
+     - High
+     - The columns moved apart to a 34.1 um pitch. The kit keeps unrelated
+       metal 3 1.34 um from a MIM's top plate, so each gap needed about
+       1.6 um more rather than 1 um.
+     - As H1.
+   * - I3
+     - The bounded step and the tolerance rows would bring signoff to
+       about 128 to 150 CPU-minutes and CI to 34 to 40 minutes.
+     - High
+     - The two configurations run side by side once the layout and the
+       flow are built, and the carrier bench's bursts are 160 ns with a
+       15 ps bound.
+     - The README's CPU table and the fresh-clone CI time. See the README's CPU table.

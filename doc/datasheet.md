@@ -52,7 +52,7 @@ the `rfout` pad. The coil is off chip.
 | clk | input | Detector and control clock, 50 MHz |
 | rst_n | input | Asynchronous reset of the control logic, active low |
 | iref | input | Reference current of 100 uA into the pin |
-| coil | analog | Gate end of the coil, 2.499 nH with Q = 10 at 2.4 GHz, whose other end goes to vdd |
+| coil | analog | Gate end of the coil, 2.534 nH with Q of at least 10 at every temperature, whose other end goes to vdd; no diode to vdd |
 | rfout | output | Carrier into the 50 ohm channel |
 | ready | output | High while the carrier is up |
 
@@ -63,28 +63,38 @@ takes `iref` from a 100 uA source at the supply, and loads `rfout` with
 
 ## The coil
 
-The benches simulate the specification's coil, 2.499 nH with Q = 10 at
-2.4 GHz at every temperature, and 50 fF at the `coil` pin for its
-connection (a short top-metal feed to a coil beside the macro, with the
-coil's inner terminal). You must keep the coil's Q at 10 or more at 125 C.
-A metal coil's resistance rises by about a third from 30 to 125 C, and the
-output falls with Q. The power bench at slow_hot gave these figures
-(`make coil-quality` of 2026-12-21, record "Coil Q at slow_hot"):
+The coil is the specification's lumped model, outside the drawn core: it
+connects from the `coil` pin to vdd, and the benches simulate it as
+2.534 nH with Q = 10 at 2.4 GHz at every temperature, with 50 fF at the
+`coil` pin for its connection (a short top-metal feed to a coil beside the
+macro, with the coil's inner terminal). The coil must hold Q of at least 10
+at 125 C. A metal coil's resistance rises by about a third from 30 to
+125 C, and the output falls with Q. The power bench at slow_hot gave these
+figures (`make coil-quality` of 2026-12-21 on commit 6042349, record "Coil
+Q at slow_hot" in `doc/coil_quality.md`):
 
 | Coil Q | p_high, dBm | p_low, dBm |
 |---|---|---|
-| 7.5 | -8.73 | -20.92, under the 39.8 mV floor |
-| 8.5 | -6.79 | -18.57, under the 39.8 mV floor |
-| 10 | -5.06 | -16.43 |
-| 12 | -3.57 | -14.55 |
+| 7.5 | -7.76 | -19.89, under the 39.8 mV floor |
+| 8.5 | -6.04 | -17.86 |
+| 10 | -4.43 | -15.90 |
+| 12 | -3.03 | -14.13 |
 
-Capacitance at `coil` beyond the 50 fF lowers the carrier. At slow_cold,
-where the carrier is slowest, the low range runs at 2.2388 GHz with the
-50 fF alone, 2.2136 GHz with 50 fF added and 2.1888 GHz with 100 fF added,
-under the specification's 2.2 GHz (`make coil-pin` of 2026-12-21, record
-"Coil pin capacitance at slow_cold"). The pin can therefore carry about
-75 fF more than the estimate, 125 fF in all, by linear interpolation and
-with no margin.
+The gate sits at vdd and swings above it by the carrier's amplitude, about
+0.8 V once settled (the model bench's gate amplitude in the high range) and
+more during the high range's start-up overshoot, so the `coil` pin takes no
+diode to vdd. An ESD diode there would clamp the carrier.
+
+Capacitance at `coil` beyond the 50 fF lowers the carrier and the output.
+At slow_cold, where the carrier is slowest, the low range runs at
+2.2680 GHz with the 50 fF alone, 2.2418 GHz with 50 fF added, 2.2166 GHz
+with 100 fF added and 2.1925 GHz, under the specification's 2.2 GHz, with
+150 fF added (`make coil-pin` of 2026-12-21 on commit 6042349, record "Coil
+pin capacitance at slow_cold" in `doc/coil_pin.md`). With 100 fF added,
+p_high at slow_hot with iref at 90 uA is -5.95 dBm (`signoff sim power
+--corner slow_hot --at coil_pin_added=100f`, same day and commit). The pin
+can therefore carry at most 100 fF beyond the estimate, 150 fF in all, and
+that leaves no margin on p_high.
 
 ## Operation
 

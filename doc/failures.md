@@ -106,3 +106,6 @@ At 15 ps every burst lies within 0.04 dB and 0.36% of the 5 ps run. At fast_cold
 
 ## Leg B raised for the reference's low end
 With iref at 90 uA, p_high at slow_hot keeps only about half a decibel over the specification's -6 dBm once the switch gates are held, so leg B was tried at 4.5 and 4.0 mA with the embedding synthesized again for each (`make synth`, 2026-12-21). On the old embedding, 4.5 mA gave -4.52 dBm at slow_hot with 90 uA against -5.25 dBm at 3.5 mA (power bench, extracted core, switch gates held by ideal drivers). At 4.5 mA the synthesis accepted no candidate: its best kept a low-range loop gain of 1.96 at typical (against 2) and 1.52 at slow_hot, with the coil pin's 50 fF at the gate, and it made c2 two units and the sa-sb units 27.69 um, which no longer fit the cluster's pitch. At 4.0 mA it found -1.67 dBm at typical against -1.74 dBm at 3.5 mA, with the ranges 1.4% apart against 0.34%, and its larger MIMs (the sa-sb units 25.64 um, c2 28.10 um) broke the metal 3, metal 4 and MIM spacing rules in 437 to 601 places (signoff run mahos_core --only drc,lvs,pex). Leg B stays at 3.5 mA. The synthesis at 3.5 mA with the coil pin's estimate shrank every MIM slightly, and c2's corner then left a notch against the drain strap that broke met3.3c; c2 keeps its lower left corner where the 27.75 um unit had it. The margin at the reference's low end comes from the held switch gates: -5.46 dBm of p_high and -16.92 dBm of p_low at slow_hot with 90 uA, and low-range carrier bursts of 45.2 mV against the 39.8 mV floor (signoff sim power and carrier, 2026-12-21).
+
+## Coil sweep record stopped on the reference rows' runs
+Once the power bench's reference-tolerance rows existed, `signoff sim` ran every swept value at 90 and 110 uA too, and `make coil-pin` stopped with a Tcl error while reading a run folder whose name ends in the reference after the swept value (2026-12-21, commit 6042349). Fix: the record reads only the folders named by the corner and the swept value alone (tests in `tests/coil_sweep.test`); the reference rows' runs stay in the run folder.
