@@ -678,7 +678,7 @@ def main(arguments):
         "ready": ready_text(options.run, config["corners"], run_text),
         "layout": layout_text(options.core, run_text),
     }
-    document = fill_blocks(options.doc, blocks, f"{options.run} and {options.core}")
+    document = fill_blocks(options.doc, blocks, f"{options.run} and {options.core} of the {run_text}")
 
     # Draw the plots before the document is written, so a failure leaves it as it was
     if options.table_only:

@@ -348,7 +348,7 @@ cases below.
        error; the build goes to a new folder that replaces
        ``build/layout`` only on success; PDK_ROOT defaults to /opt/pdk.
      - ``tests/layout.test`` (kit path ``nokit``, a garbled line in a copy
-       of the drawing script). Passing in CI.
+       of the drawing script). Passing in CI; ``make`` in a fresh clone of commit 0dd04f9 with PDK_ROOT unset drew the core and printed the typical figures (2026-12-21). Met.
    * - H6
      - The deliverable is mahos_core alone: the datasheet's pins belong to
        ``mahos``, which has no drawing or LEF.
@@ -425,4 +425,4 @@ Review of plan revision 4
      - The two configurations run side by side once the layout and the
        flow are built, and the carrier bench's bursts are 160 ns with a
        15 ps bound.
-     - The README's CPU table and the fresh-clone CI time. See the README's CPU table.
+     - The README's CPU table and the fresh-clone CI time. The CI run of 2026-12-21 on commit 0dd04f9 took 1299 s of wall time, and its benches and checks about 100 CPU-minutes. Met.

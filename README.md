@@ -47,8 +47,8 @@ supply straps.
 
 ## Results
 
-Figures are from the CI run of 2026-12-21 on commit 096c251 (`bash .ci/run`
-in a fresh clone, 1455 s of wall time): `signoff run signoff/mahos_core.toml`
+Figures are from the CI run of 2026-12-21 on commit 0dd04f9 (`bash .ci/run`
+in a fresh clone, 1299 s of wall time): `signoff run signoff/mahos_core.toml`
 ended SIGNOFF PASS and `signoff run signoff/mahos.toml` SIGNOFF PASS. Every
 binding row is met; the efficiency stretch row is printed as unmet and
 gates nothing. The Netlist column says what was simulated. "Extracted" is the drawn
@@ -58,31 +58,36 @@ schematic" because of those cells). "Schematic" benches instantiate the
 core's blocks and simulate their schematics with the wiring estimates of
 the synthesis input. "Model" rows come from the real-number model, whose
 parameters the model bench takes from the extracted core at each corner.
-Typical is tt, 1.8 V, 27 C; Worst names its corner.
+Typical is tt, 1.8 V, 27 C and iref 100 uA; Worst names its corner.
 
 | Row | Limit | Typical | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| core_p_high, dBm (drawn core alone) | at least -6 | -2.49 | -4.84 | slow_hot | extracted | met |
+| core_p_high, dBm (drawn core alone) | at least -6 | -2.52 | -4.40 | slow_hot | extracted | met |
 | carrier_typical, bursts passed | 3 | 3 | 3 | typical | extracted | met |
 | carrier, bursts passed at every corner | 3 | 3 | 3 | every corner | extracted | met |
-| p_high, dBm | at least -6 | -2.48 | -4.86 | slow_hot | extracted | met |
-| p_low, dBm | -18 to -10 | -13.74 | -16.18 / -12.76 | slow_hot / fast_cold | extracted | met |
-| frequency, GHz (high, low range) | 2.2 to 2.6 | 2.3789, 2.3768 | 2.2642 / 2.5097 | slow_cold low / fast_cold low | extracted | met |
-| supply_current, high range, mA | at most 10 | 7.116 | 7.116 | typical | extracted | met |
-| startup, t90 at 1.62 V, ns (high, low range) | at most 150 | 4.41, 2.59 | 4.41 | typical, high range | extracted | met |
-| yield_low_voltage, start at 39.8 mV, ns, 40 samples at -40 and 125 C | at most 200 | | 4.03 | slow_hot, 125 C, sample 36 | extracted | met, 80 of 80 start |
-| efficiency (stretch), % | at least 8 | 4.41 | 4.41 | typical | extracted | unmet, in `signoff/pending` |
-| startup_1v40 (stretch), ns | at most 150 | | 7.18 | slow_cold, 1.40 V | extracted | met |
-| supply_carrier, mA (own row) | at most 1 | 0.771 | 0.772 | slow_cold | extracted | met |
+| p_high, dBm | at least -6 | -2.53 | -4.43 | slow_hot | extracted | met |
+| p_low, dBm | -18 to -10 | -14.02 | -15.90 / -13.22 | slow_hot / fast_cold | extracted | met |
+| frequency, GHz (high, low range) | 2.2 to 2.6 | 2.3914, 2.3770 | 2.2664 / 2.5236 | slow_hot low / fast_cold high | extracted | met |
+| supply_current, high range, mA | at most 10 | 7.105 | 7.105 | typical | extracted | met |
+| startup, t90 at 1.62 V, ns (high, low range) | at most 150 | 5.84, 6.90 | 10.29 | slow_hot, low range | extracted | met |
+| yield_low_voltage, start at 39.8 mV, ns, 40 samples at -40 and 125 C | at most 200 | | 7.64 | slow_hot, 125 C, sample 21 | extracted | met, 80 of 80 start |
+| efficiency (stretch), % | at least 8 | 4.37 | 4.37 | typical | extracted | unmet, in `signoff/pending` |
+| startup_1v40 (stretch), ns | at most 150 | | 13.84 | slow_cold, 1.40 V | extracted | met |
+| p_high_iref_low, dBm (own row) | at least -6 | | -5.46 | slow_hot, iref 90 uA | extracted | met |
+| p_low_iref_low, dBm (own row) | -18 to -10 | | -16.92 | slow_hot, iref 90 uA | extracted | met |
+| carrier_iref_low, bursts passed (own row) | 3 | | 3 | slow_hot, iref 90 uA | extracted | met |
+| p_low_iref_high, dBm (own row) | -18 to -10 | | -12.61 | fast_cold, iref 110 uA | extracted | met |
+| supply_current_iref_high, mA (own row) | at most 10 | 7.789 | 7.789 | typical, iref 110 uA | extracted | met |
+| supply_carrier, mA (own row) | at most 1 | 0.756 | 0.767 | slow_cold | extracted | met |
 | freq_pull, % (own row) | at most 0.5 | 0.003 | 0.003 | every corner | extracted | met |
-| ready_lead, ns (own row) | at least 0 | 63.06 | 57.77 | slow_hot | extracted | met |
-| loopgain_low (own row) | at least 1.5 | 2.277 | 1.726 | slow_hot | schematic | met |
+| ready_lead, ns (own row) | at least 0 | 61.29 | 58.17 | slow_hot | extracted | met |
+| loopgain_low (own row) | at least 1.5 | 2.202 | 1.723 | slow_hot | schematic | met |
 | detector_signal, mV (own row) | at least 0 | | 54.89 | slow_hot | schematic | met |
-| detector_quiet, mV, 40 samples (own row) | at least 0 | | 26.66 | fast_cold, sample 31 | schematic | met |
-| detector_offset, 3 sigma, mV (own row) | -25 to 25 | | -13.99 to 12.27 | fast_cold | schematic | met |
-| model_power, dB (model against transistors, worse range) | at most 1 | 0.014 | 0.081 | slow_hot | model and extracted | met |
-| model_p_high, dBm (own row) | at least -6 | -2.50 | -4.96 | slow_hot | model | met |
-| model_p_low, dBm (own row) | -18 to -10 | -13.74 | -16.17 / -12.85 | slow_hot / fast_cold | model | met |
+| detector_quiet, mV, 40 samples (own row) | at least 0 | | 29.43 | fast_cold, sample 16 | schematic | met |
+| detector_offset, 3 sigma, mV (own row) | -25 to 25 | | -17.86 to 15.20 | fast_cold | schematic | met |
+| model_power, dB (model against transistors, worse range) | at most 1 | 0.015 | 0.114 | slow_hot | model and extracted | met |
+| model_p_high, dBm (own row) | at least -6 | -2.51 | -4.34 | slow_hot | model | met |
+| model_p_low, dBm (own row) | -18 to -10 | -14.01 | -15.92 / -13.29 | slow_hot / fast_cold | model | met |
 | model_current, mA (own row) | at most 10 | 7.09 | 7.09 | typical | model | met |
 | logic_bench, failed checks | 0 | 0 | | | RTL and routed netlist | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL and routed netlist | met |
@@ -91,70 +96,82 @@ Typical is tt, 1.8 V, 27 C; Worst names its corner.
 | slack_fast, ns (ff, -40 C, 1.95 V, 5% derate) | at least 0 | | 0.141 | | routed logic | met |
 
 The drawn core passes the kit's KLayout DRC deck and Magic's full rules,
-and LVS matches it to `spice/mahos_core.spice` (118 devices and the 11
-ports, as signoff counts them). Four planted faults are caught in the CI
-run. c2 drawn at the sa-sb unit's size fails LVS. Leg A drawn with 18
-fingers a row instead of 35 fails `loopgain_low` at slow_hot (1.28 against
-1.5). The mirror's reference drawn on one side of its row only, in the
-layout and the schematic alike, doubles every leg, and the model's
-high-range current then fails `model_current` (13.66 mA against 10 mA).
-The error row alone would not catch it: a `signoff sim` of the model bench
-at typical on a patched copy of the 3.0 mA design gave 0.12 dB of error,
-because the model follows the faulty circuit. `ready` cleared on a single
-low decision fails `logic_bench` (2 failed checks, on the RTL and on the
-routed netlist).
+and LVS matches it to `spice/mahos_core.spice` (128 devices and the 11
+ports). Four planted faults are caught in the CI run. c2 drawn at the sa-sb
+unit's size fails LVS. Leg A drawn with 18 fingers a row instead of 35
+fails `loopgain_low` at slow_hot (1.27 against 1.5). The mirror's reference
+drawn on one side of its row only, in the layout and the schematic alike,
+doubles every leg, and the model's high-range current then fails
+`model_current` (13.59 mA against 10 mA). `ready` cleared on a single low
+decision fails `logic_bench` (2 failed checks, on the RTL and on the routed
+netlist). `signoff run --release` was not run on this commit.
 
-Leg A carries 3.5 mA. At 3.0 mA the low range's bursts in the carrier bench
-settled at 38.99 and 38.98 mV at slow_hot, just under the 39.8 mV floor at
-which the carrier counts as started; at 3.5 mA, with the embedding
-synthesized again and the RF cluster redrawn on a wider pitch for its larger
-capacitors, they settle at 44.08 and 44.21 mV (`doc/failures.md` gives the attempts).
+Every bench drives the core's control inputs with the control logic's own
+cells (buf_2 on `on_a`, nor2_1 on `on_b`, inv_1 on `low_on` and
+`hold_rst`), and the core holds its leg switches' gates with local drivers
+and gate capacitors, so the figures no longer depend on the cell that
+drives it: an inv_1 on every control input moved p_high and p_low at
+typical by 0.00 dB (`make drive-margin` of 2026-12-21 on commit 6042349,
+recorded in `layout/README.md`). Before that repair, the product's cells
+cost p_high 0.66 dB at slow_hot.
 
-In the carrier run at typical (`signoff sim` of 2026-12-21 on branch bench,
-with the 50 fF coil pin and the step bounded at 15 ps), the three bursts
-reach 58.5, 215.9 and 58.4 mV at rfout, or -14.76, -3.48 and -14.78 dBm at
-2.338, 2.346 and 2.337 GHz over the power bench's window, with t90 of 3.03,
-3.34 and 2.35 ns after `en`. `ready` rises on the fourth clock edge after
-`en`, 65.3, 75.3 and 65.3 ns after it for the bursts' clock phases, and
-falls 0.3 ns after `en` falls.
+The carrier bench bounds its step at 15 ps, chosen against a 5 ps run, and
+prints each burst's settled power and frequency. In the CI run it reads
+the three bursts at -14.05, -2.56 and -14.06 dBm at typical, against the
+power bench's -14.02 and -2.53 dBm, and at -15.96, -4.46 and -15.97 dBm at
+slow_hot, against -15.90 and -4.43 dBm: within 0.06 dB. Its frequencies
+lie 0.30 to 0.38% under the power bench's 5 ps reading at both corners
+(2.3693, 2.3823 and 2.3683 GHz against 2.3770 and 2.3914 GHz at typical).
+t90 after `en` is 4.20, 5.51 and 5.14 ns at typical. `ready` rises on the
+fourth clock edge after `en`, 65.3, 75.3 and 65.3 ns after it for the
+bursts' clock phases, and falls 0.3 ns after `en` falls.
+
+iref is 100 uA ± 10%. The rows that the reference moves at its ends are
+held by the five own rows above, and `make reference-ends` (2026-12-21 on
+commit 6042349) ran the start-up, yield and detector benches once with iref
+at 90 and 110 uA: t90 at most 11.08 ns (slow_hot, 90 uA), every one of the
+160 yield samples started within 8.50 ns, the detector's signal margin was
+at least 48.14 mV (slow_hot, 110 uA), its quiet margin at least 24.61 mV
+and its 3-sigma offset within -18.00 to 14.66 mV (fast_cold, 90 uA), with
+no missed or false decision. Leg B was tried at 4.5 and 4.0 mA for more
+margin at 90 uA and stays at 3.5 mA (`doc/failures.md`).
+
+The decoupling's gate bars are fed at both ends and at every gap between
+MIM columns. With the drawn feed's estimated resistance inserted into the
+extraction, `make feed-check` (2026-12-21 on commit 6042349) gave a supply
+carrier of 0.783 mA at typical and 0.770 mA at fast_cold.
+
+The coil is the specification's lumped model with Q = 10 at every corner.
+The datasheet gives both ranges' power at slow_hot for coil Q from 7.5 to
+12 (`make coil-quality`) and the frequency at slow_cold for capacitance
+added at the coil pin (`make coil-pin`): the pin may carry at most 100 fF
+beyond the benches' 50 fF estimate.
 
 The real-number model (`model/mahos_model.sv`) takes its parameters from the
 model bench's runs at the extracted core's ports at each corner: the tank
 with the tails off, the core's describing function from driven-gate runs
 (the second with the gate's own second harmonic), the legs' currents and
-the comparator's trip point. It stays within 0.09 dB of the transistors'
-output power at every corner, and within 0.04 dB from 1.62 to 1.98 V at
-typical. Its parameter files are `model/params/CORNER.txt`, its long
-records (an OOK pattern of 120 bursts, all passing, and the supply sweep)
-are in `doc/model_records.md`, and the datasheet, `doc/datasheet.md`,
-tells you how to use it. The logic bench runs the RTL and the stock flow's
-routed netlist of `mahos_ctrl` inside the model.
-
-`signoff run --release` was run once on each configuration in the CI
-clone of commit 096c251, after the CI run. Both ended SIGNOFF PASS:
-`signoff/mahos_core.toml` with DRC, LVS, extraction, core_p_high and its
-fault, and `signoff/mahos.toml` with 26 of 26 rows and 3 of 3 faults. The
-efficiency stretch row is printed as unmet (4.41 % against 8 %) and gates
-nothing.
+the comparator's trip point. It stays within 0.12 dB of the transistors'
+output power at every corner in the CI run. Its parameter files are
+`model/params/CORNER.txt` (`make model-params` of 2026-12-21 on commit
+6042349), its long records (an OOK pattern of 120 bursts and the supply
+sweep, `make model-records` on the same commit) are in
+`doc/model_records.md`, and the datasheet, `doc/datasheet.md`, tells you
+how to use it. The logic bench runs the RTL and the stock flow's routed
+netlist of `mahos_ctrl` inside the model.
 
 The start-up bench prints the envelope's overshoot over its final amplitude
 and the time after which it stays within 1 dB of it. Every power window
-opens after that time, and a bench whose window opens earlier fails.
-
-| Corner, supply | High range overshoot, dB | High range settles, ns | Low range overshoot, dB | Low range settles, ns |
-|---|---|---|---|---|
-| typical, 1.62 V | 3.23 | 24.37 | 1.05 | 7.18 |
-| slow_hot, 1.62 V | 3.19 | 29.74 | 0.88 | 3.75 |
-| slow_cold, 1.62 V | 3.71 | 22.49 | 1.38 | 10.45 |
-| fast_cold, 1.62 V | 3.33 | 20.30 | 1.16 | 7.21 |
-| slow_cold, 1.40 V | 1.49 | 19.29 | 0.75 | 5.12 |
+opens after that time, and a bench whose window opens earlier fails. The
+datasheet's start-up table gives both at every corner.
 
 The synthesis's own simulation of the final embedding, at typical with the
-wiring and plate fringe of the drawn core, gave -1.46 dBm and -12.61 dBm at
-2.388 and 2.392 GHz (`synth/embedding.report`); the extracted core gives
--2.48 and -13.74 dBm. `doc/crossings.md` records the crossing corners of
-the design with leg A at 3.0 mA, which have not been run again, and
-`doc/design_review.rst` the review findings and their status.
+wiring, the coil pin's 50 fF and the plate fringe of the drawn core, gave
+-1.74 dBm and -13.07 dBm at 2.394 and 2.386 GHz (`synth/embedding.report`);
+the extracted core gives -2.53 and -14.02 dBm. `doc/crossings.md` records
+the crossing corners of the present design (`make crossings` of 2026-12-21
+on commit 6042349, every printed row met), and `doc/design_review.rst` the
+review findings and their status.
 
 ## Use
 
@@ -163,7 +180,7 @@ You need the tools below on your PATH and the SKY130 PDK under `$PDK_ROOT`
 
 | Command | What it does |
 |---|---|
-| `make` | The main job: the synthesis check, the logic netlist, the drawn core (as `make layout`, skipped when it is up to date), then the whole circuit (carrier bench) and the power bench at the typical corner, printing their figures |
+| `make` | The main job: the synthesis check, the logic netlist, the drawn core (as `make layout`, skipped when it is up to date), then the whole circuit (carrier bench) and the power bench at the typical corner, with iref at 100, 90 and 110 uA, printing their figures (about 10 minutes in a fresh clone) |
 | `make layout` | Draws mahos_core in Magic, writes `build/layout/mahos_core.gds`, its merged extraction `build/layout/mahos_core.spice` and the decoupling's feed estimate `build/layout/mahos_core.feed`, and redraws `doc/mahos_core_layout.png`. It builds into a new folder that replaces `build/layout` only when every step has passed, and a Tcl error in either Magic script stops it with that error |
 | `make test` | Continuous integration: builds everything from source, runs the tests, draws the core, routes the control logic in the stock flow, then `signoff run` on `signoff/mahos_core.toml` and `signoff/mahos.toml`, and prints `signoff/pending` |
 | `make synth` | The full embedding synthesis, which rewrites `synth/embedding.report` (about 15 minutes of wall time on four ngspice processes). `make synth-check` holds the netlists to the committed report within 2% |
@@ -185,6 +202,10 @@ specification's limit; for the drawn core it also runs DRC, LVS and the
 extraction. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints.
+
+`make` in a fresh clone of commit 0dd04f9, with PDK_ROOT unset and an empty
+HOME, drew the core and printed the typical figures (exit 0, about
+10 minutes, 2026-12-21).
 
 ## Tools
 
@@ -210,32 +231,33 @@ time-out of one run.
 
 | Configuration | Bench | Runs | Longest run | All runs | minutes |
 |---|---|---|---|---|---|
-| mahos | model | 4 | 363 s | 23.6 min | 20 |
-| mahos | carrier | 4 | 183 s | 10.2 min | 9 |
-| mahos | power | 4 | 122 s | 7.4 min | 15 |
-| mahos | startup | 5 | 93 s | 7.3 min | 10 |
-| mahos | yield | 80 | 33 s | 9.6 min | 5 |
-| mahos | detector | 1 | 87 s | 1.4 min | 6 |
-| mahos | detector_quiet | 40 | 21 s | 9.9 min | 2 |
-| mahos | loopgain | 4 | 2 s | 0.1 min | 2 |
-| mahos | logic | 1 | 18 s | 0.3 min | 10 |
-| mahos | flow (built by `make flow` before sign-off, 2 threads) | 1 | 134 s | 2.2 min | 10 |
-| mahos | fault leg_a_fingers (loopgain) | 4 | 6 s | 0.1 min | |
-| mahos | fault reference_one_side (layout, model at typical) | 1 | 417 s | 7.0 min | |
-| mahos | fault ready_single_low (flow and logic) | 1 | 172 s | 2.9 min | |
-| mahos_core | core | 3 | under 78 s | under 3.9 min | 10 |
-| mahos_core | DRC, LVS, extraction | | 64 s | 2.4 min | |
-| mahos_core | fault c2_size (layout and LVS) | 1 | 70 s | 1.2 min | |
+| mahos | model | 4 | 333 s | 21.9 min | 20 |
+| mahos | carrier (four corners and slow_hot at 90 uA) | 5 | 271 s | 20.7 min | 15 |
+| mahos | power (four corners and the three reference ends) | 7 | 130 s | 14.3 min | 15 |
+| mahos | startup | 5 | 73 s | 5.8 min | 10 |
+| mahos | yield | 80 | 8 s | 8.1 min | 5 |
+| mahos | detector | 1 | 96 s | 1.6 min | 6 |
+| mahos | detector_quiet | 40 | 20 s | 10.7 min | 2 |
+| mahos | loopgain | 4 | 3 s | 0.1 min | 2 |
+| mahos | logic | 1 | 19 s | 0.3 min | 10 |
+| mahos | flow (built by `make flow` before sign-off, 2 threads) | 1 | 123 s | 2.1 min | 10 |
+| mahos | fault leg_a_fingers (loopgain) | 4 | 5 s | 0.1 min | |
+| mahos | fault reference_one_side (layout, model at typical) | 1 | 331 s | 5.5 min | |
+| mahos | fault ready_single_low (flow and logic) | 1 | 150 s | 2.5 min | |
+| mahos_core | core | 3 | 50 s | 2.4 min | 10 |
+| mahos_core | DRC, LVS, extraction | | 73 s | 2.3 min | |
+| mahos_core | fault c2_size (layout and LVS) | 1 | 78 s | 1.3 min | |
 
-The benches and checks add up to about 88 CPU-minutes, against the
-120-minute budget. The whole CI run, with the layout, the flow, the
-synthesis check and the tests, took 1455 s of wall time. The first
-landing's signoff run took 166 CPU-minutes on the schematic alone; the quiet
-detector samples now run without the carrier ramp, the yield run stops
-after 40 ns once a start is shown, the power and start-up bursts are 150 ns,
-and the extracted core merges parallel fingers, which leaves 81 devices
-instead of 1586. The model bench is the longest run: two driven runs of
-about 1 us each and the two transistor bursts.
+The benches and checks add up to about 100 CPU-minutes, against the
+120-minute budget. The two configurations run side by side once the layout
+and the flow are built, and `signoff run signoff/mahos.toml` took 1054 s of
+wall time. The whole CI run, with the layout, the flow, the synthesis check
+and the tests, took 1299 s. The carrier bench's 15 ps bound costs about three
+times the unbounded step on the same record (`doc/failures.md`), which its
+bursts of 160 ns instead of 310 ns partly pay for. The carrier bench's time-out was raised from 9 to
+15 minutes after this run, to three times its longest run. The quiet bench
+(supply current with `en` low) has no row and is not run by `signoff run`;
+its figures in the datasheet come from `signoff sim`.
 
 ## Files
 

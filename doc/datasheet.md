@@ -51,15 +51,31 @@ the `rfout` pad. The coil is off chip.
 | range_hi | input | High for the high range, low for the low range |
 | clk | input | Detector and control clock, 50 MHz |
 | rst_n | input | Asynchronous reset of the control logic, active low |
-| iref | input | Reference current of 100 uA into the pin |
+| iref | input | Reference current of 100 uA ± 10% into the pin, which sits at 0.74 to 0.81 V |
 | coil | analog | Gate end of the coil, 2.534 nH with Q of at least 10 at every temperature, whose other end goes to vdd; no diode to vdd |
 | rfout | output | Carrier into the 50 ohm channel |
 | ready | output | High while the carrier is up |
 
-The logic inputs swing between vss and vdd. Every bench drives them through
-100 ohm and two kit inverters, feeds the supply through 0.2 ohm and 0.5 nH,
-takes `iref` from a 100 uA source at the supply, and loads `rfout` with
-50 ohm.
+The logic inputs swing between vss and vdd. The control logic drives the
+core's leg switches, range switch and detector reset with its own kit cells
+(buf_2, nor2_1 and two inv_1), and the core holds the leg switches' gates
+with local drivers and gate capacitors, so each control input of the core is
+a small CMOS load (about 5 fF on `on_a` and `on_b`). Every bench drives the
+core's control inputs with the same cells, and feeds `en`, `range_hi`, `clk`
+and `rst_n` through 100 ohm and kit inverters, the supply through 0.2 ohm
+and 0.5 nH, and `iref` from a source at the supply. Every binding row holds
+with `iref` at 90 and 110 uA as well as at 100 uA.
+
+| Supply current | Conditions | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| High range, carrier running | every corner | 6.904 | 7.105 | 7.252 | mA | CI run of 2026-12-21 on commit 0dd04f9 |
+| Low range, carrier running | every corner | 3.518 | 3.621 | 3.699 | mA | same run, power bench |
+| `en` low, clock running, `iref` included | every corner | 156.1 | 164.0 | 169.6 | uA | quiet bench, `signoff sim` of 2026-12-21 on commit 0dd04f9 |
+| `en` low, with `iref` at 90 and 110 uA | every corner | 142.6 | | 182.7 | uA | `make reference-ends` of 2026-12-21 on commit 6042349 |
+
+The `iref` pin's voltage is the compliance that the reference source must
+meet: 0.75 to 0.80 V at 100 uA and 0.74 to 0.81 V from 90 to 110 uA over
+the corners (the same quiet bench runs).
 
 ## The coil
 
@@ -132,8 +148,8 @@ While `en` is low, the decision history, the count of edges since `en` and
 falls, and it never carries over from one burst into the next, however short
 the gap.
 
-<!-- generated ready: written by doc/datasheet.py from build/signoff/mahos of the CI run on commit 096c251 and build/signoff/mahos_core of the release run on the same commit, edit the script instead -->
-In the carrier bench of the CI run of 2026-12-21 on commit 096c251, `ready` rose 65.3 to 65.6 ns after `en` and fell 0.20 to 0.46 ns after `en` fell, over 12 bursts at 4 corners.
+<!-- generated ready: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core of the CI run of 2026-12-21 on commit 0dd04f9, edit the script instead -->
+In the carrier bench of the CI run of 2026-12-21 on commit 0dd04f9, `ready` rose 65.2 to 75.6 ns after `en` and fell 0.20 to 0.45 ns after `en` fell, over 12 bursts at 4 corners.
 <!-- end of generated ready -->
 
 ### Reset and clock
@@ -172,28 +188,28 @@ gives its reason and the attempts made so far. A stretch row gates nothing
 but is printed all the same. A row that reads "not measured" had no bench
 in that run, and it too is listed in `signoff/pending`.
 
-<!-- generated electrical: written by doc/datasheet.py from build/signoff/mahos of the CI run on commit 096c251 and build/signoff/mahos_core of the release run on the same commit, edit the script instead -->
-Figures are from the CI run of 2026-12-21 on commit 096c251.
+<!-- generated electrical: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core of the CI run of 2026-12-21 on commit 0dd04f9, edit the script instead -->
+Figures are from the CI run of 2026-12-21 on commit 0dd04f9.
 
 Rows of the specification:
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Output power, high range, mahos_core alone | typical, slow_hot, fast_cold | -4.84 | -2.49 | -1.80 | at least -6 | dBm | extracted | met |
+| Output power, high range, mahos_core alone | typical, slow_hot, fast_cold | -4.40 | -2.52 | -2.03 | at least -6 | dBm | extracted | met |
 | Whole circuit, bursts passed | typical | 3 | 3 | 3 | at least 3 |  | extracted | met |
 | Whole circuit, bursts passed | every corner | 3 | 3 | 3 | at least 3 |  | extracted | met |
-| Output power, high range | every corner | -4.86 | -2.48 | -1.79 | at least -6 | dBm | extracted | met |
-| Output power, low range | every corner | -16.18 | -13.74 | -12.76 | -18 to -10 | dBm | extracted | met |
-| Start-up to 90% amplitude | high range, every corner, 1.62 V | 2.26 | 4.41 | 4.41 | at most 150 | ns | extracted | met |
-| Start-up to 90% amplitude | low range, every corner, 1.62 V | 1.99 | 2.59 | 3.81 | at most 150 | ns | extracted | met |
-| Low-range start to 39.8 mV | slow_hot, 1.62 V, -40 and 125 C, 40 samples | 2.59 |  | 4.03 | at most 200 | ns | extracted | met |
-| Carrier frequency | high range, every corner | 2.2702 | 2.3789 | 2.5097 | 2.2 to 2.6 | GHz | extracted | met |
-| Carrier frequency | low range, every corner | 2.2642 | 2.3768 | 2.5040 | 2.2 to 2.6 | GHz | extracted | met |
-| Supply current, high range | typical | 7.116 | 7.116 | 7.116 | at most 10 | mA | extracted | met |
-| Model output power error, worse range | every corner | 0.01 | 0.01 | 0.08 | at most 1 | dB | model | met |
-| DC-to-RF efficiency, high range | typical | 4.41 | 4.41 | 4.41 | at least 8 | % | extracted | unmet, stretch row, in signoff/pending |
-| Start-up to 90% amplitude | high range, slow_cold, 1.4 V | 7.18 |  | 7.18 | at most 150 | ns | extracted | met, stretch row |
-| Start-up to 90% amplitude | low range, slow_cold, 1.4 V | 5.17 |  | 5.17 | at most 150 | ns | extracted | met, stretch row |
+| Output power, high range | every corner | -4.43 | -2.53 | -2.03 | at least -6 | dBm | extracted | met |
+| Output power, low range | every corner | -15.90 | -14.02 | -13.22 | -18 to -10 | dBm | extracted | met |
+| Start-up to 90% amplitude | high range, every corner, 1.62 V | 4.31 | 5.84 | 9.97 | at most 150 | ns | extracted | met |
+| Start-up to 90% amplitude | low range, every corner, 1.62 V | 4.92 | 6.90 | 10.29 | at most 150 | ns | extracted | met |
+| Low-range start to 39.8 mV | slow_hot, 1.62 V, -40 and 125 C, 40 samples | 4.78 |  | 7.64 | at most 200 | ns | extracted | met |
+| Carrier frequency | high range, every corner | 2.2810 | 2.3914 | 2.5236 | 2.2 to 2.6 | GHz | extracted | met |
+| Carrier frequency | low range, every corner | 2.2664 | 2.3770 | 2.5017 | 2.2 to 2.6 | GHz | extracted | met |
+| Supply current, high range | typical | 7.105 | 7.105 | 7.105 | at most 10 | mA | extracted | met |
+| Model output power error, worse range | every corner | 0.01 | 0.01 | 0.11 | at most 1 | dB | model | met |
+| DC-to-RF efficiency, high range | typical | 4.37 | 4.37 | 4.37 | at least 8 | % | extracted | unmet, stretch row, in signoff/pending |
+| Start-up to 90% amplitude | high range, slow_cold, 1.4 V | 11.07 |  | 11.07 | at most 150 | ns | extracted | met, stretch row |
+| Start-up to 90% amplitude | low range, slow_cold, 1.4 V | 13.84 |  | 13.84 | at most 150 | ns | extracted | met, stretch row |
 | Logic bench, failed checks | typical | 0 | 0 | 0 | at most 0 |  | RTL and routed netlist | met |
 | Reset test, unknown outputs | typical | 0 | 0 | 0 | at most 0 |  | RTL and routed netlist | met |
 | Routed logic, violations | typical | 0 | 0 | 0 | at most 0 |  | routed layout | met |
@@ -204,22 +220,27 @@ The project's own rows:
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Small-signal loop gain, low range | every corner | 1.726 | 2.277 | 2.920 | at least 1.5 |  | schematic | met |
-| Frequency pull, supply inductance doubled | every corner | 0.002 | 0.003 | 0.003 | at most 0.5 | % | extracted | met |
-| Carrier current in the supply inductance | every corner | 0.668 | 0.771 | 0.771 | at most 1 | mA | extracted | met |
-| ready rise after half amplitude | every corner | 57.77 | 63.06 | 64.31 | at least 0 | ns | extracted | met |
+| Small-signal loop gain, low range | every corner | 1.723 | 2.202 | 2.753 | at least 1.5 |  | schematic | met |
+| Frequency pull, supply inductance doubled | every corner | 0.003 | 0.003 | 0.003 | at most 0.5 | % | extracted | met |
+| Carrier current in the supply inductance | every corner | 0.689 | 0.756 | 0.767 | at most 1 | mA | extracted | met |
+| ready rise after half amplitude | every corner | 58.17 | 61.29 | 62.92 | at least 0 | ns | extracted | met |
 | Detector margin, weakest carrier | slow_hot | 54.89 |  | 54.89 | at least 0 | mV | schematic | met |
 | Missed decisions, weakest carrier | slow_hot | 0 |  | 0 | at most 0 |  | schematic | met |
-| Detector margin, no carrier | fast_cold, 40 samples | 26.66 |  | 44.98 | at least 0 | mV | schematic | met |
+| Detector margin, no carrier | fast_cold, 40 samples | 29.43 |  | 50.91 | at least 0 | mV | schematic | met |
 | False decisions, no carrier | fast_cold, 40 samples | 0 |  | 0 | at most 0 |  | schematic | met |
-| Detector offset, 3 sigma | fast_cold, 3 sigma of 40 samples | -13.99 |  | 12.27 | -25 to 25 | mV | schematic | met |
-| Model output power, high range | every corner | -4.96 | -2.50 | -1.90 | at least -6 | dBm | model | met |
-| Model output power, low range | every corner | -16.17 | -13.74 | -12.85 | -18 to -10 | dBm | model | met |
-| Model supply current, high range | typical | 7.093 | 7.093 | 7.093 | at most 10 | mA | model | met |
+| Detector offset, 3 sigma | fast_cold, 3 sigma of 40 samples | -17.86 |  | 15.20 | -25 to 25 | mV | schematic | met |
+| Model output power, high range | every corner | -4.34 | -2.51 | -2.11 | at least -6 | dBm | model | met |
+| Model output power, low range | every corner | -15.92 | -14.01 | -13.29 | -18 to -10 | dBm | model | met |
+| Model supply current, high range | typical | 7.086 | 7.086 | 7.086 | at most 10 | mA | model | met |
+| Output power, high range | slow_hot, iref 90 uA | -5.46 |  | -5.46 | at least -6 | dBm | extracted | met |
+| Output power, low range | slow_hot, iref 90 uA | -16.92 |  | -16.92 | -18 to -10 | dBm | extracted | met |
+| Whole circuit, bursts passed | slow_hot, iref 90 uA | 3 |  | 3 | at least 3 |  | extracted | met |
+| Output power, low range | fast_cold, iref 110 uA | -12.61 |  | -12.61 | -18 to -10 | dBm | extracted | met |
+| Supply current, high range | typical, iref 110 uA | 7.789 | 7.789 | 7.789 | at most 10 | mA | extracted | met |
 
 Unmet rows:
 
-- The stretch row `efficiency` is unmet: 4.41 % at typical, against at least 8, listed in `signoff/pending`.
+- The stretch row `efficiency` is unmet: 4.37 % at typical, against at least 8, listed in `signoff/pending`.
 <!-- end of generated electrical -->
 
 ![Output power over the corners](datasheet_power.png)
@@ -242,21 +263,21 @@ that measures power early in a burst will see this overshoot. Every power
 figure in this datasheet is measured over a window that opens 90 ns after
 `en`, and a bench whose window opens before the envelope has settled fails.
 
-<!-- generated startup: written by doc/datasheet.py from build/signoff/mahos of the CI run on commit 096c251 and build/signoff/mahos_core of the release run on the same commit, edit the script instead -->
-Figures are from the startup bench in the CI run of 2026-12-21 on commit 096c251.
+<!-- generated startup: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core of the CI run of 2026-12-21 on commit 0dd04f9, edit the script instead -->
+Figures are from the startup bench in the CI run of 2026-12-21 on commit 0dd04f9.
 
 | Corner | Supply, V | Range | Final amplitude at rfout, mV | t90, ns | Overshoot, dB | Settles within 1 dB, ns |
 |---|---|---|---|---|---|---|
-| typical | 1.62 | high | 227.21 | 4.41 | 3.23 | 24.37 |
-| typical | 1.62 | low | 62.03 | 2.59 | 1.05 | 7.18 |
-| slow_hot | 1.62 | high | 182.77 | 4.21 | 3.19 | 29.74 |
-| slow_hot | 1.62 | low | 49.41 | 3.81 | 0.88 | 3.75 |
-| slow_cold | 1.62 | high | 214.00 | 3.49 | 3.71 | 22.49 |
-| slow_cold | 1.62 | low | 58.09 | 2.73 | 1.38 | 10.45 |
-| slow_cold | 1.40 | high | 171.84 | 7.18 | 1.49 | 19.29 |
-| slow_cold | 1.40 | low | 46.63 | 5.17 | 0.75 | 5.12 |
-| fast_cold | 1.62 | high | 242.80 | 2.26 | 3.33 | 20.30 |
-| fast_cold | 1.62 | low | 68.45 | 1.99 | 1.16 | 7.21 |
+| typical | 1.62 | high | 230.65 | 5.84 | 3.05 | 25.45 |
+| typical | 1.62 | low | 61.17 | 6.90 | 0.79 | 6.85 |
+| slow_hot | 1.62 | high | 192.49 | 9.97 | 2.60 | 30.73 |
+| slow_hot | 1.62 | low | 51.13 | 10.29 | 0.50 | 10.22 |
+| slow_cold | 1.62 | high | 219.54 | 6.28 | 3.39 | 24.35 |
+| slow_cold | 1.62 | low | 57.86 | 7.38 | 0.98 | 7.34 |
+| slow_cold | 1.40 | high | 188.80 | 11.07 | 1.42 | 22.07 |
+| slow_cold | 1.40 | low | 50.30 | 13.84 | 0.34 | 13.78 |
+| fast_cold | 1.62 | high | 241.53 | 4.31 | 2.97 | 21.20 |
+| fast_cold | 1.62 | low | 66.10 | 4.92 | 0.95 | 4.89 |
 <!-- end of generated startup -->
 
 ![Start-up envelope at typical, 1.62 V](datasheet_startup.png)
@@ -345,7 +366,7 @@ iverilog -g2012 model/mahos_model.sv rtl/mahos_ctrl.sv your_bench.sv
 `doc/model_records.md` holds the model's long records: an OOK pattern of 120
 bursts with random gaps from 10 to 300 ns in both ranges, in which `ready`
 behaves in every burst, and a supply sweep from 1.62 to 1.98 V at the
-typical corner, in which the model stays within 0.04 dB of the transistors.
+typical corner, in which the model stays within 0.03 dB of the transistors.
 
 The model bench compares the model with the extracted core in each range at
 every corner. Its rows are `model_power` (the larger of the two ranges'
@@ -393,8 +414,8 @@ outside the cell, in the top level.
 
 ![mahos_core layout](mahos_core_layout.png)
 
-<!-- generated layout: written by doc/datasheet.py from build/signoff/mahos of the CI run on commit 096c251 and build/signoff/mahos_core of the release run on the same commit, edit the script instead -->
-Checks of mahos_core in the CI run of 2026-12-21 on commit 096c251: DRC pass, LVS pass, extraction pass.
+<!-- generated layout: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core of the CI run of 2026-12-21 on commit 0dd04f9, edit the script instead -->
+Checks of mahos_core in the CI run of 2026-12-21 on commit 0dd04f9: DRC pass, LVS pass, extraction pass.
 <!-- end of generated layout -->
 
 `layout/README.md` gives the floorplan, the port positions and the

@@ -95,7 +95,7 @@ The merged extraction puts the parasitic capacitance of the tank nets here:
 | rfout to vss and vdd | 48 |
 | cl_low's bottom plates (lowsw) to vss | 171 |
 
-The core bench (`bench/core.sp`) simulates the merged extraction alone in the high range. In the CI run of 2026-12-21 on commit cef675c it gave -2.87 dBm at 2.3666 GHz at typical, -5.09 dBm at slow_hot and -2.26 dBm at fast_cold, against the -6 dBm of `core_p_high`.
+The core bench (`bench/core.sp`) simulates the merged extraction alone in the high range. In the CI run of 2026-12-21 on commit 0dd04f9 it gave -2.52 dBm at 2.3914 GHz at typical, -4.40 dBm at slow_hot and -2.03 dBm at fast_cold, against the -6 dBm of `core_p_high`.
 
 ## Switch gates
 
@@ -111,6 +111,6 @@ You check the margin with `make drive-margin`. It runs the power bench at typica
 | inv_1 on on_a, on_b, low_on and hold_rst | -2.53 | -14.02 |
 | Change | 0.00 | 0.00 |
 
-The output inverters add about 1 ns to the legs' turn-on. In the start-up bench at typical and 1.62 V (signoff sim, 2026-12-21, branch gates) t90 is 5.74 ns in the high range and 6.72 ns in the low range, against 4.41 and 2.59 ns with the bench's earlier drive on the earlier core.
+The output inverters add about 1 ns to the legs' turn-on. In the start-up bench at typical and 1.62 V (CI run of 2026-12-21 on commit 0dd04f9) t90 is 5.84 ns in the high range and 6.90 ns in the low range, against 4.41 and 2.59 ns with the bench's earlier drive on the earlier core.
 
 Extraction holds no gate resistance, so it was estimated from the drawing: about 60 ohm from leg A's capacitor to its switch's channel (the switch's 5 um poly fingers, contacts, the metal 4 run of 84 um and its vias), 40 ohm for leg B, and 15 and 10 ohm in the capacitors' own 1 um fingers. Inserted into the merged extraction, these moved the power bench at slow_hot from -4.26 to -4.20 dBm in the high range, from -15.77 to -15.73 dBm in the low range, and the frequency by -0.08% (signoff sim power at slow_hot, 2026-12-21, branch gates).
