@@ -318,7 +318,7 @@ cases below.
        Every other transient that carries the carrier was already bounded
        at 5 or 10 ps; the detector bench's 20 ps bound moved its margin by
        0.01 mV against 10 ps.
-     - Carrier bench against the power bench at the same corner. On the present design at typical the carrier bench read -14.05, -2.56 and -14.06 dBm against the power bench's -14.02 and -2.53 dBm, and 2.3693 and 2.3823 GHz against 2.3770 and 2.3914 GHz; at slow_hot -15.96, -4.46 and -15.97 dBm against -15.90 and -4.43 dBm (signoff sim carrier and power, 2026-12-21, commit 3162a36). Met: within 0.06 dB and 0.4%.
+     - Carrier bench against the power bench at the same corner. On the present design at typical the carrier bench read -14.05, -2.56 and -14.06 dBm against the power bench's -14.02 and -2.53 dBm, and 2.3693 and 2.3823 GHz against 2.3770 and 2.3914 GHz; at slow_hot -15.96, -4.46 and -15.97 dBm against -15.90 and -4.43 dBm (signoff sim carrier and power, 2026-12-21, commit 3162a36). Met: within 0.06 dB and 0.4%. Leg A was judged again on the corrected benches: at 3.0 mA the low range settled under its floor at slow_hot with 90 uA, so it stays at 3.5 mA (design failures, leg A judged again on the corrected benches).
    * - H3
      - With iref 10% low, p_high at slow_hot fell to -5.94 dBm and the low
        range's carrier bursts under the 39.8 mV floor.

@@ -134,7 +134,9 @@ at 90 and 110 uA: t90 at most 11.08 ns (slow_hot, 90 uA), every one of the
 at least 48.14 mV (slow_hot, 110 uA), its quiet margin at least 24.61 mV
 and its 3-sigma offset within -18.00 to 14.66 mV (fast_cold, 90 uA), with
 no missed or false decision. Leg B was tried at 4.5 and 4.0 mA for more
-margin at 90 uA and stays at 3.5 mA (`doc/failures.md`).
+margin at 90 uA and stays at 3.5 mA. Leg A, judged again on the corrected
+benches, stays at 3.5 mA too: at 3.0 mA the low range settled at 37.96 mV
+at slow_hot with 90 uA, under the 39.8 mV floor (`doc/failures.md`).
 
 The decoupling's gate bars are fed at both ends and at every gap between
 MIM columns. With the drawn feed's estimated resistance inserted into the

@@ -109,3 +109,6 @@ With iref at 90 uA, p_high at slow_hot keeps only about half a decibel over the 
 
 ## Coil sweep record stopped on the reference rows' runs
 Once the power bench's reference-tolerance rows existed, `signoff sim` ran every swept value at 90 and 110 uA too, and `make coil-pin` stopped with a Tcl error while reading a run folder whose name ends in the reference after the swept value (2026-12-21, commit 6042349). Fix: the record reads only the folders named by the corner and the swept value alone (tests in `tests/coil_sweep.test`); the reference rows' runs stay in the run folder.
+
+## Leg A judged again on the corrected benches
+Leg A went from 3.0 to 3.5 mA when the carrier bench, which then read its bursts with an unbounded step and with the logic's weak cells on the switch gates, showed the low range under its floor at slow_hot. With the step bounded and the switch gates held, leg A was set back to 3.0 mA in a copy of commit 0dd04f9 (schematic and merged extraction, the embedding unchanged) and the power bench was run at slow_hot (signoff sim, 2026-12-21). At 100 uA it gave -17.30 dBm in the low range and -5.30 dBm in the high range, against -15.90 and -4.43 dBm at 3.5 mA, and with iref at 90 uA the low range settled at 37.96 mV, under the 39.8 mV floor, so the bench failed. Leg A stays at 3.5 mA, now for the reference's low end.
