@@ -95,20 +95,23 @@ model-records:
 # at the coil pin at slow_cold, outside CI, two runs at a time; each writes
 # its record under doc/
 COIL_QUALITIES := 7.5,8.5,10,12
+COIL_PIN_ADDED := 0,50f,100f,150f
+
+# Sweep the power bench: kind, record name, corner, parameter and values
+define coil_sweep
+	$(TCLSH) bench/coil_sweep.tcl stamp build/$(2).stamp
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) power --corner $(3) --at $(4)=$(5) -j 2 --out build/$(2) || status=$$?; \
+	$(TCLSH) bench/coil_sweep.tcl $(1) build/$(2) doc/$(2).md $(5) $$status build/$(2).stamp
+endef
+
 coil-quality: $(LAYOUT)
 	@echo "== make coil-quality: signoff sim power at slow_hot over coil Q $(COIL_QUALITIES) (about 6 minutes)"
-	$(TCLSH) bench/coil_sweep.tcl stamp build/coil_quality.stamp
-	status=0; \
-	$(SIGNOFF) sim $(CONFIG) power --corner slow_hot --at qcoil=$(COIL_QUALITIES) -j 2 --out build/coil_quality || status=$$?; \
-	$(TCLSH) bench/coil_sweep.tcl quality build/coil_quality doc/coil_quality.md $(COIL_QUALITIES) $$status build/coil_quality.stamp
+	$(call coil_sweep,quality,coil_quality,slow_hot,qcoil,$(COIL_QUALITIES))
 
-COIL_PIN_ADDED := 0,50f,100f,150f
 coil-pin: $(LAYOUT)
 	@echo "== make coil-pin: signoff sim power at slow_cold over added pin capacitance $(COIL_PIN_ADDED) (about 6 minutes)"
-	$(TCLSH) bench/coil_sweep.tcl stamp build/coil_pin.stamp
-	status=0; \
-	$(SIGNOFF) sim $(CONFIG) power --corner slow_cold --at coil_pin_added=$(COIL_PIN_ADDED) -j 2 --out build/coil_pin || status=$$?; \
-	$(TCLSH) bench/coil_sweep.tcl pin build/coil_pin doc/coil_pin.md $(COIL_PIN_ADDED) $$status build/coil_pin.stamp
+	$(call coil_sweep,pin,coil_pin,slow_cold,coil_pin_added,$(COIL_PIN_ADDED))
 
 # The rows that the reference can move but CI holds at 100 uA only (start-up,
 # yield, the detector's margins) and the supply current with en low, run

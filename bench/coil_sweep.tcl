@@ -63,22 +63,14 @@ proc sweep::measure {folder} {
     if {[llength $edges] != 2} {
         error "expected two enable edges, found [llength $edges]"
     }
-    set saved $power::floor
-    set power::floor $recordFloor
-    set status [catch {
-        set result [dict create]
-        foreach range {high low} edge $edges {
-            set burst [power::burst $data $edge]
-            set time [waveform::column $data time]
-            set rfout [waveform::column $data v(rfout)]
-            lassign [dict get $power::settings window] start stop
-            dict set burst amplitude [waveform::amplitude $time $rfout [expr {$edge + $start}] [expr {$edge + $stop}]]
-            dict set result $range $burst
-        }
-    } message]
-    set power::floor $saved
-    if {$status} {
-        error $message
+    set time [waveform::column $data time]
+    set rfout [waveform::column $data v(rfout)]
+    lassign [dict get $power::settings window] start stop
+    set result [dict create]
+    foreach range {high low} edge $edges {
+        set burst [power::burst $data $edge [dict create floor $recordFloor]]
+        dict set burst amplitude [waveform::amplitude $time $rfout [expr {$edge + $start}] [expr {$edge + $stop}]]
+        dict set result $range $burst
     }
     return $result
 }

@@ -11,10 +11,11 @@ namespace eval power {
     variable floor 0.0398
 }
 
-# Figures of one burst over its window, once its envelope has settled
+# Figures of one burst over its window, once its envelope has settled;
+# SETTINGS may replace the window and the floor
 proc power::burst {data edge {settings {}}} {
     variable floor
-    set settings [dict merge $power::settings $settings]
+    set settings [dict merge [dict create floor $floor] $power::settings $settings]
     set time [waveform::column $data time]
     set rfout [waveform::column $data v(rfout)]
     set supply [waveform::column $data i(vsup)]
@@ -24,7 +25,7 @@ proc power::burst {data edge {settings {}}} {
     set t1 [expr {$edge + $stop}]
 
     # Check the envelope before the window opens
-    set settling [waveform::require_settled $time $rfout $edge $t0 $t1 $floor]
+    set settling [waveform::require_settled $time $rfout $edge $t0 $t1 [dict get $settings floor]]
 
     # Measure over the window
     set watts [waveform::power $time $rfout $t0 $t1 50]
