@@ -24,6 +24,8 @@ xtail iref on_a on_b sa sb vq vq vq 0 tail_mirror
 * wiring of the drawn core, as in synth/estimates.txt
 cwire_sa sa 0 40f
 cwire_sb sb 0 148f
+* isolated p-well junction on sa that the extraction misses
+cwell_sa sa vq 55f
 vcore gcore vq dc 0 ac 1
 
 * Tank copy: coil with its pin, transformer with its pad, 50 ohm and range

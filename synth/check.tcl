@@ -56,7 +56,7 @@ namespace eval check {
         compare "branch 3 conductance (S)" [report::number $r branch3_g_s] $g 0.001
         compare "load conductance (S)" [report::number $r load_s] $load 0.001
         compare "c1 (F)" [report::number $r c1_f] [expr {$b1/$w}] 0.001
-        compare "c2 (F)" [report::number $r c2_f] [expr {$b2/$w - [dict get $estimates wire_sa]}] 0.001
+        compare "c2 (F)" [report::number $r c2_f] [expr {$b2/$w - [dict get $estimates wire_sa] - [dict get $estimates well_sa]}] 0.001
         set coil [expr {-1.0/($w*$bl)}]
         compare "coil from the Pi (H)" [report::number $r coil_pi_h] $coil 0.001
         compare "coil aligned (H)" [report::number $r coil_h] [expr {$coil*[report::number $r coil_align]}] 0.001

@@ -307,9 +307,10 @@ namespace eval yfile {
 
 namespace eval estimates {
     # Names of the synthesis input: the rfout pad, the coil's connection at
-    # the gate, the wiring of each node, and the share of a MIM's value that
-    # extraction adds between its plates
-    variable names {pad pad_coil wire_coil wire_sa wire_sb wire_rfout wire_det wire_ref wire_lowsw wire_tap mim_fringe}
+    # the gate, the wiring of each node, the isolated p-well's junction that
+    # extraction misses, and the share of a MIM's value that extraction adds
+    # between its plates
+    variable names {pad pad_coil wire_coil wire_sa well_sa wire_sb wire_rfout wire_det wire_ref wire_lowsw wire_tap mim_fringe}
 
     # Key of an estimate in the report
     proc key {name} {

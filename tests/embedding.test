@@ -19,14 +19,14 @@ puts "embedding: synthesis estimates"
 test estimates_good {every estimate is read with its own value and suffix} -body {
     set found [estimates::read [file join $root tests/cases/estimates_good.txt]]
     list [dict size $found] [near [dict get $found pad] 150e-15 1e-9] [near [dict get $found pad_coil] 50e-15 1e-9] \
-        [near [dict get $found wire_sa] 11e-15 1e-9] \
+        [near [dict get $found wire_sa] 11e-15 1e-9] [near [dict get $found well_sa] 40e-15 1e-9] \
         [near [dict get $found wire_rfout] 15e-15 1e-9] [near [dict get $found wire_lowsw] 5e-15 1e-9] \
         [near [dict get $found wire_tap] 6e-15 1e-9] [near [dict get $found mim_fringe] 0.045 1e-9]
-} -result {11 1 1 1 1 1 1 1}
+} -result {12 1 1 1 1 1 1 1 1}
 
 test estimates_project_input {the project's synthesis input reads completely} -body {
     dict size [estimates::read [file join $root synth/estimates.txt]]
-} -result 11
+} -result 12
 
 test estimates_missing {an input without the tap's wire fails} -body {
     estimates::read [file join $root tests/cases/estimates_missing.txt]
