@@ -37,7 +37,7 @@ logic-check:
 	$(TCLSH) rtl/netlist.tcl build/logic/mahos_ctrl.spice
 	cmp spice/mahos_ctrl.spice build/logic/mahos_ctrl.spice
 
-# Drawn core: GDS, merged extraction, feed estimate and the layout picture.
+# Drawn core: GDS, merged extraction, feed and well estimates and the layout picture.
 # Everything is built in a new folder that replaces LAYOUT_DIR only once
 # every step has passed, so a failed run keeps the last good build.
 LAYOUT_DIR ?= build/layout
@@ -54,6 +54,7 @@ $(LAYOUT): $(LAYOUT_SCRIPT) layout/extract.tcl layout/run.tcl layout/plot.py
 	mkdir -p $(LAYOUT_DIR).new
 	cd $(LAYOUT_DIR).new && MAHOS_GDS=mahos_core.gds MAHOS_SCRIPT=$(abspath $(LAYOUT_SCRIPT)) $(MAGIC)
 	@test -s $(LAYOUT_DIR).new/mahos_core.gds || { echo "layout: $(LAYOUT_SCRIPT) wrote no mahos_core.gds" >&2; exit 1; }
+	@test -s $(LAYOUT_DIR).new/mahos_core.well || { echo "layout: $(LAYOUT_SCRIPT) wrote no mahos_core.well" >&2; exit 1; }
 	cd $(LAYOUT_DIR).new && MAHOS_SCRIPT=$(abspath layout/extract.tcl) $(MAGIC) mahos_core.gds mahos_core.spice
 	@grep -q '^\.subckt mahos_core ' $(LAYOUT_DIR).new/mahos_core.spice 2>/dev/null || { echo "layout: the extraction wrote no mahos_core subcircuit" >&2; exit 1; }
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT_DIR).new/mahos_core.gds $(LAYOUT_PLOT)

@@ -176,6 +176,73 @@ foreach k $ksa {
 }
 rect m4 [expr {$X0 - 11.5}] [expr {$YM + 4.2}] [expr {$X0 + 11.5}] [expr {$YM + 5.5}]
 
+# Isolated p-well: the n-well ring's inner edge keeps the p-tap spacing
+# (0.13 um, difftap.11) from the device ring's tap, so the p-well is no
+# wider than the ring, and the deep n-well reaches 1.03 um past that edge
+lassign [dict get $m ring] ringx1 ringy1 ringx2 ringy2
+set hole [list [expr {$ringx1 - 0.215}] [expr {$ringy1 - 0.215}] [expr {$ringx2 + 0.215}] [expr {$ringy2 + 0.215}]]
+set deep {}
+foreach v $hole grow {-1.03 -1.03 1.03 1.03} { lappend deep [expr {$v + $grow}] }
+lassign $deep deepx1 deepy1 deepx2 deepy2
+box values [f $deepx1]um [f $deepy1]um [f $deepx2]um [f $deepy2]um
+sky130::deep_nwell_draw
+
+# Cover the n-well ring's taps with metal 1, which the drain strap and c2's
+# plate feed from vdd at the right-hand corner
+set tapx1 [expr {$deepx1 - 0.03}]
+set tapy1 [expr {$deepy1 - 0.03}]
+set tapx2 [expr {$deepx2 + 0.03}]
+set tapy2 [expr {$deepy2 + 0.03}]
+foreach x [list $tapx1 $tapx2] {
+    rect mcon [expr {$x - 0.085}] [expr {$tapy1 + 0.3}] [expr {$x + 0.085}] [expr {$tapy2 - 0.3}]
+    vwire m1 $x [expr {$tapy1 - 0.115}] [expr {$tapy2 + 0.115}] 0.115
+}
+foreach y [list $tapy1 $tapy2] {
+    rect mcon [expr {$tapx1 + 0.3}] [expr {$y - 0.085}] [expr {$tapx2 - 0.3}] [expr {$y + 0.085}]
+    hwire m1 [expr {$tapx1 - 0.115}] [expr {$tapx2 + 0.115}] $y 0.115
+}
+rect m1 [expr {$tapx2 - 0.13}] [expr {$YM + 1.17}] [expr {$tapx2 + 0.13}] [expr {$YM + 2.38}]
+rect v1 [expr {$tapx2 - 0.13}] [expr {$YM + 1.2}] [expr {$tapx2 + 0.13}] [expr {$YM + 2.35}]
+stack [expr {$tapx2 - 0.8}] $tapy2 1 3
+
+# Join the device ring to sa on all four sides: contacts and metal 1 on its
+# left and right sides between the gate bars, onto the sa strap; stacks
+# from its top and bottom metal 1 to the sa risers and to a metal 2 strap
+# that runs to leg A's source riser
+foreach x [list $ringx1 $ringx2] {
+    rect mcon [expr {$x - 0.085}] [expr {$YM - 2.44}] [expr {$x + 0.085}] [expr {$YM + 2.44}]
+    vwire m1 $x [expr {$YM - 2.5}] [expr {$YM + 2.5}] 0.13
+    rect v1 [expr {$x - 0.13}] [expr {$YM - 0.55}] [expr {$x + 0.13}] [expr {$YM + 0.8}]
+}
+rect m2 [expr {$X0 + 11}] [expr {$YM - 0.6}] [expr {$ringx2 + 0.23}] [expr {$YM + 0.85}]
+foreach k $ksa {
+    set x [lindex $s $k]
+    if {$k % 12 != 1 && $k % 12 != 11 || abs($x - $X0) > 8.0} continue
+    stack $x $ringy2 1 3
+    stack $x $ringy1 1 2
+}
+rect m2 [expr {$X0 - 17.05}] [expr {$ringy1 - 0.8}] [expr {$X0 + 6.6}] [expr {$ringy1 + 0.265}]
+via v2 [expr {$X0 - 16.8}] [expr {$ringy1 - 0.27}] 0.14 0.4
+
+# Well geometry and series resistance for the junction estimate. The
+# junction current is taken as spread evenly over the well and collected on
+# both long sides, R = Rs a / (12 b) with a and b the short and long sides:
+# between the ring's inner tap edges for the p-well, and the deep n-well as
+# drawn. The ends, the pinch under the n+ fingers and the n-well ring's own
+# path to its taps are left out.
+lassign $hole holex1 holey1 holex2 holey2
+set pwellArea [expr {($holex2 - $holex1) * ($holey2 - $holey1)}]
+set pwellPerimeter [expr {2 * ($holex2 - $holex1 + $holey2 - $holey1)}]
+set dnwellArea [expr {($deepx2 - $deepx1) * ($deepy2 - $deepy1)}]
+set dnwellPerimeter [expr {2 * ($deepx2 - $deepx1 + $deepy2 - $deepy1)}]
+set pwellOhm [expr {3816.0 * ($ringy2 - $ringy1 - 0.17) / (12 * ($ringx2 - $ringx1 - 0.17))}]
+set dnwellOhm [expr {2200.0 * ($deepy2 - $deepy1) / (12 * ($deepx2 - $deepx1))}]
+set wellText "# Isolated p-well of mahos_core, written by layout/mahos_core.tcl\n"
+append wellText "# p-well 3816 ohm/sq and deep n-well 2200 ohm/sq at typical, R = Rs a / (12 b)\n"
+append wellText [format "pwell_area_um2 %.2f\npwell_perimeter_um %.2f\n" $pwellArea $pwellPerimeter]
+append wellText [format "pwell_ohm %.1f\ndnwell_ohm %.1f\n" $pwellOhm $dnwellOhm]
+append wellText [format "dnwell_area_um2 %.2f\ndnwell_perimeter_um %.2f\n" $dnwellArea $dnwellPerimeter]
+
 # Tank MIMs: c2 right of the sa-sb array, and c1's two units left of it,
 # one above and one below the coil trunk
 set wab 24.99
@@ -806,14 +873,11 @@ stack 237.0 [expr {$yi - 1.0}] 2 4
 hwire m1 $rx2 237.3 $ry1 0.115
 stack 237.0 $ry1 1 4
 
-# vss of the trim driver and the device ring down to the vss bus
+# vss of the trim driver down to the vss bus
 set xv [expr {$X0 + $xb + (19 - $nfb / 2.0) * $pm}]
 via v2 $xv [expr {$yi - 0.5}] 0.14 0.2
 vwire m3 $xv 23.8 [expr {$yi - 0.1}] 0.25
 via v3 $xv [busy vss]
-set xv [expr {$X0 - $xr + 0.5 * $pm}]
-vwire m3 $xv 24.0 [lindex [dict get $m ring] 1] 0.25
-stack $xv [lindex [dict get $m ring] 1] 1 3
 
 # Shunt switch ring and source to the left vss strap, with metal 3 doubling
 # the source strap
@@ -1035,4 +1099,8 @@ set out [open [file rootname $gds].feed w]
 puts -nonewline $out $feedtext
 close $out
 puts "mahos_core: wrote [file rootname $gds].feed"
+set out [open [file rootname $gds].well w]
+puts -nonewline $out $wellText
+close $out
+puts "mahos_core: wrote [file rootname $gds].well"
 quit -noprompt

@@ -183,7 +183,7 @@ You need the tools below on your PATH and the SKY130 PDK under `$PDK_ROOT`
 | Command | What it does |
 |---|---|
 | `make` | The main job: the synthesis check, the logic netlist, the drawn core (as `make layout`, skipped when it is up to date), then the whole circuit (carrier bench) and the power bench at the typical corner, with iref at 100, 90 and 110 uA, printing their figures (about 10 minutes in a fresh clone) |
-| `make layout` | Draws mahos_core in Magic, writes `build/layout/mahos_core.gds`, its merged extraction `build/layout/mahos_core.spice` and the decoupling's feed estimate `build/layout/mahos_core.feed`, and redraws `doc/mahos_core_layout.png`. It builds into a new folder that replaces `build/layout` only when every step has passed, and a Tcl error in either Magic script stops it with that error |
+| `make layout` | Draws mahos_core in Magic, writes `build/layout/mahos_core.gds`, its merged extraction `build/layout/mahos_core.spice`, the decoupling's feed estimate `build/layout/mahos_core.feed` and the isolated p-well's geometry and resistance estimate `build/layout/mahos_core.well`, and redraws `doc/mahos_core_layout.png`. It builds into a new folder that replaces `build/layout` only when every step has passed, and a Tcl error in either Magic script stops it with that error |
 | `make test` | Continuous integration: builds everything from source, runs the tests, draws the core, routes the control logic in the stock flow, then `signoff run` on `signoff/mahos_core.toml` and `signoff/mahos.toml`, and prints `signoff/pending` |
 | `make synth` | The full embedding synthesis, which rewrites `synth/embedding.report` (about 15 minutes of wall time on four ngspice processes). `make synth-check` holds the netlists to the committed report within 2% |
 | `make feed-check` | The power bench at typical and fast_cold on the merged extraction with the decoupling's estimated gate feed inserted (`bench/feed.toml`, outside CI, about 9 minutes); fails when supply_carrier exceeds 1 mA |

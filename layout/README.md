@@ -6,10 +6,10 @@
 
 ## Floorplan
 
-The RF cluster sits in the middle. The split device (segments A and B, 48 fingers of 5 um) is one generator device with one guard ring, and its two-finger units alternate A B A so that both segments are centred. Its sa and sb straps rise straight into the six sa-sb MIM units above it, in two rows of 24.99 um units on a 28.6 um pitch, and c2 (27.39 um) sits to the right of the lower row. c1 is two 21.86 um units placed one above the other to the left of the array, with the coil trunk running between them, so both top plates drop straight onto the trunk. The upper unit's bottom plate joins the sa bus between the rows, and the lower unit's joins leg A's source riser on metal 3. cc and the tap MIM sit to the left of c1 with the coil port. The tail mirror lies below the cluster as five identical rows of the mirror-symmetric order D B1 A1 R1 SD1 SR1 SR2 SD2 R2 A2 B2 D, with the sinks and dummies in the middle row only. Every row holds 35 fingers of leg A and 35 of leg B on each side, and the mirror spans x 41.4 um to 248.6 um. cdet's plates and the det and ref drops to the channel sit over the left end of the mirror, and the vdd strap runs down over its right end. The dummies are therefore tied on metal 2 to leg B's outer source stripes instead of rising to the vss bus, and the outer stripes of leg B at each end (x below 54.5 um and above 236 um) have no collectors. They reach the nearest collector along their own metal 2 straps. The leg switches sit between the mirror and the device. Their gate capacitors and drivers fill the space right of the leg B switch: the two capacitors in a row (leg B's 24 fingers, then leg A's 12), and above them the four inverters, leg A's input and output inverter and then leg B's. Leg B's held gate runs on metal 4 at y 46.5 from its switch past its capacitor and driver to the trim driver, and leg A's on metal 4 at y 36.5 back to its switch. The switched shunt (cl_low and its switch) fills the left side, the range trim the right side, and the detector and comparator sit in a row below the mirror, wired through a channel of metal 4 tracks. The follower and its 20 kohm bias sit beside the tap MIM, which keeps the tap node short. The decoupling fills the top: eight rows of 80 MOS fingers (10 um by 2 um) under sixteen 30 um MIM units in rows of six, five and five on a 34.1 um pitch. The gaps between MIM units are wide enough for a vdd island that keeps 1.34 um from both MIMs (capm.11), and every island feeds the gate bars below it.
+The RF cluster sits in the middle. The split device (segments A and B, 48 fingers of 5 um) is one generator device with one guard ring in an isolated p-well, and its two-finger units alternate A B A so that both segments are centred. Its sa and sb straps rise straight into the six sa-sb MIM units above it, in two rows of 24.99 um units on a 28.6 um pitch, and c2 (27.39 um) sits to the right of the lower row. c1 is two 21.86 um units placed one above the other to the left of the array, with the coil trunk running between them, so both top plates drop straight onto the trunk. The upper unit's bottom plate joins the sa bus between the rows, and the lower unit's joins leg A's source riser on metal 3. cc and the tap MIM sit to the left of c1 with the coil port. The tail mirror lies below the cluster as five identical rows of the mirror-symmetric order D B1 A1 R1 SD1 SR1 SR2 SD2 R2 A2 B2 D, with the sinks and dummies in the middle row only. Every row holds 35 fingers of leg A and 35 of leg B on each side, and the mirror spans x 41.4 um to 248.6 um. cdet's plates and the det and ref drops to the channel sit over the left end of the mirror, and the vdd strap runs down over its right end. The dummies are therefore tied on metal 2 to leg B's outer source stripes instead of rising to the vss bus, and the outer stripes of leg B at each end (x below 54.5 um and above 236 um) have no collectors. They reach the nearest collector along their own metal 2 straps. The leg switches sit between the mirror and the device. Their gate capacitors and drivers fill the space right of the leg B switch: the two capacitors in a row (leg B's 24 fingers, then leg A's 12), and above them the four inverters, leg A's input and output inverter and then leg B's. Leg B's held gate runs on metal 4 at y 46.5 from its switch past its capacitor and driver to the trim driver, and leg A's on metal 4 at y 36.5 back to its switch. The switched shunt (cl_low and its switch) fills the left side, the range trim the right side, and the detector and comparator sit in a row below the mirror, wired through a channel of metal 4 tracks. The follower and its 20 kohm bias sit beside the tap MIM, which keeps the tap node short. The decoupling fills the top: eight rows of 80 MOS fingers (10 um by 2 um) under sixteen 30 um MIM units in rows of six, five and five on a 34.1 um pitch. The gaps between MIM units are wide enough for a vdd island that keeps 1.34 um from both MIMs (capm.11), and every island feeds the gate bars below it.
 | Block | Centre (um) | Notes |
 |---|---|---|
-| Split device | 145, 57 | sa on two units of every three, sb on the third |
+| Split device | 145, 57 | sa on two units of every three, sb on the third, bodies on sa in the isolated p-well |
 | sa-sb MIM array | 145, 91.5 | bottom plates (sb) joined on metal 3, tops (sa) on a metal 4 bus |
 | c1 | 105.2, 62.25 | two units at y 77 and 47.5, tops (coil) on the trunk, bottoms on sa |
 | Tail mirror | 145, 12 | 2.5 um by 1 um fingers, drains on the inner stripes |
@@ -31,7 +31,7 @@ The RF cluster sits in the middle. The split device (segments A and B, 48 finger
 | coil | metal 4 | end of the coil trunk, 73, 59.8 |
 | rfout | metal 4 | end of the rfout line, 12, 62.8 |
 
-vss is the only substrate tie. Every guard ring of an NMOS is a p-tap on vss and every PMOS sits in an n-well tied to vdd.
+vss is the only substrate tie. Every guard ring of an NMOS is a p-tap on vss, except the split device's, which taps its isolated p-well to sa, and every PMOS sits in an n-well tied to vdd.
 
 ## Supply straps
 
@@ -79,23 +79,48 @@ In the run of 2026-12-21 on commit 6042349 (`make feed-check`), both corners pas
 
 The network costs about 0.03 mA of supply carrier and 0.05 to 0.07 dB of output power.
 
+## Isolated p-well
+
+The split device sits in one isolated p-well. The kit's `sky130::deep_nwell_draw` draws the deep n-well with its n-well ring (1.43 um wide, 0.4 um outside the deep n-well and 1.03 um inside it) and the ring's n-taps. Metal 1 covers the n-taps all round, and the drain strap and c2's plate feed them from vdd at the right-hand corner. The n-well ring's inner edge keeps the p-tap spacing of 0.13 um (difftap.11) from the device ring's tap, so the p-well is no wider than the device ring. That ring taps the p-well on all four sides and is joined to sa on metal: contacts and metal 1 on its left and right sides, between the gate bars, meet the sa strap, and stacks on its top and bottom meet the sa risers and a metal 2 strap to leg A's source riser. The schematic has no device for the well junction.
+
+Nothing else has moved. The device, its straps, the gate join and the MIMs above stay where they were, and the gate join now runs over the n-well ring, which no rule forbids. Only the ring's former vss feed from the mirror's bus is gone. The nearest other n-well (leg A's input inverter at x 179 um) is 20.6 um from the deep n-well, against the 4.5 um of nwell.7. The RF cluster's MIM plates span 139.9 um by 82.7 um, as before. The well stack grows the device from 24.6 um by 7.0 um (its ring's implant) to 27.5 um by 9.9 um (the n-well ring's outer edge), inside the room that it already had.
+
+`make layout` writes the well's geometry and resistance estimate to `build/layout/mahos_core.well`. The figures below are from `make layout` of 2026-12-21 on the worktree's uncommitted drawing on top of commit ba67190.
+
+| Quantity | Value |
+|---|---|
+| p-well inside the n-well ring (its junction with the deep n-well) | 24.61 um by 7.00 um, 172.27 um2, 63.22 um of perimeter |
+| Deep n-well | 26.67 um by 9.06 um, 241.63 um2, 71.46 um of perimeter |
+| Junction capacitance at zero bias, typical | 88.7 fF |
+| Junction capacitance at 0.8 V reverse bias, typical | 67.6 fF |
+| Junction capacitance at 0.8 V reverse bias, slow_hot | 81.0 fF |
+| Junction capacitance in Magic's extraction | 20.7 fF |
+| Series resistance of the p-well to its sa taps, typical | 84.8 ohm |
+| Series resistance of the deep n-well to its vdd ring, typical | 62.3 ohm |
+
+The junction capacitance is the kit's junction model (`sky130_fd_pr__model__parasitic__diode_pw2dn`, 0.389 fF/um2 and 0.374 fF/um of perimeter at zero bias) with the tt and ss multipliers of its area and perimeter terms and its temperature terms at 27 C and 125 C. The reverse bias vdd - sa is taken as 0.8 V at both corners. An ngspice AC run of the bare model with the drawn area and perimeter gives the same figures.
+
+Magic counts only the overlap of the p-well with the deep n-well, at 120 aF/um2 with no sidewall and no loss, so the extraction holds under a third of the junction. Of the 31 fF that sa to vdd gained in the merged extraction (102.4 fF before, 133.5 fF now), 20.7 fF is that overlap, and the rest is mostly the device's drain wiring over the p-well, which Magic counted to vss before. The gate wiring likewise moved 10 fF from coil to vss over to coil to sa.
+
+The series resistance is estimated from the drawing. The junction current is taken as spread evenly over the well and collected on its two long sides, which gives Rs a / (12 b) for a well of short side a and long side b. The p-well (3816 ohm/sq at typical) is taken between the ring's inner tap edges, 24.01 um by 6.40 um, and the deep n-well (about 2.2 kohm/sq) as drawn, which gives 147 ohm in all. The ends, the pinch of the p-well under the n+ fingers and the n-well ring's own path to its taps are left out. At slow_hot the p-well's 4120 ohm/sq, 1.4 times higher at 125 C (design review, finding K1), raise the p-well's share to about 128 ohm and the total to about 190 ohm. With the capacitance above, the junction's Q at 2.4 GHz is about 6.7 at typical and 4.3 at slow_hot.
+
 ## Checks
 
-You check the cell with `signoff run signoff/mahos_core.toml --only drc,lvs,pex`. The kit's KLayout deck and Magic's full rules find no violation, and LVS matches 128 devices and the 11 ports (signoff run of 2026-12-21 on the drawing with the embedding of `synth/embedding.report`). The device counts and the wiring capacitance below are from `make layout` on the same drawing.
+You check the cell with `signoff run signoff/mahos_core.toml --only drc,lvs,pex`. The kit's KLayout deck and Magic's full rules find no violation, and LVS matches 128 devices and the 11 ports, with the isolated p-well extracted as its own net that its taps join to sa (signoff run of 2026-12-21 on the worktree's uncommitted drawing on top of commit ba67190). The device counts and the wiring capacitance below are from `make layout` on the same drawing.
 
-Magic extracts every finger as its own transistor, so its flat netlist holds 1684 devices (1565 NMOS, 82 PMOS, 35 MIM units and 2 resistors). `layout/extract.tcl` repeats the same flat, capacitance-only extraction and merges parallel fingers into one instance each with `m`, which leaves 91 devices (34 NMOS, 20 PMOS, 35 MIM units and 2 resistors) with the same wiring capacitance, 7860 fF. The configuration signs off on that netlist through its `extracted` key. The merged mirror devices carry half a stripe's junction area on every finger, so leg B's drain junction is 163 um2 against the flat extraction's 167 um2. The sa, sb, lowsw and trim junctions equal the flat extraction's.
+Magic extracts every finger as its own transistor, so its flat netlist holds 1684 devices (1565 NMOS, 82 PMOS, 35 MIM units and 2 resistors). `layout/extract.tcl` repeats the same flat, capacitance-only extraction and merges parallel fingers into one instance each with `m`, which leaves 91 devices (34 NMOS, 20 PMOS, 35 MIM units and 2 resistors) with the same wiring capacitance, 7924 fF. The configuration signs off on that netlist through its `extracted` key. The merged mirror devices carry half a stripe's junction area on every finger, so leg B's drain junction is 163 um2 against the flat extraction's 167 um2. The sa, sb, lowsw and trim junctions equal the flat extraction's.
 The merged extraction puts the parasitic capacitance of the tank nets here:
 
 | Capacitance | Value (fF) |
 |---|---|
-| Between the two plate nets of every tank, shunt and detector MIM (Magic adds about 5% of each MIM's value there) | 1113 |
-| coil to vss and vdd | 30 |
-| sa to vss (its coupling to vdd is counted with c2's plates) | 33 |
-| sb to vss and vdd | 91 |
-| rfout to vss and vdd | 48 |
-| cl_low's bottom plates (lowsw) to vss | 171 |
+| Between the two plate nets of every tank, shunt and detector MIM (Magic adds about 5% of each MIM's value there, and sa to vdd also holds the well junction) | 1194 |
+| coil to vss and vdd | 21 |
+| sa to vss (its coupling to vdd is counted with c2's plates) | 29 |
+| sb to vss and vdd | 96 |
+| rfout to vss and vdd | 49 |
+| cl_low's bottom plates (lowsw) to vss | 172 |
 
-The core bench (`bench/core.sp`) simulates the merged extraction alone in the high range. In the CI run of 2026-12-21 on commit 0dd04f9 it gave -2.52 dBm at 2.3914 GHz at typical, -4.40 dBm at slow_hot and -2.03 dBm at fast_cold, against the -6 dBm of `core_p_high`.
+The core bench (`bench/core.sp`) simulates the merged extraction alone in the high range, against the -6 dBm of `core_p_high`. With the bodies on sa in the isolated p-well it gave -1.62 dBm at 2.4065 GHz at typical, -2.65 dBm at 2.2905 GHz at slow_hot and -1.56 dBm at 2.5410 GHz at fast_cold (`signoff run signoff/mahos_core.toml` of 2026-12-21 on the worktree's uncommitted drawing on top of commit ba67190). With the bodies on vss it gave -2.52 dBm at 2.3914 GHz at typical, -4.40 dBm at slow_hot and -2.03 dBm at fast_cold (CI run of 2026-12-21 on commit 0dd04f9).
 
 ## Switch gates
 
