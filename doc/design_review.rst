@@ -426,3 +426,105 @@ Review of plan revision 4
        flow are built, and the carrier bench's bursts are 160 ns with a
        15 ps bound.
      - The README's CPU table and the fresh-clone CI time. The CI run of 2026-12-21 on commit 0dd04f9 took 1299 s of wall time, and its benches and checks about 100 CPU-minutes. Met.
+
+Review of the margins landing
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - J1
+     - With the split device's body at vss, its threshold at the source's
+       1 V is 0.15 to 0.2 V higher, and at 1.62 V the tail legs ran out of
+       room at the source's troughs. p_high at slow_hot was -4.43 dBm, and
+       -5.46 dBm with iref at 90 uA.
+     - High
+     - Both segments in one isolated p-well inside a deep n-well on vdd,
+       tapped to sa on every side. The synthesis fixture biases the device
+       with its body on its source, and the embedding was synthesized again.
+       The project's aim is p_high at slow_hot of at least -4 dBm, and
+       -5 dBm with iref at 90 uA.
+     - @J1@
+   * - J2
+     - Returning the coil below vdd, the lever that revision 4 proposed for
+       efficiency, lowered p_high and efficiency.
+     - Medium
+     - The coil stays returned to vdd, and the room is won at the source by
+       the body tie of J1.
+     - @J2@
+   * - J3
+     - The flow's constraints still load ``on_a`` and ``on_b`` with 0.1 and
+       0.2 pF, sized for switch gates that the core now holds itself.
+     - Low
+     - The flow's output loads follow what the core presents, plus the
+       macro's straps.
+     - Open, with the macro.
+   * - J4
+     - The quiet bench (supply current with ``en`` low) has no row, so
+       ``signoff run`` never runs it.
+     - Low
+     - An own row on the quiet bench.
+     - Open, with the macro.
+   * - J5
+     - The carrier bench drives ``clk`` through an inv_2 and an inv_4, while
+       the other benches use two inv_2, and ``tests/drive.test`` does not
+       cover ``clk``.
+     - Low
+     - One driver file for every bench's inputs, covered by the test.
+     - Open, with the macro.
+   * - J6
+     - The coil's inductance tolerance is stated nowhere. About ±5% is all
+       that the frequency window leaves.
+     - Medium
+     - The datasheet gives the largest inductance error that keeps both
+       ranges in the window, from a recorded sweep.
+     - Open, with the macro.
+
+Review of plan revision 5
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - K1
+     - The p-well to deep n-well junction reaches the extraction at about a
+       quarter of its value and with none of its loss. Its Q is 4 to 8.
+     - Medium
+     - The p-well is kept no wider than the device ring and tapped on every
+       side. The synthesis input carries the capacitance that Magic does not
+       extract (``well_sa``), and ``make well-junction`` inserts the kit's
+       junction model with the drawn area and perimeter and the estimated
+       series resistance into a copy of the extraction.
+     - @K1@
+   * - K2
+     - In the macro, a missing vss strap between mahos_ctrl and mahos_core
+       would still match in LVS, because Magic merges every substrate tap.
+     - Medium
+     - The macro script draws the substrate-cut marker over the routed
+       block, and the macro's planted layout fault removes the strap.
+     - Open, with the macro.
+   * - K3
+     - The coil pin's allowance is measured at the core's port, but the
+       macro adds 6 to 15 fF of strap to the boundary.
+     - Low
+     - The allowance is stated at the macro's pin, from a sweep on the
+       extracted macro at slow_cold.
+     - Open, with the macro.
+   * - K4
+     - The plan's efficiency paragraph said that the coil takes about half
+       the tank's power. At Q = 10 it is about 60%.
+     - Low
+     - Reworded.
+     - @K4@

@@ -134,6 +134,10 @@ proc mim {x y w l {orient ""}} {
 set X0 145.0
 set YM 57.0
 
+# sa-sb MIM units: side and pitch of their two rows
+set wab 23.16
+set pab 28.6
+
 puts "mahos_core: oscillator device and tank"
 
 # Split oscillator device: 24 two-finger units, every third on sb
@@ -161,11 +165,12 @@ foreach yb [list $ytop $ybot] { hwire m1 $xg [dict get $m bx1] $yb 0.115 }
 vwire m1 $xg $ybot $ytop 0.25
 stack $xg $ytop 1 4
 
-# sb up into the sa-sb MIMs, sa up to metal 4 above the device
+# sb up into the sa-sb MIMs, sa up to metal 4 above the device. The sb
+# risers end 1.3 um inside the bottom plates of the lower row.
 foreach k $ksb {
     set x [lindex $s $k]
     via v2 $x [expr {$YM - 1.65}] 0.14 0.6
-    vwire m3 $x [expr {$YM - 2.4}] [expr {$YM + 8.6}] 0.2
+    vwire m3 $x [expr {$YM - 2.4}] [expr {77 - $wab / 2 - 0.2 + 1.3}] 0.2
 }
 foreach k $ksa {
     set x [lindex $s $k]
@@ -244,34 +249,37 @@ append wellText [format "pwell_ohm %.1f\ndnwell_ohm %.1f\n" $pwellOhm $dnwellOhm
 append wellText [format "dnwell_area_um2 %.2f\ndnwell_perimeter_um %.2f\n" $dnwellArea $dnwellPerimeter]
 
 # Tank MIMs: c2 right of the sa-sb array, and c1's two units left of it,
-# one above and one below the coil trunk
-set wab 24.99
-set pab 28.6
+# one above and one below the coil trunk. The lower c1 unit keeps its top
+# plate 1 um under the trunk whatever its size.
 set cab {}
 foreach {col y} {-0.5 77 0.5 77 -1.5 106.8 -0.5 106.8 0.5 106.8 1.5 106.8} {
     lappend cab [mim [expr {$X0 + $col * $pab}] $y $wab $wab]
 }
 set xc1 [expr {$X0 - 41.5}]
-set c1 [list [mim $xc1 77 21.86 21.86] [mim $xc1 47.5 21.86 21.86]]
+set wc1 23.93
+set c1 [list [mim $xc1 77 $wc1 $wc1] [mim $xc1 [expr {58.43 - $wc1 / 2}] $wc1 $wc1]]
 
 # Raise c2 0.6 um above the lower row, because at y 77 its plates come too
 # close to the metal 3 drain strap below for Magic's spacing rules. Its
 # lower left corner stays where a 27.75 um unit put it, since the strap from
 # the drains meets the plate there and a notch between them breaks met3.3c.
-set wc2 27.39
+set wc2 25.39
 set c2 [mim [expr {$X0 + 44.4 - (27.75 - $wc2) / 2}] [expr {77.6 - (27.75 - $wc2) / 2}] $wc2 $wc2]
 
-# Join the sb bottom plates
-rect m3 [expr {$X0 - 1.0}] 66 [expr {$X0 + 1.0}] 88.4
-foreach col {-1 0 1} { rect m3 [expr {$X0 + $col * $pab - 1.0}] 95 [expr {$X0 + $col * $pab + 1.0}] 117 }
-foreach col {-0.5 0.5} { rect m3 [expr {$X0 + $col * $pab - 11}] 88.4 [expr {$X0 + $col * $pab + 11}] 94.6 }
+# Join the sb bottom plates, each joiner overlapping the plates' metal 3 by
+# 0.125 um at the sides and 0.5 um at the upper row
+set joint [expr {$pab / 2 - $wab / 2 - 0.93 + 0.125}]
+set upper [expr {106.8 - $wab / 2 - 0.2}]
+rect m3 [expr {$X0 - $joint}] [expr {77 - $wab / 2 - 0.2}] [expr {$X0 + $joint}] 88.4
+foreach col {-1 0 1} { rect m3 [expr {$X0 + $col * $pab - $joint}] [expr {$upper - 0.02}] [expr {$X0 + $col * $pab + $joint}] 117 }
+foreach col {-0.5 0.5} { rect m3 [expr {$X0 + $col * $pab - 11}] 88.4 [expr {$X0 + $col * $pab + 11}] [expr {$upper + 0.495}] }
 
 # sa bus between the rows, fed from the device and every top plate
 rect m4 [expr {$X0 - 41}] 91.8 [expr {$X0 + 55}] 93.6
 foreach col {-0.5 0.5} { rect m4 [expr {$X0 + $col * $pab - 3}] 87.8 [expr {$X0 + $col * $pab + 3}] 92.0 }
 foreach dx {-10 10} { rect m4 [expr {$X0 + $dx - 2}] 62.0 [expr {$X0 + $dx + 2}] 66.2 }
-foreach col {-1.5 -0.5 0.5 1.5} { rect m4 [expr {$X0 + $col * $pab - 3}] 93.1 [expr {$X0 + $col * $pab + 3}] 95.4 }
-rect m4 [expr {$X0 + 40}] 89.0 [expr {$X0 + 46}] 92.0
+foreach col {-1.5 -0.5 0.5 1.5} { rect m4 [expr {$X0 + $col * $pab - 3}] 93.1 [expr {$X0 + $col * $pab + 3}] [expr {$upper + 1.295}] }
+rect m4 [expr {$X0 + 40}] [expr {[lindex [dict get $c2 top] 3] - 0.5}] [expr {$X0 + 46}] 92.0
 
 # Join c1's bottom plates to sa, the upper unit at the bus and the lower
 # one at leg A's source riser
@@ -288,7 +296,7 @@ lassign [dict get [lindex $c1 1] top] x3 y3 x4 y4
 rect m4 [expr {$xc1 - 3}] [expr {$y4 - 0.5}] [expr {$xc1 + 3}] [expr {$y1 + 0.5}]
 
 # Output series arm and tap
-set cc [mim 73 70.75 20.0 13.17]
+set cc [mim 73 70.75 20.0 13.47]
 set ctap [mim 74 92 14 14]
 rect m4 74 $ytr 78 65.8
 lassign [dict get $ctap strip] x1 y1 x2 y2
@@ -300,7 +308,7 @@ stack 67 62.8 3 4
 rect m4 11.5 62.2 67.3 63.4
 
 # Switched shunt, four units
-set wl 27.51
+set wl 27.6
 set cl {}
 foreach {x y} {14.95 78 44.41 78 14.95 107.8 44.41 107.8} { lappend cl [mim $x $y $wl $wl] }
 foreach x {14.95 44.41} {
@@ -856,7 +864,7 @@ puts "mahos_core: supply straps and decoupling"
 # edge for the trim, the detector and the comparator
 set c2m3 [dict get $c2 m3]
 rect m3 202.0 [lindex $c2m3 3] 205.9 125.6
-rect m3 202.0 [expr {[lindex $c2m3 3] - 1.0}] [lindex $c2m3 2] [lindex $c2m3 3]
+rect m3 [expr {min(202.0, [lindex $c2m3 2] - 1.0)}] [expr {[lindex $c2m3 3] - 1.0}] 205.9 [lindex $c2m3 3]
 rect v3 202.3 124.1 205.6 125.4
 rect m4 201.8 123.9 206.1 126.5
 rect m4 236.4 [expr {[track vdd] - 0.2}] 240.4 127.0

@@ -23,20 +23,20 @@ xmb vdd coil sb sa sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd=
 * so that the MIM corners stay within the frequency budget. Each MIM is
 * drawn for its value less the 4.8% that extraction adds between its
 * plates.
-* c1, gate to source, 2.08 pF in two units, since one would exceed 30 um
-xc11 coil sa sky130_fd_pr__cap_mim_m3_1 w=21.86 l=21.86
-xc12 coil sa sky130_fd_pr__cap_mim_m3_1 w=21.86 l=21.86
-* c2, source to vdd, 1.46 pF; returned to vdd with the coil and the drains
-xc2 sa vdd sky130_fd_pr__cap_mim_m3_1 w=27.39 l=27.39
-* sa-sb coupling, 7.32 pF (five times c2), so segment B sees the same
+* c1, gate to source, 2.43 pF in two units, since one would exceed 30 um
+xc11 coil sa sky130_fd_pr__cap_mim_m3_1 w=23.93 l=23.93
+xc12 coil sa sky130_fd_pr__cap_mim_m3_1 w=23.93 l=23.93
+* c2, source to vdd, 1.37 pF; returned to vdd with the coil and the drains
+xc2 sa vdd sky130_fd_pr__cap_mim_m3_1 w=25.39 l=25.39
+* sa-sb coupling, 6.83 pF (five times c2), so segment B sees the same
 * divider. Six equal units, because the MIM generator draws at most 30 um a
 * side; the bottom plates sit on sb, which tolerates their substrate
 * capacitance.
-xcab1 sa sb sky130_fd_pr__cap_mim_m3_1 w=24.99 l=24.99
-xcab2 sa sb sky130_fd_pr__cap_mim_m3_1 w=24.99 l=24.99
-xcab3 sa sb sky130_fd_pr__cap_mim_m3_1 w=24.99 l=24.99
-xcab4 sa sb sky130_fd_pr__cap_mim_m3_1 w=24.99 l=24.99
-xcab5 sa sb sky130_fd_pr__cap_mim_m3_1 w=24.99 l=24.99
-xcab6 sa sb sky130_fd_pr__cap_mim_m3_1 w=24.99 l=24.99
+xcab1 sa sb sky130_fd_pr__cap_mim_m3_1 w=23.16 l=23.16
+xcab2 sa sb sky130_fd_pr__cap_mim_m3_1 w=23.16 l=23.16
+xcab3 sa sb sky130_fd_pr__cap_mim_m3_1 w=23.16 l=23.16
+xcab4 sa sb sky130_fd_pr__cap_mim_m3_1 w=23.16 l=23.16
+xcab5 sa sb sky130_fd_pr__cap_mim_m3_1 w=23.16 l=23.16
+xcab6 sa sb sky130_fd_pr__cap_mim_m3_1 w=23.16 l=23.16
 
 .ends osc_core

@@ -489,18 +489,21 @@ say "aopt9_im = [format %.5f [cx::im $aopt9]]"
 say ""
 
 # Body check: small-signal admittance at the source with the drain and
-# gate at RF ground, the body either on the source as drawn or at vss as
-# in a device outside the isolated p-well
+# gate at RF ground and the tails' currents, the body either on the source
+# as drawn or at vss as in a device outside the isolated p-well. Each copy
+# is held at the source level that its own tails set.
 say "Body check (small signal, high-range bias)"
 set deck "[header tt nom nom 27 $vdd]vdd d 0 $vdd\nvg g 0 dc $vdd\n"
-append deck "vd2 d2 0 dc $vdd\nvg2 g2 0 dc $vdd\n"
-append deck [device_lines d2 g2 sa2 sb2 sa2 _2]
-append deck "[estimate_lines {wire_sb sb2} 0 _2]ita2 sa2 0 $tail_a\nitb2 sb2 0 $tail_b\n"
+foreach copy {2 3} bulk {sa2 0} {
+    append deck "vd$copy d$copy 0 dc $vdd\nvg$copy g$copy 0 dc $vdd\n"
+    append deck [device_lines d$copy g$copy sa$copy sb$copy $bulk _$copy]
+    append deck "[estimate_lines [list wire_sb sb$copy] 0 _$copy]ita$copy sa$copy 0 $tail_a\nitb$copy sb$copy 0 $tail_b\n"
+}
 foreach copy {p q} bulk {sap 0} {
     append deck [device_lines d g sa$copy sb$copy $bulk _$copy]
     append deck "vsrc$copy sa$copy 0 dc 1 ac 1\n[estimate_lines [list wire_sb sb$copy] 0 _$copy]itb$copy sb$copy 0 $tail_b\n"
 }
-append deck ".control\nset num_threads=1\nop\nlet vsa = v(sa2)\nalter vsrcp dc = vsa\nalter vsrcq dc = vsa\nac lin 1 $freq $freq\n"
+append deck ".control\nset num_threads=1\nop\nlet vtied = v(sa2)\nlet vvss = v(sa3)\nalter vsrcp dc = vtied\nalter vsrcq dc = vvss\nac lin 1 $freq $freq\n"
 append deck "let gtied = real(-i(vsrcp))\nlet gvss = real(-i(vsrcq))\necho \"B \$&gtied \$&gvss\"\n.endc\n.end\n"
 lassign [echoed $deck B 2 "body check"] gtied gvss
 say [format "  Re y at the source with the body on the source: %.3f mS; with the body at vss: %.3f mS" [expr {$gtied*1e3}] [expr {$gvss*1e3}]]
