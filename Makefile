@@ -10,7 +10,7 @@ export PDK_ROOT
 CONFIG := signoff/mahos.toml
 CORE_CONFIG := signoff/mahos_core.toml
 
-.PHONY: banner-test all synth synth-check logic logic-check layout flow model-params model-records coil-quality coil-pin datasheet unit test typical crossings drive-margin feed-check reference-ends clean
+.PHONY: banner-test all synth synth-check logic logic-check layout flow model-params model-records coil-quality coil-pin datasheet unit test typical crossings drive-margin feed-check well-junction well-stack reference-ends clean
 
 # Synthesis check, logic netlist, the drawn core, then the whole circuit at typical
 all: synth-check logic-check layout
@@ -193,6 +193,45 @@ feed-check: $(LAYOUT)
 		$(TCLSH) bench/feed_check.tcl build/signoff/feed.sim.power/spec/values.csv $$corner build/feed/power.$$corner.log || status=1; \
 	done; \
 	exit $$status
+
+# The isolated p-well's paths, from the drawing's estimate beside the GDS,
+# inserted into a copy of the merged extraction, and the kit's junction model
+# placed on them by copies of the power and loop-gain benches, outside CI.
+# The power bench runs at slow_hot and the loop gain at every corner, with
+# iref at both values; fails when a figure misses the specification's limit.
+WELL := $(LAYOUT_DIR)/mahos_core.well
+WELL_DIR := build/well
+WELL_IREF := 100u,90u
+WELL_CORNERS := typical,slow_hot,fast_cold
+well-junction: $(LAYOUT)
+	@echo "== make well-junction: layout/well.tcl, then signoff sim bench/well.toml power at slow_hot and loopgain_well with iref at $(WELL_IREF) (about 3 minutes)"
+	$(TCLSH) layout/well.tcl $(LAYOUT) $(WELL) $(WELL_DIR)
+	status=0; \
+	$(SIGNOFF) sim bench/well.toml power --corner slow_hot --at iref=$(WELL_IREF) -j 2 \
+		--out $(WELL_DIR)/power > $(WELL_DIR)/power.log 2>&1 || status=1; \
+	$(SIGNOFF) sim bench/well.toml loopgain_well --corner $(WELL_CORNERS) --at iref=$(WELL_IREF) -j 2 \
+		--out $(WELL_DIR)/loopgain > $(WELL_DIR)/loopgain.log 2>&1 || status=1; \
+	echo "== power"; cat $(WELL_DIR)/power.log; \
+	echo "== loopgain_well"; cat $(WELL_DIR)/loopgain.log; \
+	$(TCLSH) bench/well_junction.tcl $(WELL_DIR)/power $(WELL_DIR)/loopgain || status=1; \
+	exit $$status
+
+# The largest forward voltage of every junction of the well stack over the
+# power and start-up benches with the junction as above, outside CI; writes
+# doc/well_stack.md and fails when a junction is forward biased beyond
+# WELL_STACK_LIMIT or a run fails
+WELL_STACK_LIMIT := 0.3
+WELL_STACK_CORNERS := slow_hot,fast_cold,slow_hot_high_supply,typical_high_supply
+well-stack: $(LAYOUT)
+	@echo "== make well-stack: signoff sim bench/well.toml stack_power stack_startup at $(WELL_STACK_CORNERS), three runs at a time (about 6 minutes)"
+	$(TCLSH) layout/well.tcl $(LAYOUT) $(WELL) $(WELL_DIR)
+	$(TCLSH) bench/well_stack.tcl decks $(WELL_DIR) $(WELL) $(WELL_STACK_LIMIT)
+	$(TCLSH) bench/well_stack.tcl stamp build/well_stack.stamp doc/well_stack.md
+	status=0; \
+	$(SIGNOFF) sim bench/well.toml stack_power stack_startup --corner $(WELL_STACK_CORNERS) -j 3 \
+		--out build/well_stack || status=$$?; \
+	$(TCLSH) bench/well_stack.tcl record build/well_stack $(WELL) $(WELL_STACK_LIMIT) $$status \
+		build/well_stack.stamp doc/well_stack.md
 
 # Announce a long target before its prerequisites run
 banner-test:
