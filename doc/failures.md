@@ -112,3 +112,9 @@ Once the power bench's reference-tolerance rows existed, `signoff sim` ran every
 
 ## Leg A judged again on the corrected benches
 Leg A went from 3.0 to 3.5 mA when the carrier bench, which then read its bursts with an unbounded step and with the logic's weak cells on the switch gates, showed the low range under its floor at slow_hot. With the step bounded and the switch gates held, leg A was set back to 3.0 mA in a copy of commit 0dd04f9 (schematic and merged extraction, the embedding unchanged) and the power bench was run at slow_hot (signoff sim, 2026-12-21). At 100 uA it gave -17.30 dBm in the low range and -5.30 dBm in the high range, against -15.90 and -4.43 dBm at 3.5 mA, and with iref at 90 uA the low range settled at 37.96 mV, under the 39.8 mV floor, so the bench failed. Leg A stays at 3.5 mA, now for the reference's low end.
+
+## Synthesis swarm alternating between two optima
+With the body on the source, `make synth` was run six times on 2026-12-21, each time with the MIM sizes of the run before in `spice/`. The load-pull fixture carries the sa-sb MIM at its drawn size from `spice/osc_core.spice`, so each run sees a slightly different device, and the two-particle swarm settled in one of two optima according to that size. With the sa-sb units at 24.99, 24.12 and 23.65 um in the fixture it settled at A = -1.86+1.00j (-0.86 dBm at typical in its own simulation, sa-sb units 23.16 to 23.30 um, c2 25.39 to 25.54 um). With 23.16, 23.30 and 23.38 um it settled at A = -1.68+0.90j (-0.97 dBm, sa-sb units 24.04 to 24.12 um, c2 26.35 to 26.44 um). No drawn size lies within 2% of the result that it gives, so the iteration alternates. The committed report is the run with 23.65 um in the fixture (A = -1.8578+0.99618j, -0.86 dBm and -12.63 dBm at 2.3829 and 2.3974 GHz), and the netlists and the drawing hold its sizes. Because the fixture now sees 23.16 um, a rerun of `make synth` on the committed netlists settles on the other optimum, with MIMs 2 to 4% off the committed report, and `make synth-check` then fails until the netlists follow it. The swarm's iteration count and seed were left as they are.
+
+## Redrawn tank MIMs broke their straps
+The embedding's new sizes (sa-sb units 23.16 um against 24.99 um, c1 23.93 um against 21.86 um, c2 25.39 um against 27.39 um) left the straps of the drawing at their old coordinates: the sb joiners and the sa pads of the upper row fell short of the smaller plates, the lower c1 unit's top plate came within 0.01 um of the coil trunk, and c2's vdd riser started beyond c2's plate, which left the drains and c2 off vdd. `signoff run signoff/mahos_core.toml --only drc,lvs,pex` found 11 kinds of DRC violation and an LVS mismatch (2026-12-21). Fix: the joiners, pads and risers are now drawn from the MIM sizes, the lower c1 unit keeps its top plate 1 um under the trunk, and c2's riser starts 1 um inside its plate. DRC and LVS then passed. The planted fault c2_size was remade for the new sizes.

@@ -6,12 +6,12 @@
 
 ## Floorplan
 
-The RF cluster sits in the middle. The split device (segments A and B, 48 fingers of 5 um) is one generator device with one guard ring in an isolated p-well, and its two-finger units alternate A B A so that both segments are centred. Its sa and sb straps rise straight into the six sa-sb MIM units above it, in two rows of 24.99 um units on a 28.6 um pitch, and c2 (27.39 um) sits to the right of the lower row. c1 is two 21.86 um units placed one above the other to the left of the array, with the coil trunk running between them, so both top plates drop straight onto the trunk. The upper unit's bottom plate joins the sa bus between the rows, and the lower unit's joins leg A's source riser on metal 3. cc and the tap MIM sit to the left of c1 with the coil port. The tail mirror lies below the cluster as five identical rows of the mirror-symmetric order D B1 A1 R1 SD1 SR1 SR2 SD2 R2 A2 B2 D, with the sinks and dummies in the middle row only. Every row holds 35 fingers of leg A and 35 of leg B on each side, and the mirror spans x 41.4 um to 248.6 um. cdet's plates and the det and ref drops to the channel sit over the left end of the mirror, and the vdd strap runs down over its right end. The dummies are therefore tied on metal 2 to leg B's outer source stripes instead of rising to the vss bus, and the outer stripes of leg B at each end (x below 54.5 um and above 236 um) have no collectors. They reach the nearest collector along their own metal 2 straps. The leg switches sit between the mirror and the device. Their gate capacitors and drivers fill the space right of the leg B switch: the two capacitors in a row (leg B's 24 fingers, then leg A's 12), and above them the four inverters, leg A's input and output inverter and then leg B's. Leg B's held gate runs on metal 4 at y 46.5 from its switch past its capacitor and driver to the trim driver, and leg A's on metal 4 at y 36.5 back to its switch. The switched shunt (cl_low and its switch) fills the left side, the range trim the right side, and the detector and comparator sit in a row below the mirror, wired through a channel of metal 4 tracks. The follower and its 20 kohm bias sit beside the tap MIM, which keeps the tap node short. The decoupling fills the top: eight rows of 80 MOS fingers (10 um by 2 um) under sixteen 30 um MIM units in rows of six, five and five on a 34.1 um pitch. The gaps between MIM units are wide enough for a vdd island that keeps 1.34 um from both MIMs (capm.11), and every island feeds the gate bars below it.
+The RF cluster sits in the middle. The split device (segments A and B, 48 fingers of 5 um) is one generator device with one guard ring in an isolated p-well, and its two-finger units alternate A B A so that both segments are centred. Its sa and sb straps rise straight into the six sa-sb MIM units above it, in two rows of 23.16 um units on a 28.6 um pitch, and c2 (25.39 um) sits to the right of the lower row. c1 is two 23.93 um units placed one above the other to the left of the array, with the coil trunk running between them, so both top plates drop straight onto the trunk. The upper unit's bottom plate joins the sa bus between the rows, and the lower unit's joins leg A's source riser on metal 3. cc and the tap MIM sit to the left of c1 with the coil port. The tail mirror lies below the cluster as five identical rows of the mirror-symmetric order D B1 A1 R1 SD1 SR1 SR2 SD2 R2 A2 B2 D, with the sinks and dummies in the middle row only. Every row holds 35 fingers of leg A and 35 of leg B on each side, and the mirror spans x 41.4 um to 248.6 um. cdet's plates and the det and ref drops to the channel sit over the left end of the mirror, and the vdd strap runs down over its right end. The dummies are therefore tied on metal 2 to leg B's outer source stripes instead of rising to the vss bus, and the outer stripes of leg B at each end (x below 54.5 um and above 236 um) have no collectors. They reach the nearest collector along their own metal 2 straps. The leg switches sit between the mirror and the device. Their gate capacitors and drivers fill the space right of the leg B switch: the two capacitors in a row (leg B's 24 fingers, then leg A's 12), and above them the four inverters, leg A's input and output inverter and then leg B's. Leg B's held gate runs on metal 4 at y 46.5 from its switch past its capacitor and driver to the trim driver, and leg A's on metal 4 at y 36.5 back to its switch. The switched shunt (cl_low and its switch) fills the left side, the range trim the right side, and the detector and comparator sit in a row below the mirror, wired through a channel of metal 4 tracks. The follower and its 20 kohm bias sit beside the tap MIM, which keeps the tap node short. The decoupling fills the top: eight rows of 80 MOS fingers (10 um by 2 um) under sixteen 30 um MIM units in rows of six, five and five on a 34.1 um pitch. The gaps between MIM units are wide enough for a vdd island that keeps 1.34 um from both MIMs (capm.11), and every island feeds the gate bars below it.
 | Block | Centre (um) | Notes |
 |---|---|---|
 | Split device | 145, 57 | sa on two units of every three, sb on the third, bodies on sa in the isolated p-well |
 | sa-sb MIM array | 145, 91.5 | bottom plates (sb) joined on metal 3, tops (sa) on a metal 4 bus |
-| c1 | 105.2, 62.25 | two units at y 77 and 47.5, tops (coil) on the trunk, bottoms on sa |
+| c1 | 103.5, 61.7 | two units at y 77 and 46.5, tops (coil) on the trunk, bottoms on sa |
 | Tail mirror | 145, 12 | 2.5 um by 1 um fingers, drains on the inner stripes |
 | Switch gate capacitors | 198, 39.6 | leg B's at 189, leg A's at 215, 10 um by 1 um fingers, diffusion on one vss plate |
 | Switch gate drivers | 197, 51 | NMOS and PMOS 6 um apart, inverters at x 174, 186.5 (leg A) and 199, 211.5 (leg B), vdd rail on metal 4 at y 58 |
@@ -83,9 +83,9 @@ The network costs about 0.03 mA of supply carrier and 0.05 to 0.07 dB of output 
 
 The split device sits in one isolated p-well. The kit's `sky130::deep_nwell_draw` draws the deep n-well with its n-well ring (1.43 um wide, 0.4 um outside the deep n-well and 1.03 um inside it) and the ring's n-taps. Metal 1 covers the n-taps all round, and the drain strap and c2's plate feed them from vdd at the right-hand corner. The n-well ring's inner edge keeps the p-tap spacing of 0.13 um (difftap.11) from the device ring's tap, so the p-well is no wider than the device ring. That ring taps the p-well on all four sides and is joined to sa on metal: contacts and metal 1 on its left and right sides, between the gate bars, meet the sa strap, and stacks on its top and bottom meet the sa risers and a metal 2 strap to leg A's source riser. The schematic has no device for the well junction.
 
-Nothing else has moved. The device, its straps, the gate join and the MIMs above stay where they were, and the gate join now runs over the n-well ring, which no rule forbids. Only the ring's former vss feed from the mirror's bus is gone. The nearest other n-well (leg A's input inverter at x 179 um) is 20.6 um from the deep n-well, against the 4.5 um of nwell.7. The RF cluster's MIM plates span 139.9 um by 82.7 um, as before. The well stack grows the device from 24.6 um by 7.0 um (its ring's implant) to 27.5 um by 9.9 um (the n-well ring's outer edge), inside the room that it already had.
+The well moved nothing else. The device, its straps and the gate join stay where they were, and the gate join now runs over the n-well ring, which no rule forbids. Only the ring's former vss feed from the mirror's bus is gone. The nearest other n-well (leg A's input inverter at x 179 um) is 20.6 um from the deep n-well, against the 4.5 um of nwell.7. The RF cluster's MIM plates span 137.9 um by 83.9 um with the embedding synthesized for the body on sa (139.9 um by 82.7 um before), since c2 shrank and c1 grew. The well stack grows the device from 24.6 um by 7.0 um (its ring's implant) to 27.5 um by 9.9 um (the n-well ring's outer edge), inside the room that it already had.
 
-`make layout` writes the well's geometry and resistance estimate to `build/layout/mahos_core.well`. The figures below are from `make layout` of 2026-12-21 on the worktree's uncommitted drawing on top of commit ba67190.
+`make layout` writes the well's geometry and resistance estimate to `build/layout/mahos_core.well`. The figures below are from `make layout` of 2026-12-21 on commit a149475.
 
 | Quantity | Value |
 |---|---|
@@ -103,6 +103,23 @@ The junction capacitance is the kit's junction model (`sky130_fd_pr__model__para
 Magic counts only the overlap of the p-well with the deep n-well, at 120 aF/um2 with no sidewall and no loss, so the extraction holds under a third of the junction. Of the 31 fF that sa to vdd gained in the merged extraction (102.4 fF before, 133.5 fF now), 20.7 fF is that overlap, and the rest is mostly the device's drain wiring over the p-well, which Magic counted to vss before. The gate wiring likewise moved 10 fF from coil to vss over to coil to sa.
 
 The series resistance is estimated from the drawing. The junction current is taken as spread evenly over the well and collected on its two long sides, which gives Rs a / (12 b) for a well of short side a and long side b. The p-well (3816 ohm/sq at typical) is taken between the ring's inner tap edges, 24.01 um by 6.40 um, and the deep n-well (about 2.2 kohm/sq) as drawn, which gives 147 ohm in all. The ends, the pinch of the p-well under the n+ fingers and the n-well ring's own path to its taps are left out. At slow_hot the p-well's 4120 ohm/sq, 1.4 times higher at 125 C (design review, finding K1), raise the p-well's share to about 128 ohm and the total to about 190 ohm. With the capacitance above, the junction's Q at 2.4 GHz is about 6.7 at typical and 4.3 at slow_hot.
+
+### The junction run
+
+`make well-junction` shows what the junction costs. `layout/well.tcl` reads `build/layout/mahos_core.well` and writes a copy of the merged extraction into `build/well/`, in which segment A's and B's source nets are named sa and sb, the p-well is reached from sa through the p-well's estimated resistance (node pwell) and the deep n-well from vdd through its own (node dnwell). It takes Magic's share of the junction, 120 aF/um2 over the drawn p-well (21.0 fF), off the extracted capacitance between sa and vdd, so that the junction is not counted twice. signoff accepts only kit devices, resistors and capacitors in an extraction, so copies of the power and loop-gain benches place the kit's junction model (`sky130_fd_pr__model__parasitic__diode_pw2dn` with the drawn area and perimeter) between pwell and dnwell. The model is copied with its series resistance set to zero, because its 900e-12 ohm cannot be resolved by ngspice: the junction's DC current was lost and the core's operating point with `en` low failed. The two resistors carry the series loss instead. The loop-gain copy puts the same junction and resistors at sa in place of the `cwell_sa` estimate. The target runs the power bench at slow_hot with iref at 100 and 90 uA and the loop gain at typical, slow_hot and fast_cold, and fails when a figure misses the specification's limit.
+
+In the run of 2026-12-21 on commit a149475 (`make well-junction`), every figure was met and both aims were reached. The last two columns are the same bench on the merged extraction without the junction (`signoff sim signoff/mahos.toml power --corner slow_hot`, 2026-12-21, same drawing).
+
+| iref | p_high, dBm | p_low, dBm | Frequency, high and low, GHz | Efficiency | p_high without the junction, dBm | p_low without, dBm |
+|---|---|---|---|---|---|---|
+| 100 uA | -2.51 | -14.63 | 2.2604, 2.2690 | 4.97% | -2.35 | -14.38 |
+| 90 uA | -3.33 | -15.45 | 2.2587, 2.2685 | 4.56% | -3.15 | -15.15 |
+
+The junction costs 0.16 to 0.18 dB of p_high and 0.25 to 0.30 dB of p_low at slow_hot, and lowers the carrier by 0.4%. The low range's loop gain with the junction was 2.49 and 2.38 at typical, 2.03 and 1.93 at slow_hot and 2.93 and 2.83 at fast_cold, for iref at 100 and 90 uA, against the 1.5 of `loopgain_low`.
+
+### The well stack
+
+`make well-stack` records the largest forward voltage across each junction of the well stack in `doc/well_stack.md`, over copies of the power and start-up benches on the junction's netlist at slow_hot, fast_cold and at 1.98 V (slow and typical process), with `en` low, in each range and through the high range's overshoot. The limit is 0.3 V forward, where the kit's junctions at 125 C carry at most 16 uA (the deep n-well to substrate) and the device's own junctions about 1 uA, under 0.5% of one leg.
 
 ## Checks
 
