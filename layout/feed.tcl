@@ -1,5 +1,7 @@
 # Decoupling gate feed network
 
+source [file join [file dirname [file normalize [info script]]] extraction.tcl]
+
 namespace eval feed {}
 
 # Read the feed estimate that the drawing script writes beside the GDS
@@ -205,15 +207,7 @@ proc feed::solve {a b} {
 # on vdd, the rest on vss, l=2) are split by section with their gates on
 # the network's nodes
 proc feed::insert {netlist est nsec} {
-    if {![file readable $netlist]} { error "feed: no netlist $netlist (run make layout)" }
-    set f [open $netlist]
-    set text [read $f]
-    close $f
-    set lines [split [string map {"\n+" " "} $text] \n]
-    set top [lsearch -regexp $lines {^\.subckt\s+mahos_core\s}]
-    if {$top < 0} { error "feed: $netlist has no .subckt mahos_core" }
-    set end [lsearch -start $top -regexp $lines {^\.ends}]
-    if {$end < 0} { error "feed: $netlist has no .ends after .subckt mahos_core" }
+    lassign [extraction::core_lines $netlist feed] lines top end
 
     # Find the decoupling devices
     set found {}

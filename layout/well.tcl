@@ -1,5 +1,7 @@
 # Isolated p-well junction insertion
 
+source [file join [file dirname [file normalize [info script]]] extraction.tcl]
+
 namespace eval well {
     variable names {pwell_area_um2 pwell_perimeter_um pwell_ohm dnwell_ohm dnwell_area_um2 dnwell_perimeter_um}
 
@@ -144,15 +146,7 @@ proc well::split_device {lines top end} {
 # are renamed sa and sb, so that benches can probe them (xcore.sa).
 proc well::insert {netlist est} {
     variable magicRate
-    if {![file readable $netlist]} { error "well: no netlist $netlist (run make layout)" }
-    set f [open $netlist]
-    set text [read $f]
-    close $f
-    set lines [split [string map {"\n+" " "} $text] \n]
-    set top [lsearch -regexp $lines {^\.subckt\s+mahos_core\s}]
-    if {$top < 0} { error "well: $netlist has no .subckt mahos_core" }
-    set end [lsearch -start $top -regexp $lines {^\.ends}]
-    if {$end < 0} { error "well: $netlist has no .ends after .subckt mahos_core" }
+    lassign [extraction::core_lines $netlist well] lines top end
 
     # Find the split device and check the new names are free
     set found [split_device $lines $top $end]

@@ -14,6 +14,13 @@ at the optimum, the optimum voltage ratio, the finite-Q Pi equations over all
 eight L/C choices, and a two-particle swarm that refines the ratio on
 simulated output power.
 
+Both segments of the device sit in one isolated p-well inside a deep n-well
+on vdd, and the p-well is tapped to the source of segment A (sa). The body
+then follows the source, so the threshold carries no body effect and the
+source sits higher, which leaves the tail legs room at the source's troughs
+at 1.62 V. The p-well's junction with the deep n-well lies from sa to vdd,
+beside c2. It is lossy, and `make well-junction` shows what it costs.
+
 ```
  vdd ──┬───────────┬────────────────────┬──────────── drains of MA, MB
        │ coil      │ c2                 │ decoupling, 131 pF
