@@ -9,7 +9,8 @@ and 125 C with no trimming.
 
 The core is a single nfet_01v8 in a common-drain Colpitts with a lossy Pi
 embedding and the load at the gate. The device is split into two segments,
-each with its own tail leg. Leg A runs in both ranges and leg B in the high
+each with its own tail leg, in one isolated p-well whose body is tied to
+segment A's source. Leg A runs in both ranges and leg B in the high
 range only. A capacitive transformer in cap_mim_m3_1 matches the gate to
 50 ohm at `rfout`, and in the low range a switched MIM shunt at `rfout`
 lightens the gate load. A diode peak detector on a tap of the gate and a
@@ -52,7 +53,7 @@ the `rfout` pad. The coil is off chip.
 | clk | input | Detector and control clock, 50 MHz |
 | rst_n | input | Asynchronous reset of the control logic, active low |
 | iref | input | Reference current of 100 uA ± 10% into the pin, which sits at 0.74 to 0.81 V |
-| coil | analog | Gate end of the coil, 2.534 nH with Q of at least 10 at every temperature, whose other end goes to vdd; no diode to vdd |
+| coil | analog | Gate end of the coil, 2.489 nH with Q of at least 10 at every temperature, whose other end goes to vdd; no diode to vdd |
 | rfout | output | Carrier into the 50 ohm channel |
 | ready | output | High while the carrier is up |
 
@@ -70,7 +71,7 @@ with `iref` at 90 and 110 uA as well as at 100 uA.
 |---|---|---|---|---|---|---|
 | High range, carrier running | every corner | 6.904 | 7.105 | 7.252 | mA | CI run of 2026-12-21 on commit 0dd04f9 |
 | Low range, carrier running | every corner | 3.518 | 3.621 | 3.699 | mA | same run, power bench |
-| `en` low, clock running, `iref` included | every corner | 156.1 | 164.0 | 169.6 | uA | quiet bench, `signoff sim` of 2026-12-21 on commit 0dd04f9 |
+| `en` low, clock running, `iref` included | every corner | 156.1 | 164.0 | 169.6 | uA | quiet bench, `signoff sim` of 2026-12-21 on commit dc3351e |
 | `en` low, with `iref` at 90 and 110 uA | every corner | 142.6 | | 182.7 | uA | `make reference-ends` of 2026-12-21 on commit 6042349 |
 
 The `iref` pin's voltage is the compliance that the reference source must
@@ -81,7 +82,7 @@ the corners (the same quiet bench runs).
 
 The coil is the specification's lumped model, outside the drawn core: it
 connects from the `coil` pin to vdd, and the benches simulate it as
-2.534 nH with Q = 10 at 2.4 GHz at every temperature, with 50 fF at the
+2.489 nH with Q = 10 at 2.4 GHz at every temperature, with 50 fF at the
 `coil` pin for its connection (a short top-metal feed to a coil beside the
 macro, with the coil's inner terminal). The coil must hold Q of at least 10
 at 125 C. A metal coil's resistance rises by about a third from 30 to

@@ -118,3 +118,6 @@ With the body on the source, `make synth` was run six times on 2026-12-21, each 
 
 ## Redrawn tank MIMs broke their straps
 The embedding's new sizes (sa-sb units 23.16 um against 24.99 um, c1 23.93 um against 21.86 um, c2 25.39 um against 27.39 um) left the straps of the drawing at their old coordinates: the sb joiners and the sa pads of the upper row fell short of the smaller plates, the lower c1 unit's top plate came within 0.01 um of the coil trunk, and c2's vdd riser started beyond c2's plate, which left the drains and c2 off vdd. `signoff run signoff/mahos_core.toml --only drc,lvs,pex` found 11 kinds of DRC violation and an LVS mismatch (2026-12-21). Fix: the joiners, pads and risers are now drawn from the MIM sizes, the lower c1 unit keeps its top plate 1 um under the trunk, and c2's riser starts 1 um inside its plate. DRC and LVS then passed. The planted fault c2_size was remade for the new sizes.
+
+## Kit junction model stalled the junction run
+The first junction run placed the kit's `sky130_fd_pr__model__parasitic__diode_pw2dn` between the p-well and deep n-well nodes as it stands. Its series resistance, 900e-12 ohm over the junction's area, is too small for ngspice to resolve: the junction's DC current was lost, the core's operating point with `en` low failed under both gmin and source stepping, and the power bench's transient then ran into signoff's 10-minute time-out instead of finishing in about 85 s (2026-12-21, on the drawing before the well). Fix: the junction run copies the kit's model with its series resistance set to zero (`layout/well.tcl`), and the drawn p-well and deep n-well resistances carry the series loss. The copy and the kit's model gave loop gains within 0.3% of each other at slow_hot, where both converge.
