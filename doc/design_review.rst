@@ -305,7 +305,7 @@ cases below.
        a 34.1 um pitch). The feed's resistance is estimated from the
        drawing in ``layout/README.md``.
      - ``supply_carrier`` in CI, and ``make feed-check``, which inserts the
-       estimated feed into a copy of the merged extraction. ``make feed-check`` of 2026-12-21 on commit 6042349 gave 0.783 mA at typical and 0.770 mA at fast_cold with the estimated feed inserted (1.4 to 1.6 ohm a row, 0.19 ohm for the eight rows), against 0.756 and 0.739 mA without it. Met.
+       estimated feed into a copy of the merged extraction. ``make feed-check`` of 2026-12-21 on commit a0abd48 (the split device in its isolated p-well) gave 0.772 mA at typical and 0.728 mA at fast_cold with the estimated feed inserted (1.5 to 1.6 ohm a row, 0.196 ohm for the eight rows), against @FEEDT@ and @FEEDF@ mA without it. Met.
    * - H2
      - The carrier bench's step was bounded only by its 1 ns print step,
        about 7.5 points a carrier cycle, which read the bursts 0.2 to
@@ -336,7 +336,7 @@ cases below.
      - The rows keep Q = 10, as the specification states it. The datasheet
        states that the coil must hold Q of at least 10 at 125 C and gives
        both ranges' power against Q.
-     - ``make coil-quality`` and its record ``doc/coil_quality.md``. ``make coil-quality`` of 2026-12-21 on commit 6042349 gave p_high -7.76, -6.04, -4.43 and -3.03 dBm for Q 7.5, 8.5, 10 and 12; at Q 7.5 the low range settles under its floor. Recorded.
+     - ``make coil-quality`` and its record ``doc/coil_quality.md``. ``make coil-quality`` of 2026-12-21 on commit a149475 (the split device in its isolated p-well) gave p_high -4.33, -3.36, -2.35 and -1.49 dBm for Q 7.5, 8.5, 10 and 12, and both ranges started at every Q. Recorded.
    * - H5
      - A fresh clone's ``make`` stopped at once, ``make layout`` with a
        wrong kit path or a garbled script ended in a Python traceback
@@ -362,7 +362,7 @@ cases below.
      - The crossings were run on the design with leg A at 3.0 mA.
      - Low
      - ``make crossings`` again on the present design.
-     - ``doc/crossings.md``. ``make crossings`` of 2026-12-21 on commit 6042349: every row that the benches print was met at the four crossings. Done.
+     - ``doc/crossings.md``. ``make crossings`` of 2026-12-21 on commit a0abd48: every row that the benches print was met at the four crossings. Done.
    * - H8
      - The model's supply warning never fired for a supply given in a
        declaration.
@@ -384,7 +384,7 @@ cases below.
        logic sees about 5 fF. Every bench drives the control inputs with
        the logic's own cells.
      - ``tests/drive.test`` holds the benches' cells to the logic netlist;
-       ``make drive-margin``. ``make drive-margin`` of 2026-12-21 on commit 6042349: 0.00 dB in both ranges with an inv_1 on every control input. Met.
+       ``make drive-margin``. ``make drive-margin`` of 2026-12-21 on commit a0abd48: 0.00 dB in both ranges with an inv_1 on every control input. Met.
 
 Review of plan revision 4
 -------------------------
@@ -409,7 +409,7 @@ Review of plan revision 4
        capacitance that the pin may carry and says that it takes no diode
        to vdd.
      - ``tests/pads.test`` holds the benches to the synthesis input;
-       ``make coil-pin`` and its record ``doc/coil_pin.md``. ``make coil-pin`` of 2026-12-21 on commit 6042349 and one power run at slow_hot: up to 100 fF beyond the estimate keeps every row (2.2166 GHz at slow_cold, p_high -5.95 dBm at slow_hot with 90 uA). Done.
+       ``make coil-pin`` and its record ``doc/coil_pin.md``. ``make coil-pin`` of 2026-12-21 on commit a149475 at slow_cold and power runs at slow_hot on commit a0abd48, where the carrier now sits lowest: up to 125 fF beyond the estimate keeps every row (2.2040 GHz at slow_hot with 90 uA, p_high -3.55 dBm there), and 150 fF takes the high range to 2.1920 GHz. Done.
    * - I2
      - No vdd stack fitted in the gaps between decoupling MIM columns, and
        end feeds alone left about 1.2 mA in the supply.
@@ -457,7 +457,8 @@ Review of the margins landing
      - Medium
      - The coil stays returned to vdd, and the room is won at the source by
        the body tie of J1.
-     - @J2@
+     - The coil stays returned to vdd in every bench and in the datasheet;
+       the body tie of J1 gave the margin instead. Done.
    * - J3
      - The flow's constraints still load ``on_a`` and ``on_b`` with 0.1 and
        0.2 pF, sized for switch gates that the core now holds itself.
@@ -507,7 +508,15 @@ Review of plan revision 5
        extract (``well_sa``), and ``make well-junction`` inserts the kit's
        junction model with the drawn area and perimeter and the estimated
        series resistance into a copy of the extraction.
-     - @K1@
+     - ``make well-junction`` of 2026-12-21 on commit a149475 (drawn p-well
+       172.27 um2 and 63.22 um, 84.8 and 62.3 ohm of p-well and deep n-well
+       at typical): p_high at slow_hot -2.51 dBm with iref at 100 uA and
+       -3.33 dBm at 90 uA, 0.16 to 0.18 dB under the same bench without the
+       junction, p_low -14.63 and -15.45 dBm, low-range loop gain at least
+       1.93. ``make well-stack`` on the same drawing: no junction of the
+       well stack forward biased by more than 0.185 V (p-well to sb, in the
+       high range's overshoot at slow_hot and 1.98 V), against its 0.3 V
+       limit (``doc/well_stack.md``). Done.
    * - K2
      - In the macro, a missing vss strap between mahos_ctrl and mahos_core
        would still match in LVS, because Magic merges every substrate tap.
@@ -527,4 +536,4 @@ Review of plan revision 5
        the tank's power. At Q = 10 it is about 60%.
      - Low
      - Reworded.
-     - @K4@
+     - The efficiency reason in ``signoff/pending`` says about 60%. Done.

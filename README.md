@@ -118,7 +118,7 @@ cells (buf_2 on `on_a`, nor2_1 on `on_b`, inv_1 on `low_on` and
 `hold_rst`), and the core holds its leg switches' gates with local drivers
 and gate capacitors, so the figures no longer depend on the cell that
 drives it: an inv_1 on every control input moved p_high and p_low at
-typical by 0.00 dB (`make drive-margin` of 2026-12-21 on commit 6042349,
+typical by 0.00 dB (`make drive-margin` of 2026-12-21 on commit a0abd48,
 recorded in `layout/README.md`). Before that repair, the product's cells
 cost p_high 0.66 dB at slow_hot.
 
@@ -135,9 +135,9 @@ bursts' clock phases, and falls 0.3 ns after `en` falls.
 
 iref is 100 uA ± 10%. The rows that the reference moves at its ends are
 held by the five own rows above, and `make reference-ends` (2026-12-21 on
-commit 6042349) ran the start-up, yield and detector benches once with iref
-at 90 and 110 uA: t90 at most 11.08 ns (slow_hot, 90 uA), every one of the
-160 yield samples started within 8.50 ns, the detector's signal margin was
+commit a0abd48) ran the start-up, yield, detector and quiet benches once
+with iref at 90 and 110 uA: t90 at 1.62 V at most 8.45 ns (slow_hot,
+90 uA), every one of the 160 yield samples started within 6.49 ns, the detector's signal margin was
 at least 48.14 mV (slow_hot, 110 uA), its quiet margin at least 24.61 mV
 and its 3-sigma offset within -18.00 to 14.66 mV (fast_cold, 90 uA), with
 no missed or false decision. Leg B was tried at 4.5 and 4.0 mA for more
@@ -147,14 +147,14 @@ at slow_hot with 90 uA, under the 39.8 mV floor (`doc/failures.md`).
 
 The decoupling's gate bars are fed at both ends and at every gap between
 MIM columns. With the drawn feed's estimated resistance inserted into the
-extraction, `make feed-check` (2026-12-21 on commit 6042349) gave a supply
-carrier of 0.783 mA at typical and 0.770 mA at fast_cold.
+extraction, `make feed-check` (2026-12-21 on commit a0abd48) gave a supply
+carrier of 0.772 mA at typical and 0.728 mA at fast_cold.
 
 The coil is the specification's lumped model with Q = 10 at every corner.
 The datasheet gives both ranges' power at slow_hot for coil Q from 7.5 to
 12 (`make coil-quality`) and the frequency at slow_cold for capacitance
-added at the coil pin (`make coil-pin`): the pin may carry at most 100 fF
-beyond the benches' 50 fF estimate.
+added at the coil pin (`make coil-pin`) and at slow_hot: the pin may carry
+at most 125 fF beyond the benches' 50 fF estimate.
 
 The real-number model (`model/mahos_model.sv`) takes its parameters from the
 model bench's runs at the extracted core's ports at each corner: the tank
@@ -163,8 +163,9 @@ with the tails off, the core's describing function from driven-gate runs
 the comparator's trip point. It stays within 0.12 dB of the transistors'
 output power at every corner in the CI run. Its parameter files are
 `model/params/CORNER.txt` (`make model-params` of 2026-12-21 on commit
-6042349), its long records (an OOK pattern of 120 bursts and the supply
-sweep, `make model-records` on the same commit) are in
+a149475, the drawing of the present design), its long records (an OOK
+pattern of 120 bursts and the supply sweep, `make model-records` of the same
+day on commit a0abd48) are in
 `doc/model_records.md`, and the datasheet, `doc/datasheet.md`, tells you
 how to use it. The logic bench runs the RTL and the stock flow's routed
 netlist of `mahos_ctrl` inside the model.
@@ -175,11 +176,12 @@ opens after that time, and a bench whose window opens earlier fails. The
 datasheet's start-up table gives both at every corner.
 
 The synthesis's own simulation of the final embedding, at typical with the
-wiring, the coil pin's 50 fF and the plate fringe of the drawn core, gave
--1.74 dBm and -13.07 dBm at 2.394 and 2.386 GHz (`synth/embedding.report`);
-the extracted core gives -2.53 and -14.02 dBm. `doc/crossings.md` records
+wiring, the coil pin's 50 fF, the plate fringe of the drawn core and the
+p-well junction that the extraction misses, gave
+-0.86 dBm and -12.63 dBm at 2.383 and 2.397 GHz (`synth/embedding.report`);
+the extracted core gives @SYNTHX@. `doc/crossings.md` records
 the crossing corners of the present design (`make crossings` of 2026-12-21
-on commit 6042349, every printed row met), and `doc/design_review.rst` the
+on commit a0abd48, every printed row met), and `doc/design_review.rst` the
 review findings and their status.
 
 ## Use

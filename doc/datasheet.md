@@ -72,7 +72,7 @@ with `iref` at 90 and 110 uA as well as at 100 uA.
 | High range, carrier running | every corner | 6.904 | 7.105 | 7.252 | mA | CI run of 2026-12-21 on commit 0dd04f9 |
 | Low range, carrier running | every corner | 3.518 | 3.621 | 3.699 | mA | same run, power bench |
 | `en` low, clock running, `iref` included | every corner | 156.1 | 164.0 | 169.6 | uA | quiet bench, `signoff sim` of 2026-12-21 on commit dc3351e |
-| `en` low, with `iref` at 90 and 110 uA | every corner | 142.6 | | 182.7 | uA | `make reference-ends` of 2026-12-21 on commit 6042349 |
+| `en` low, with `iref` at 90 and 110 uA | every corner | 142.6 | | 182.7 | uA | `make reference-ends` of 2026-12-21 on commit a0abd48 |
 
 The `iref` pin's voltage is the compliance that the reference source must
 meet: 0.75 to 0.80 V at 100 uA and 0.74 to 0.81 V from 90 to 110 uA over
@@ -87,15 +87,19 @@ connects from the `coil` pin to vdd, and the benches simulate it as
 macro, with the coil's inner terminal). The coil must hold Q of at least 10
 at 125 C. A metal coil's resistance rises by about a third from 30 to
 125 C, and the output falls with Q. The power bench at slow_hot gave these
-figures (`make coil-quality` of 2026-12-21 on commit 6042349, record "Coil
+figures (`make coil-quality` of 2026-12-21 on commit a149475, record "Coil
 Q at slow_hot" in `doc/coil_quality.md`):
 
 | Coil Q | p_high, dBm | p_low, dBm |
 |---|---|---|
-| 7.5 | -7.76 | -19.89, under the 39.8 mV floor |
-| 8.5 | -6.04 | -17.86 |
-| 10 | -4.43 | -15.90 |
-| 12 | -3.03 | -14.13 |
+| 7.5 | -4.33 | -17.11 |
+| 8.5 | -3.36 | -15.76 |
+| 10 | -2.35 | -14.38 |
+| 12 | -1.49 | -13.26 |
+
+Both ranges started at every Q of the sweep. The rows of the
+specification are signed off with Q = 10, so that stays the coil's
+requirement.
 
 The gate sits at vdd and swings above it by the carrier's amplitude, about
 0.8 V once settled (the model bench's gate amplitude in the high range) and
@@ -103,15 +107,20 @@ more during the high range's start-up overshoot, so the `coil` pin takes no
 diode to vdd. An ESD diode there would clamp the carrier.
 
 Capacitance at `coil` beyond the 50 fF lowers the carrier and the output.
-At slow_cold, where the carrier is slowest, the low range runs at
-2.2680 GHz with the 50 fF alone, 2.2418 GHz with 50 fF added, 2.2166 GHz
-with 100 fF added and 2.1925 GHz, under the specification's 2.2 GHz, with
-150 fF added (`make coil-pin` of 2026-12-21 on commit 6042349, record "Coil
-pin capacitance at slow_cold" in `doc/coil_pin.md`). With 100 fF added,
-p_high at slow_hot with iref at 90 uA is -5.95 dBm (`signoff sim power
---corner slow_hot --at coil_pin_added=100f`, same day and commit). The pin
-can therefore carry at most 100 fF beyond the estimate, 150 fF in all, and
-that leaves no margin on p_high.
+At slow_cold, where the carrier is slowest, the high range runs at
+2.2805 GHz with the 50 fF alone, 2.2542 GHz with 50 fF added, 2.2290 GHz
+with 100 fF added and 2.2047 GHz with 150 fF added, 4.7 MHz above the
+specification's 2.2 GHz, and p_high falls from -1.51 to -1.96 dBm
+(`make coil-pin` of 2026-12-21 on commit a149475, record "Coil pin
+capacitance at slow_cold" in `doc/coil_pin.md`). With the body on its
+source the carrier now sits lowest at slow_hot, not at slow_cold: there the
+power bench's lowest reading (the high range, with iref at 90 uA) is
+2.2162 GHz with 100 fF added, 2.2040 GHz with 125 fF added and 2.1920 GHz,
+under the window, with 150 fF added, while p_high with iref at 90 uA is
+-3.47, -3.55 and -3.64 dBm (`signoff sim signoff/mahos.toml power --corner
+slow_hot --at coil_pin_added=...` of 2026-12-21 on commit a0abd48). The pin
+can therefore carry at most 125 fF beyond the estimate, 175 fF in all, and
+the limit is the frequency window, not the output power.
 
 ## Operation
 

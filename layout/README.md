@@ -70,14 +70,14 @@ These figures are from a network of 40 sections a row (`tclsh layout/feed.tcl -s
 
 `make feed-check` inserts the network into a copy of the merged extraction, `build/feed/mahos_core.spice`. It splits the decoupling's merged device into ten sections a row, each a device with its gate on its own node, and joins each section's gate to both bars and each bar's feeds to vdd through the estimated resistances. Ten sections read 0.196 ohm for the eight rows in parallel, 5% above the finer network, so the check errs on the safe side. It then runs the power bench on that netlist at typical and fast_cold through `bench/feed.toml`, prints supply_carrier and fails when it exceeds the specification's 1 mA.
 
-In the run of 2026-12-21 on commit 6042349 (`make feed-check`), both corners passed. The last column is the same bench on the merged extraction without the network (`signoff sim signoff/mahos.toml power`, 2026-12-21, same drawing).
+In the run of 2026-12-21 on commit a0abd48 (`make feed-check`, the split device in its isolated p-well), both corners passed. The last column is the same bench on the merged extraction without the network (@FEEDRUN@, same drawing).
 
 | Corner | supply_carrier, mA | p_high, dBm | p_low, dBm | freq_pull, % | supply_carrier without the network, mA |
 |---|---|---|---|---|---|
-| typical | 0.783 | -2.58 | -14.09 | 0.006 | 0.756 |
-| fast_cold | 0.770 | -2.07 | -13.28 | 0.005 | 0.739 |
+| typical | 0.772 | -1.36 | -13.26 | 0.005 | @FEEDT@ |
+| fast_cold | 0.728 | -1.37 | -12.93 | 0.004 | @FEEDF@ |
 
-The network costs about 0.03 mA of supply carrier and 0.05 to 0.07 dB of output power.
+The network costs about 0.03 mA of supply carrier and 0.02 to 0.04 dB of output power.
 
 ## Isolated p-well
 
@@ -145,12 +145,12 @@ The leg switches (xsa, xsb) are cascodes whose drains sit on sa and sb, so their
 
 `low_on`, `hold_rst` and `clk` get no local driver. `low_on` drives the shunt switch's 600 um gate (about 1 pF), whose source is vss and whose drain carries little swing while it is closed, so the gate is already an RF ground: an inv_1 there moved neither range. Its load is in the logic's timing constraints (1 pF on `low_on`), and it changes only while `en` is low. `hold_rst` drives the detector's reset switch and its inverter (about 5 fF), and `clk` the comparator's clock devices (under 10 fF), and neither gate sees the carrier.
 
-You check the margin with `make drive-margin`. It runs the power bench at typical with the product's cells (`bench/drive.spice`) and with an inv_1 on every control input (`bench/drive_inv1.spice`, configuration `bench/drive_margin.toml`), and fails when p_high or p_low moves by more than 0.1 dB. Its run of 2026-12-21 on commit 6042349, on the extracted core, printed:
+You check the margin with `make drive-margin`. It runs the power bench at typical with the product's cells (`bench/drive.spice`) and with an inv_1 on every control input (`bench/drive_inv1.spice`, configuration `bench/drive_margin.toml`), and fails when p_high or p_low moves by more than 0.1 dB. Its run of 2026-12-21 on commit a0abd48 (the split device in its isolated p-well), on the extracted core, printed:
 
 | Drive | p_high, dBm | p_low, dBm |
 |---|---|---|
-| Product cells (buf_2, nor2_1, inv_1, inv_1) | -2.53 | -14.02 |
-| inv_1 on on_a, on_b, low_on and hold_rst | -2.53 | -14.02 |
+| Product cells (buf_2, nor2_1, inv_1, inv_1) | -1.34 | -13.22 |
+| inv_1 on on_a, on_b, low_on and hold_rst | -1.34 | -13.22 |
 | Change | 0.00 | 0.00 |
 
 The output inverters add about 1 ns to the legs' turn-on. In the start-up bench at typical and 1.62 V (CI run of 2026-12-21 on commit 0dd04f9) t90 is 5.84 ns in the high range and 6.90 ns in the low range, against 4.41 and 2.59 ns with the bench's earlier drive on the earlier core.
