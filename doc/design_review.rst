@@ -305,7 +305,7 @@ cases below.
        a 34.1 um pitch). The feed's resistance is estimated from the
        drawing in ``layout/README.md``.
      - ``supply_carrier`` in CI, and ``make feed-check``, which inserts the
-       estimated feed into a copy of the merged extraction. ``make feed-check`` of 2026-12-21 on commit a0abd48 (the split device in its isolated p-well) gave 0.772 mA at typical and 0.728 mA at fast_cold with the estimated feed inserted (1.5 to 1.6 ohm a row, 0.196 ohm for the eight rows), against @FEEDT@ and @FEEDF@ mA without it. Met.
+       estimated feed into a copy of the merged extraction. ``make feed-check`` of 2026-12-21 on commit a0abd48 (the split device in its isolated p-well) gave 0.772 mA at typical and 0.728 mA at fast_cold with the estimated feed inserted (1.5 to 1.6 ohm a row, 0.196 ohm for the eight rows), against 0.743 and 0.696 mA without it (CI run of 2026-12-21 on commit d98340b). Met.
    * - H2
      - The carrier bench's step was bounded only by its 1 ns print step,
        about 7.5 points a carrier cycle, which read the bursts 0.2 to
@@ -318,7 +318,7 @@ cases below.
        Every other transient that carries the carrier was already bounded
        at 5 or 10 ps; the detector bench's 20 ps bound moved its margin by
        0.01 mV against 10 ps.
-     - Carrier bench against the power bench at the same corner. On the present design at typical the carrier bench read -14.05, -2.56 and -14.06 dBm against the power bench's -14.02 and -2.53 dBm, and 2.3693 and 2.3823 GHz against 2.3770 and 2.3914 GHz; at slow_hot -15.96, -4.46 and -15.97 dBm against -15.90 and -4.43 dBm (signoff sim carrier and power, 2026-12-21, commit 3162a36). Met: within 0.06 dB and 0.4%. Leg A was judged again on the corrected benches: at 3.0 mA the low range settled under its floor at slow_hot with 90 uA, so it stays at 3.5 mA (design failures, leg A judged again on the corrected benches).
+     - Carrier bench against the power bench at the same corner. On the present design at typical the carrier bench read -13.25, -1.37 and -13.26 dBm against the power bench's -13.22 and -1.34 dBm, and 2.3871, 2.3764 and 2.3847 GHz against 2.3936 and 2.3854 GHz; at slow_hot -14.42, -2.39 and -14.43 dBm against -14.38 and -2.35 dBm (CI run of 2026-12-21 on commit d98340b). Met: within 0.05 dB and 0.4%. Leg A was judged again on the corrected benches: at 3.0 mA the low range settled under its floor at slow_hot with 90 uA, so it stays at 3.5 mA (design failures, leg A judged again on the corrected benches).
    * - H3
      - With iref 10% low, p_high at slow_hot fell to -5.94 dBm and the low
        range's carrier bursts under the 39.8 mV floor.
@@ -327,7 +327,7 @@ cases below.
      - Rows ``p_high_iref_low``, ``p_low_iref_low``, ``carrier_iref_low``,
        ``p_low_iref_high`` and ``supply_current_iref_high``, and
        ``make reference-ends`` for the start-up, yield and detector rows.
-       On the present design at slow_hot with 90 uA, p_high -5.46 dBm, p_low -16.92 dBm and low-range bursts of 45.2 mV against the 39.8 mV floor; p_low at fast_cold with 110 uA -12.61 dBm; supply current at typical with 110 uA 7.789 mA (signoff sim power and carrier, 2026-12-21, commit 3162a36). ``make reference-ends`` of 2026-12-21 on commit 6042349 met every start-up, yield and detector row at both ends. Met.
+       On the present design at slow_hot with 90 uA, p_high -3.15 dBm, p_low -15.15 dBm and low-range bursts of 55.5 mV against the 39.8 mV floor; p_low at fast_cold with 110 uA -12.46 dBm; supply current at typical with 110 uA 7.802 mA (CI run of 2026-12-21 on commit d98340b). ``make reference-ends`` of 2026-12-21 on commit a0abd48 met every start-up, yield and detector row at both ends. Met.
    * - H4
      - A coil of Q 7.5 (a metal coil's resistance rises by about a third
        from 30 to 125 C) left p_high at -8.27 dBm at slow_hot and the low
@@ -425,7 +425,7 @@ Review of plan revision 4
      - The two configurations run side by side once the layout and the
        flow are built, and the carrier bench's bursts are 160 ns with a
        15 ps bound.
-     - The README's CPU table and the fresh-clone CI time. The CI run of 2026-12-21 on commit 0dd04f9 took 1299 s of wall time, and its benches and checks about 100 CPU-minutes. Met.
+     - The README's CPU table and the fresh-clone CI time. The CI run of 2026-12-21 on commit d98340b took 577 s of wall time, and its benches and checks about 42 CPU-minutes. Met.
 
 Review of the margins landing
 -----------------------------
@@ -450,7 +450,21 @@ Review of the margins landing
        with its body on its source, and the embedding was synthesized again.
        The project's aim is p_high at slow_hot of at least -4 dBm, and
        -5 dBm with iref at 90 uA.
-     - @J1@
+     - Rows ``p_high`` and ``p_high_iref_low`` in CI, and
+       ``make well-junction`` with the junction inserted. In the CI run of
+       2026-12-21 on commit d98340b, p_high at slow_hot is -2.35 dBm and
+       -3.15 dBm with iref at 90 uA (2.08 and 2.31 dB better than the body
+       at vss), p_low -14.38 and -15.15 dBm, and every row is met at every
+       corner; both configurations end SIGNOFF PASS. With the well junction
+       inserted (``make well-junction`` of 2026-12-21 on commit a149475)
+       p_high at slow_hot is -2.51 and -3.33 dBm. DRC and LVS are clean
+       with the p-well as its own net, and ``make well-stack`` shows no
+       junction conducting. The aim of -4 and -5 dBm is met with 1.65 and
+       1.85 dB to spare in CI. It was not spent on efficiency, because less
+       leg current lowers efficiency: the legs scale with iref, and in the
+       same run efficiency is 4.75% at slow_hot with 90 uA against 5.16%
+       with 100 uA, and 5.88% at typical with 110 uA against 5.74% with
+       100 uA. Done.
    * - J2
      - Returning the coil below vdd, the lever that revision 4 proposed for
        efficiency, lowered p_high and efficiency.

@@ -54,8 +54,8 @@ supply straps.
 
 ## Results
 
-Figures are from the CI run of 2026-12-21 on commit 0dd04f9 (`bash .ci/run`
-in a fresh clone, 1299 s of wall time): `signoff run signoff/mahos_core.toml`
+Figures are from the CI run of 2026-12-21 on commit d98340b (`bash .ci/run`
+in a fresh clone, 577 s of wall time): `signoff run signoff/mahos_core.toml`
 ended SIGNOFF PASS and `signoff run signoff/mahos.toml` SIGNOFF PASS. Every
 binding row is met; the efficiency stretch row is printed as unmet and
 gates nothing. The Netlist column says what was simulated. "Extracted" is the drawn
@@ -69,33 +69,33 @@ Typical is tt, 1.8 V, 27 C and iref 100 uA; Worst names its corner.
 
 | Row | Limit | Typical | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| core_p_high, dBm (drawn core alone) | at least -6 | -2.52 | -4.40 | slow_hot | extracted | met |
+| core_p_high, dBm (drawn core alone) | at least -6 | -1.33 | -2.33 | slow_hot | extracted | met |
 | carrier_typical, bursts passed | 3 | 3 | 3 | typical | extracted | met |
 | carrier, bursts passed at every corner | 3 | 3 | 3 | every corner | extracted | met |
-| p_high, dBm | at least -6 | -2.53 | -4.43 | slow_hot | extracted | met |
-| p_low, dBm | -18 to -10 | -14.02 | -15.90 / -13.22 | slow_hot / fast_cold | extracted | met |
-| frequency, GHz (high, low range) | 2.2 to 2.6 | 2.3914, 2.3770 | 2.2664 / 2.5236 | slow_hot low / fast_cold high | extracted | met |
-| supply_current, high range, mA | at most 10 | 7.105 | 7.105 | typical | extracted | met |
-| startup, t90 at 1.62 V, ns (high, low range) | at most 150 | 5.84, 6.90 | 10.29 | slow_hot, low range | extracted | met |
-| yield_low_voltage, start at 39.8 mV, ns, 40 samples at -40 and 125 C | at most 200 | | 7.64 | slow_hot, 125 C, sample 21 | extracted | met, 80 of 80 start |
-| efficiency (stretch), % | at least 8 | 4.37 | 4.37 | typical | extracted | unmet, in `signoff/pending` |
-| startup_1v40 (stretch), ns | at most 150 | | 13.84 | slow_cold, 1.40 V | extracted | met |
-| p_high_iref_low, dBm (own row) | at least -6 | | -5.46 | slow_hot, iref 90 uA | extracted | met |
-| p_low_iref_low, dBm (own row) | -18 to -10 | | -16.92 | slow_hot, iref 90 uA | extracted | met |
+| p_high, dBm | at least -6 | -1.34 | -2.35 | slow_hot | extracted | met |
+| p_low, dBm | -18 to -10 | -13.22 | -14.38 / -12.89 | slow_hot / fast_cold | extracted | met |
+| frequency, GHz (high, low range) | 2.2 to 2.6 | 2.3854, 2.3936 | 2.2692 / 2.5202 | slow_hot high / fast_cold high | extracted | met |
+| supply_current, high range, mA | at most 10 | 7.119 | 7.119 | typical | extracted | met |
+| startup, t90 at 1.62 V, ns (high, low range) | at most 150 | 4.36, 5.47 | 7.81 | slow_hot, low range | extracted | met |
+| yield_low_voltage, start at 39.8 mV, ns, 40 samples at -40 and 125 C | at most 200 | | 5.92 | slow_hot, 125 C, sample 3 | extracted | met, 80 of 80 start |
+| efficiency (stretch), % | at least 8 | 5.74 | 5.74 | typical | extracted | unmet, in `signoff/pending` |
+| startup_1v40 (stretch), ns | at most 150 | | 10.20 | slow_cold, 1.40 V, low range | extracted | met |
+| p_high_iref_low, dBm (own row) | at least -6 | | -3.15 | slow_hot, iref 90 uA | extracted | met |
+| p_low_iref_low, dBm (own row) | -18 to -10 | | -15.15 | slow_hot, iref 90 uA | extracted | met |
 | carrier_iref_low, bursts passed (own row) | 3 | | 3 | slow_hot, iref 90 uA | extracted | met |
-| p_low_iref_high, dBm (own row) | -18 to -10 | | -12.61 | fast_cold, iref 110 uA | extracted | met |
-| supply_current_iref_high, mA (own row) | at most 10 | 7.789 | 7.789 | typical, iref 110 uA | extracted | met |
-| supply_carrier, mA (own row) | at most 1 | 0.756 | 0.767 | slow_cold | extracted | met |
-| freq_pull, % (own row) | at most 0.5 | 0.003 | 0.003 | every corner | extracted | met |
-| ready_lead, ns (own row) | at least 0 | 61.29 | 58.17 | slow_hot | extracted | met |
-| loopgain_low (own row) | at least 1.5 | 2.202 | 1.723 | slow_hot | schematic | met |
+| p_low_iref_high, dBm (own row) | -18 to -10 | | -12.46 | fast_cold, iref 110 uA | extracted | met |
+| supply_current_iref_high, mA (own row) | at most 10 | 7.802 | 7.802 | typical, iref 110 uA | extracted | met |
+| supply_carrier, mA (own row) | at most 1 | 0.743 | 0.797 | slow_cold | extracted | met |
+| freq_pull, % (own row) | at most 0.5 | 0.003 | 0.003 | typical, slow_hot, slow_cold | extracted | met |
+| ready_lead, ns (own row) | at least 0 | 61.82 | 59.70 | slow_hot | extracted | met |
+| loopgain_low (own row) | at least 1.5 | 2.515 | 2.053 | slow_hot | schematic | met |
 | detector_signal, mV (own row) | at least 0 | | 54.89 | slow_hot | schematic | met |
 | detector_quiet, mV, 40 samples (own row) | at least 0 | | 29.43 | fast_cold, sample 16 | schematic | met |
 | detector_offset, 3 sigma, mV (own row) | -25 to 25 | | -17.86 to 15.20 | fast_cold | schematic | met |
-| model_power, dB (model against transistors, worse range) | at most 1 | 0.015 | 0.114 | slow_hot | model and extracted | met |
-| model_p_high, dBm (own row) | at least -6 | -2.51 | -4.34 | slow_hot | model | met |
-| model_p_low, dBm (own row) | -18 to -10 | -14.01 | -15.92 / -13.29 | slow_hot / fast_cold | model | met |
-| model_current, mA (own row) | at most 10 | 7.09 | 7.09 | typical | model | met |
+| model_power, dB (model against transistors, worse range) | at most 1 | 0.046 | 0.072 | fast_cold | model and extracted | met |
+| model_p_high, dBm (own row) | at least -6 | -1.38 | -2.33 | slow_hot | model | met |
+| model_p_low, dBm (own row) | -18 to -10 | -13.25 | -14.40 / -12.99 | slow_hot / fast_cold | model | met |
+| model_current, mA (own row) | at most 10 | 7.135 | 7.135 | typical | model | met |
 | logic_bench, failed checks | 0 | 0 | | | RTL and routed netlist | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL and routed netlist | met |
 | flow_violations | 0 | 0 | | | routed logic | met |
@@ -106,10 +106,10 @@ The drawn core passes the kit's KLayout DRC deck and Magic's full rules,
 and LVS matches it to `spice/mahos_core.spice` (128 devices and the 11
 ports). Four planted faults are caught in the CI run. c2 drawn at the sa-sb
 unit's size fails LVS. Leg A drawn with 18 fingers a row instead of 35
-fails `loopgain_low` at slow_hot (1.27 against 1.5). The mirror's reference
+fails `loopgain_low` at slow_hot (1.43 against 1.5). The mirror's reference
 drawn on one side of its row only, in the layout and the schematic alike,
 doubles every leg, and the model's high-range current then fails
-`model_current` (13.59 mA against 10 mA). `ready` cleared on a single low
+`model_current` (13.56 mA against 10 mA). `ready` cleared on a single low
 decision fails `logic_bench` (2 failed checks, on the RTL and on the routed
 netlist). `signoff run --release` was not run on this commit.
 
@@ -124,14 +124,14 @@ cost p_high 0.66 dB at slow_hot.
 
 The carrier bench bounds its step at 15 ps, chosen against a 5 ps run, and
 prints each burst's settled power and frequency. In the CI run it reads
-the three bursts at -14.05, -2.56 and -14.06 dBm at typical, against the
-power bench's -14.02 and -2.53 dBm, and at -15.96, -4.46 and -15.97 dBm at
-slow_hot, against -15.90 and -4.43 dBm: within 0.06 dB. Its frequencies
-lie 0.30 to 0.38% under the power bench's 5 ps reading at both corners
-(2.3693, 2.3823 and 2.3683 GHz against 2.3770 and 2.3914 GHz at typical).
-t90 after `en` is 4.20, 5.51 and 5.14 ns at typical. `ready` rises on the
-fourth clock edge after `en`, 65.3, 75.3 and 65.3 ns after it for the
-bursts' clock phases, and falls 0.3 ns after `en` falls.
+the three bursts (low, high, low range) at -13.25, -1.37 and -13.26 dBm at
+typical, against the power bench's -13.22 and -1.34 dBm, and at -14.42,
+-2.39 and -14.43 dBm at slow_hot, against -14.38 and -2.35 dBm: within
+0.05 dB. Its frequencies lie 0.27 to 0.38% under the power bench's 5 ps
+reading at both corners (2.3871, 2.3764 and 2.3847 GHz against 2.3936 and
+2.3854 GHz at typical). t90 after `en` is 3.96, 4.13 and 4.37 ns at typical.
+`ready` rises on the fourth clock edge after `en`, 65.3, 75.3 and 65.3 ns
+after it for the bursts' clock phases, and falls 0.3 ns after `en` falls.
 
 iref is 100 uA ± 10%. The rows that the reference moves at its ends are
 held by the five own rows above, and `make reference-ends` (2026-12-21 on
@@ -160,7 +160,7 @@ The real-number model (`model/mahos_model.sv`) takes its parameters from the
 model bench's runs at the extracted core's ports at each corner: the tank
 with the tails off, the core's describing function from driven-gate runs
 (the second with the gate's own second harmonic), the legs' currents and
-the comparator's trip point. It stays within 0.12 dB of the transistors'
+the comparator's trip point. It stays within 0.08 dB of the transistors'
 output power at every corner in the CI run. Its parameter files are
 `model/params/CORNER.txt` (`make model-params` of 2026-12-21 on commit
 a149475, the drawing of the present design), its long records (an OOK
@@ -179,7 +179,7 @@ The synthesis's own simulation of the final embedding, at typical with the
 wiring, the coil pin's 50 fF, the plate fringe of the drawn core and the
 p-well junction that the extraction misses, gave
 -0.86 dBm and -12.63 dBm at 2.383 and 2.397 GHz (`synth/embedding.report`);
-the extracted core gives @SYNTHX@. `doc/crossings.md` records
+the extracted core gives -1.34 and -13.22 dBm at 2.385 and 2.394 GHz (CI run of 2026-12-21 on commit d98340b). `doc/crossings.md` records
 the crossing corners of the present design (`make crossings` of 2026-12-21
 on commit a0abd48, every printed row met), and `doc/design_review.rst` the
 review findings and their status.
@@ -244,33 +244,39 @@ time-out of one run.
 
 | Configuration | Bench | Runs | Longest run | All runs | minutes |
 |---|---|---|---|---|---|
-| mahos | model | 4 | 333 s | 21.9 min | 20 |
-| mahos | carrier (four corners and slow_hot at 90 uA) | 5 | 271 s | 20.7 min | 15 |
-| mahos | power (four corners and the three reference ends) | 7 | 130 s | 14.3 min | 15 |
-| mahos | startup | 5 | 73 s | 5.8 min | 10 |
-| mahos | yield | 80 | 8 s | 8.1 min | 5 |
-| mahos | detector | 1 | 96 s | 1.6 min | 6 |
-| mahos | detector_quiet | 40 | 20 s | 10.7 min | 2 |
-| mahos | loopgain | 4 | 3 s | 0.1 min | 2 |
-| mahos | logic | 1 | 19 s | 0.3 min | 10 |
-| mahos | flow (built by `make flow` before sign-off, 2 threads) | 1 | 123 s | 2.1 min | 10 |
-| mahos | fault leg_a_fingers (loopgain) | 4 | 5 s | 0.1 min | |
-| mahos | fault reference_one_side (layout, model at typical) | 1 | 331 s | 5.5 min | |
-| mahos | fault ready_single_low (flow and logic) | 1 | 150 s | 2.5 min | |
-| mahos_core | core | 3 | 50 s | 2.4 min | 10 |
-| mahos_core | DRC, LVS, extraction | | 73 s | 2.3 min | |
-| mahos_core | fault c2_size (layout and LVS) | 1 | 78 s | 1.3 min | |
+| mahos | model | 4 | 144 s | 9.5 min | 20 |
+| mahos | carrier (four corners and slow_hot at 90 uA) | 5 | 90 s | 7.2 min | 15 |
+| mahos | power (four corners and the three reference ends) | 7 | 59 s | 6.1 min | 15 |
+| mahos | startup | 5 | 32 s | 2.6 min | 10 |
+| mahos | yield | 80 | 3 s | 3.2 min | 5 |
+| mahos | detector | 1 | 43 s | 0.7 min | 6 |
+| mahos | detector_quiet | 40 | 8 s | 4.5 min | 2 |
+| mahos | loopgain | 4 | 1 s | 0.1 min | 2 |
+| mahos | logic | 1 | 9 s | 0.2 min | 10 |
+| mahos | flow (built by `make flow` before sign-off, 2 threads) | 1 | 59 s | 1.0 min | 10 |
+| mahos | fault leg_a_fingers (loopgain) | 4 | 3 s | 0.1 min | |
+| mahos | fault reference_one_side (layout, model at typical) | 1 | 173 s | 2.9 min | |
+| mahos | fault ready_single_low (flow and logic) | 1 | 72 s | 1.2 min | |
+| mahos_core | core | 3 | 18 s | 0.9 min | 10 |
+| mahos_core | DRC, LVS, extraction | | 27 s | 1.0 min | |
+| mahos_core | fault c2_size (layout and LVS) | 1 | 36 s | 0.6 min | |
 
-The benches and checks add up to about 100 CPU-minutes, against the
-120-minute budget. The two configurations run side by side once the layout
-and the flow are built, and `signoff run signoff/mahos.toml` took 1054 s of
-wall time. The whole CI run, with the layout, the flow, the synthesis check
-and the tests, took 1299 s. The carrier bench's 15 ps bound costs about three
-times the unbounded step on the same record (`doc/failures.md`), which its
-bursts of 160 ns instead of 310 ns partly pay for. The carrier bench's time-out was raised from 9 to
-15 minutes after this run, to three times its longest run. The quiet bench
-(supply current with `en` low) has no row and is not run by `signoff run`;
-its figures in the datasheet come from `signoff sim`.
+The benches and checks add up to about 42 CPU-minutes (the flow's
+2 threads counted twice), against the 120-minute budget. The two
+configurations run side by side once the layout and the flow are built, and
+`signoff run signoff/mahos.toml` took about 470 s of wall time (295 s of
+benches and 173 s of faults, by its report). The whole CI run, with the
+layout, the flow, the synthesis check and the tests, took 577 s. The
+previous CI run (2026-12-21 on commit 0dd04f9, the body at vss) took
+1299 s and about 100 CPU-minutes; every bench's runs are now 2 to 3 times
+shorter. That run and this one were made on different sessions of the
+machine, and no run of the old design was repeated on this one, so the
+share of the body tie in the speed-up is not known. The carrier bench's
+15 ps bound costs about three times the unbounded step on the same record
+(`doc/failures.md`), which its bursts of 160 ns instead of 310 ns partly
+pay for. The quiet bench (supply current with `en` low) has no row and is
+not run by `signoff run`; its figures in the datasheet come from
+`signoff sim`.
 
 ## Files
 

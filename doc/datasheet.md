@@ -69,8 +69,8 @@ with `iref` at 90 and 110 uA as well as at 100 uA.
 
 | Supply current | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| High range, carrier running | every corner | 6.904 | 7.105 | 7.252 | mA | CI run of 2026-12-21 on commit 0dd04f9 |
-| Low range, carrier running | every corner | 3.518 | 3.621 | 3.699 | mA | same run, power bench |
+| High range, carrier running | every corner | 6.919 | 7.119 | 7.260 | mA | CI run of 2026-12-21 on commit d98340b |
+| Low range, carrier running | every corner | 3.525 | 3.625 | 3.701 | mA | same run, power bench |
 | `en` low, clock running, `iref` included | every corner | 156.1 | 164.0 | 169.6 | uA | quiet bench, `signoff sim` of 2026-12-21 on commit dc3351e |
 | `en` low, with `iref` at 90 and 110 uA | every corner | 142.6 | | 182.7 | uA | `make reference-ends` of 2026-12-21 on commit a0abd48 |
 
@@ -102,7 +102,7 @@ specification are signed off with Q = 10, so that stays the coil's
 requirement.
 
 The gate sits at vdd and swings above it by the carrier's amplitude, about
-0.8 V once settled (the model bench's gate amplitude in the high range) and
+0.9 V once settled (the model bench's gate amplitude in the high range) and
 more during the high range's start-up overshoot, so the `coil` pin takes no
 diode to vdd. An ESD diode there would clamp the carrier.
 
@@ -158,8 +158,8 @@ While `en` is low, the decision history, the count of edges since `en` and
 falls, and it never carries over from one burst into the next, however short
 the gap.
 
-<!-- generated ready: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core of the CI run of 2026-12-21 on commit 0dd04f9, edit the script instead -->
-In the carrier bench of the CI run of 2026-12-21 on commit 0dd04f9, `ready` rose 65.2 to 75.6 ns after `en` and fell 0.20 to 0.45 ns after `en` fell, over 12 bursts at 4 corners.
+<!-- generated ready: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core of the CI run of 2026-12-21 on commit d98340b, edit the script instead -->
+In the carrier bench of the CI run of 2026-12-21 on commit d98340b, `ready` rose 65.2 to 75.6 ns after `en` and fell 0.20 to 0.45 ns after `en` fell, over 12 bursts at 4 corners.
 <!-- end of generated ready -->
 
 ### Reset and clock
@@ -198,28 +198,28 @@ gives its reason and the attempts made so far. A stretch row gates nothing
 but is printed all the same. A row that reads "not measured" had no bench
 in that run, and it too is listed in `signoff/pending`.
 
-<!-- generated electrical: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core of the CI run of 2026-12-21 on commit 0dd04f9, edit the script instead -->
-Figures are from the CI run of 2026-12-21 on commit 0dd04f9.
+<!-- generated electrical: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core of the CI run of 2026-12-21 on commit d98340b, edit the script instead -->
+Figures are from the CI run of 2026-12-21 on commit d98340b.
 
 Rows of the specification:
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Output power, high range, mahos_core alone | typical, slow_hot, fast_cold | -4.40 | -2.52 | -2.03 | at least -6 | dBm | extracted | met |
+| Output power, high range, mahos_core alone | typical, slow_hot, fast_cold | -2.33 | -1.33 | -1.33 | at least -6 | dBm | extracted | met |
 | Whole circuit, bursts passed | typical | 3 | 3 | 3 | at least 3 |  | extracted | met |
 | Whole circuit, bursts passed | every corner | 3 | 3 | 3 | at least 3 |  | extracted | met |
-| Output power, high range | every corner | -4.43 | -2.53 | -2.03 | at least -6 | dBm | extracted | met |
-| Output power, low range | every corner | -15.90 | -14.02 | -13.22 | -18 to -10 | dBm | extracted | met |
-| Start-up to 90% amplitude | high range, every corner, 1.62 V | 4.31 | 5.84 | 9.97 | at most 150 | ns | extracted | met |
-| Start-up to 90% amplitude | low range, every corner, 1.62 V | 4.92 | 6.90 | 10.29 | at most 150 | ns | extracted | met |
-| Low-range start to 39.8 mV | slow_hot, 1.62 V, -40 and 125 C, 40 samples | 4.78 |  | 7.64 | at most 200 | ns | extracted | met |
-| Carrier frequency | high range, every corner | 2.2810 | 2.3914 | 2.5236 | 2.2 to 2.6 | GHz | extracted | met |
-| Carrier frequency | low range, every corner | 2.2664 | 2.3770 | 2.5017 | 2.2 to 2.6 | GHz | extracted | met |
-| Supply current, high range | typical | 7.105 | 7.105 | 7.105 | at most 10 | mA | extracted | met |
-| Model output power error, worse range | every corner | 0.01 | 0.01 | 0.11 | at most 1 | dB | model | met |
-| DC-to-RF efficiency, high range | typical | 4.37 | 4.37 | 4.37 | at least 8 | % | extracted | unmet, stretch row, in signoff/pending |
-| Start-up to 90% amplitude | high range, slow_cold, 1.4 V | 11.07 |  | 11.07 | at most 150 | ns | extracted | met, stretch row |
-| Start-up to 90% amplitude | low range, slow_cold, 1.4 V | 13.84 |  | 13.84 | at most 150 | ns | extracted | met, stretch row |
+| Output power, high range | every corner | -2.35 | -1.34 | -1.34 | at least -6 | dBm | extracted | met |
+| Output power, low range | every corner | -14.38 | -13.22 | -12.89 | -18 to -10 | dBm | extracted | met |
+| Start-up to 90% amplitude | high range, every corner, 1.62 V | 3.69 | 4.36 | 5.28 | at most 150 | ns | extracted | met |
+| Start-up to 90% amplitude | low range, every corner, 1.62 V | 4.31 | 5.47 | 7.81 | at most 150 | ns | extracted | met |
+| Low-range start to 39.8 mV | slow_hot, 1.62 V, -40 and 125 C, 40 samples | 4.04 |  | 5.92 | at most 200 | ns | extracted | met |
+| Carrier frequency | high range, every corner | 2.2692 | 2.3854 | 2.5202 | 2.2 to 2.6 | GHz | extracted | met |
+| Carrier frequency | low range, every corner | 2.2803 | 2.3936 | 2.5186 | 2.2 to 2.6 | GHz | extracted | met |
+| Supply current, high range | typical | 7.119 | 7.119 | 7.119 | at most 10 | mA | extracted | met |
+| Model output power error, worse range | every corner | 0.01 | 0.05 | 0.07 | at most 1 | dB | model | met |
+| DC-to-RF efficiency, high range | typical | 5.74 | 5.74 | 5.74 | at least 8 | % | extracted | unmet, stretch row, in signoff/pending |
+| Start-up to 90% amplitude | high range, slow_cold, 1.4 V | 7.73 |  | 7.73 | at most 150 | ns | extracted | met, stretch row |
+| Start-up to 90% amplitude | low range, slow_cold, 1.4 V | 10.20 |  | 10.20 | at most 150 | ns | extracted | met, stretch row |
 | Logic bench, failed checks | typical | 0 | 0 | 0 | at most 0 |  | RTL and routed netlist | met |
 | Reset test, unknown outputs | typical | 0 | 0 | 0 | at most 0 |  | RTL and routed netlist | met |
 | Routed logic, violations | typical | 0 | 0 | 0 | at most 0 |  | routed layout | met |
@@ -230,27 +230,27 @@ The project's own rows:
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Small-signal loop gain, low range | every corner | 1.723 | 2.202 | 2.753 | at least 1.5 |  | schematic | met |
-| Frequency pull, supply inductance doubled | every corner | 0.003 | 0.003 | 0.003 | at most 0.5 | % | extracted | met |
-| Carrier current in the supply inductance | every corner | 0.689 | 0.756 | 0.767 | at most 1 | mA | extracted | met |
-| ready rise after half amplitude | every corner | 58.17 | 61.29 | 62.92 | at least 0 | ns | extracted | met |
+| Small-signal loop gain, low range | every corner | 2.053 | 2.515 | 2.948 | at least 1.5 |  | schematic | met |
+| Frequency pull, supply inductance doubled | every corner | 0.002 | 0.003 | 0.003 | at most 0.5 | % | extracted | met |
+| Carrier current in the supply inductance | every corner | 0.696 | 0.743 | 0.797 | at most 1 | mA | extracted | met |
+| ready rise after half amplitude | every corner | 59.70 | 61.82 | 62.70 | at least 0 | ns | extracted | met |
 | Detector margin, weakest carrier | slow_hot | 54.89 |  | 54.89 | at least 0 | mV | schematic | met |
 | Missed decisions, weakest carrier | slow_hot | 0 |  | 0 | at most 0 |  | schematic | met |
 | Detector margin, no carrier | fast_cold, 40 samples | 29.43 |  | 50.91 | at least 0 | mV | schematic | met |
 | False decisions, no carrier | fast_cold, 40 samples | 0 |  | 0 | at most 0 |  | schematic | met |
 | Detector offset, 3 sigma | fast_cold, 3 sigma of 40 samples | -17.86 |  | 15.20 | -25 to 25 | mV | schematic | met |
-| Model output power, high range | every corner | -4.34 | -2.51 | -2.11 | at least -6 | dBm | model | met |
-| Model output power, low range | every corner | -15.92 | -14.01 | -13.29 | -18 to -10 | dBm | model | met |
-| Model supply current, high range | typical | 7.086 | 7.086 | 7.086 | at most 10 | mA | model | met |
-| Output power, high range | slow_hot, iref 90 uA | -5.46 |  | -5.46 | at least -6 | dBm | extracted | met |
-| Output power, low range | slow_hot, iref 90 uA | -16.92 |  | -16.92 | -18 to -10 | dBm | extracted | met |
+| Model output power, high range | every corner | -2.33 | -1.38 | -1.38 | at least -6 | dBm | model | met |
+| Model output power, low range | every corner | -14.40 | -13.25 | -12.99 | -18 to -10 | dBm | model | met |
+| Model supply current, high range | typical | 7.135 | 7.135 | 7.135 | at most 10 | mA | model | met |
+| Output power, high range | slow_hot, iref 90 uA | -3.15 |  | -3.15 | at least -6 | dBm | extracted | met |
+| Output power, low range | slow_hot, iref 90 uA | -15.15 |  | -15.15 | -18 to -10 | dBm | extracted | met |
 | Whole circuit, bursts passed | slow_hot, iref 90 uA | 3 |  | 3 | at least 3 |  | extracted | met |
-| Output power, low range | fast_cold, iref 110 uA | -12.61 |  | -12.61 | -18 to -10 | dBm | extracted | met |
-| Supply current, high range | typical, iref 110 uA | 7.789 | 7.789 | 7.789 | at most 10 | mA | extracted | met |
+| Output power, low range | fast_cold, iref 110 uA | -12.46 |  | -12.46 | -18 to -10 | dBm | extracted | met |
+| Supply current, high range | typical, iref 110 uA | 7.802 | 7.802 | 7.802 | at most 10 | mA | extracted | met |
 
 Unmet rows:
 
-- The stretch row `efficiency` is unmet: 4.37 % at typical, against at least 8, listed in `signoff/pending`.
+- The stretch row `efficiency` is unmet: 5.74 % at typical, against at least 8, listed in `signoff/pending`.
 <!-- end of generated electrical -->
 
 ![Output power over the corners](datasheet_power.png)
@@ -273,21 +273,21 @@ that measures power early in a burst will see this overshoot. Every power
 figure in this datasheet is measured over a window that opens 90 ns after
 `en`, and a bench whose window opens before the envelope has settled fails.
 
-<!-- generated startup: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core of the CI run of 2026-12-21 on commit 0dd04f9, edit the script instead -->
-Figures are from the startup bench in the CI run of 2026-12-21 on commit 0dd04f9.
+<!-- generated startup: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core of the CI run of 2026-12-21 on commit d98340b, edit the script instead -->
+Figures are from the startup bench in the CI run of 2026-12-21 on commit d98340b.
 
 | Corner | Supply, V | Range | Final amplitude at rfout, mV | t90, ns | Overshoot, dB | Settles within 1 dB, ns |
 |---|---|---|---|---|---|---|
-| typical | 1.62 | high | 230.65 | 5.84 | 3.05 | 25.45 |
-| typical | 1.62 | low | 61.17 | 6.90 | 0.79 | 6.85 |
-| slow_hot | 1.62 | high | 192.49 | 9.97 | 2.60 | 30.73 |
-| slow_hot | 1.62 | low | 51.13 | 10.29 | 0.50 | 10.22 |
-| slow_cold | 1.62 | high | 219.54 | 6.28 | 3.39 | 24.35 |
-| slow_cold | 1.62 | low | 57.86 | 7.38 | 0.98 | 7.34 |
-| slow_cold | 1.40 | high | 188.80 | 11.07 | 1.42 | 22.07 |
-| slow_cold | 1.40 | low | 50.30 | 13.84 | 0.34 | 13.78 |
-| fast_cold | 1.62 | high | 241.53 | 4.31 | 2.97 | 21.20 |
-| fast_cold | 1.62 | low | 66.10 | 4.92 | 0.95 | 4.89 |
+| typical | 1.62 | high | 271.77 | 4.36 | 2.57 | 21.35 |
+| typical | 1.62 | low | 68.14 | 5.47 | 0.54 | 5.44 |
+| slow_hot | 1.62 | high | 246.42 | 5.28 | 2.52 | 26.43 |
+| slow_hot | 1.62 | low | 60.93 | 7.81 | 0.42 | 7.77 |
+| slow_cold | 1.62 | high | 272.91 | 4.89 | 2.93 | 21.90 |
+| slow_cold | 1.62 | low | 67.95 | 5.79 | 0.76 | 5.76 |
+| slow_cold | 1.40 | high | 245.90 | 7.73 | 1.89 | 22.87 |
+| slow_cold | 1.40 | low | 60.89 | 10.20 | 0.44 | 10.15 |
+| fast_cold | 1.62 | high | 270.93 | 3.69 | 2.64 | 18.05 |
+| fast_cold | 1.62 | low | 70.10 | 4.31 | 0.69 | 4.28 |
 <!-- end of generated startup -->
 
 ![Start-up envelope at typical, 1.62 V](datasheet_startup.png)
@@ -424,8 +424,8 @@ outside the cell, in the top level.
 
 ![mahos_core layout](mahos_core_layout.png)
 
-<!-- generated layout: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core of the CI run of 2026-12-21 on commit 0dd04f9, edit the script instead -->
-Checks of mahos_core in the CI run of 2026-12-21 on commit 0dd04f9: DRC pass, LVS pass, extraction pass.
+<!-- generated layout: written by doc/datasheet.py from build/signoff/mahos and build/signoff/mahos_core of the CI run of 2026-12-21 on commit d98340b, edit the script instead -->
+Checks of mahos_core in the CI run of 2026-12-21 on commit d98340b: DRC pass, LVS pass, extraction pass.
 <!-- end of generated layout -->
 
 `layout/README.md` gives the floorplan, the port positions and the

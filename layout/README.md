@@ -70,12 +70,12 @@ These figures are from a network of 40 sections a row (`tclsh layout/feed.tcl -s
 
 `make feed-check` inserts the network into a copy of the merged extraction, `build/feed/mahos_core.spice`. It splits the decoupling's merged device into ten sections a row, each a device with its gate on its own node, and joins each section's gate to both bars and each bar's feeds to vdd through the estimated resistances. Ten sections read 0.196 ohm for the eight rows in parallel, 5% above the finer network, so the check errs on the safe side. It then runs the power bench on that netlist at typical and fast_cold through `bench/feed.toml`, prints supply_carrier and fails when it exceeds the specification's 1 mA.
 
-In the run of 2026-12-21 on commit a0abd48 (`make feed-check`, the split device in its isolated p-well), both corners passed. The last column is the same bench on the merged extraction without the network (@FEEDRUN@, same drawing).
+In the run of 2026-12-21 on commit a0abd48 (`make feed-check`, the split device in its isolated p-well), both corners passed. The last column is the same bench on the merged extraction without the network (CI run of 2026-12-21 on commit d98340b, same drawing).
 
 | Corner | supply_carrier, mA | p_high, dBm | p_low, dBm | freq_pull, % | supply_carrier without the network, mA |
 |---|---|---|---|---|---|
-| typical | 0.772 | -1.36 | -13.26 | 0.005 | @FEEDT@ |
-| fast_cold | 0.728 | -1.37 | -12.93 | 0.004 | @FEEDF@ |
+| typical | 0.772 | -1.36 | -13.26 | 0.005 | 0.743 |
+| fast_cold | 0.728 | -1.37 | -12.93 | 0.004 | 0.696 |
 
 The network costs about 0.03 mA of supply carrier and 0.02 to 0.04 dB of output power.
 
@@ -123,21 +123,21 @@ The junction costs 0.16 to 0.18 dB of p_high and 0.25 to 0.30 dB of p_low at slo
 
 ## Checks
 
-You check the cell with `signoff run signoff/mahos_core.toml --only drc,lvs,pex`. The kit's KLayout deck and Magic's full rules find no violation, and LVS matches 128 devices and the 11 ports, with the isolated p-well extracted as its own net that its taps join to sa (signoff run of 2026-12-21 on the worktree's uncommitted drawing on top of commit ba67190). The device counts and the wiring capacitance below are from `make layout` on the same drawing.
+You check the cell with `signoff run signoff/mahos_core.toml --only drc,lvs,pex`. The kit's KLayout deck and Magic's full rules find no violation, and LVS matches 128 devices and the 11 ports, with the isolated p-well extracted as its own net that its taps join to sa (CI run of 2026-12-21 on commit d98340b). The device counts and the wiring capacitance below are from that run's `make layout`.
 
-Magic extracts every finger as its own transistor, so its flat netlist holds 1684 devices (1565 NMOS, 82 PMOS, 35 MIM units and 2 resistors). `layout/extract.tcl` repeats the same flat, capacitance-only extraction and merges parallel fingers into one instance each with `m`, which leaves 91 devices (34 NMOS, 20 PMOS, 35 MIM units and 2 resistors) with the same wiring capacitance, 7924 fF. The configuration signs off on that netlist through its `extracted` key. The merged mirror devices carry half a stripe's junction area on every finger, so leg B's drain junction is 163 um2 against the flat extraction's 167 um2. The sa, sb, lowsw and trim junctions equal the flat extraction's.
+Magic extracts every finger as its own transistor, so its flat netlist holds 1684 devices (1565 NMOS, 82 PMOS, 35 MIM units and 2 resistors). `layout/extract.tcl` repeats the same flat, capacitance-only extraction and merges parallel fingers into one instance each with `m`, which leaves 91 devices (34 NMOS, 20 PMOS, 35 MIM units and 2 resistors) with the same wiring capacitance, 7888 fF. The configuration signs off on that netlist through its `extracted` key. The merged mirror devices carry half a stripe's junction area on every finger, so leg B's drain junction is 163 um2 against the flat extraction's 167 um2. The sa, sb, lowsw and trim junctions equal the flat extraction's.
 The merged extraction puts the parasitic capacitance of the tank nets here:
 
 | Capacitance | Value (fF) |
 |---|---|
-| Between the two plate nets of every tank, shunt and detector MIM (Magic adds about 5% of each MIM's value there, and sa to vdd also holds the well junction) | 1194 |
+| Between the two plate nets of every tank, shunt and detector MIM (Magic adds about 5% of each MIM's value there, and sa to vdd also holds the well junction) | 1158 |
 | coil to vss and vdd | 21 |
-| sa to vss (its coupling to vdd is counted with c2's plates) | 29 |
-| sb to vss and vdd | 96 |
+| sa to vss (its coupling to vdd is counted with c2's plates) | 33 |
+| sb to vss and vdd | 90 |
 | rfout to vss and vdd | 49 |
 | cl_low's bottom plates (lowsw) to vss | 172 |
 
-The core bench (`bench/core.sp`) simulates the merged extraction alone in the high range, against the -6 dBm of `core_p_high`. With the bodies on sa in the isolated p-well it gave -1.62 dBm at 2.4065 GHz at typical, -2.65 dBm at 2.2905 GHz at slow_hot and -1.56 dBm at 2.5410 GHz at fast_cold (`signoff run signoff/mahos_core.toml` of 2026-12-21 on the worktree's uncommitted drawing on top of commit ba67190). With the bodies on vss it gave -2.52 dBm at 2.3914 GHz at typical, -4.40 dBm at slow_hot and -2.03 dBm at fast_cold (CI run of 2026-12-21 on commit 0dd04f9).
+The core bench (`bench/core.sp`) simulates the merged extraction alone in the high range, against the -6 dBm of `core_p_high`. With the bodies on sa in the isolated p-well and the embedding synthesized for it, it gave -1.33 dBm at typical, -2.33 dBm at slow_hot and -1.34 dBm at fast_cold (CI run of 2026-12-21 on commit d98340b). With the bodies on vss it gave -2.52 dBm at 2.3914 GHz at typical, -4.40 dBm at slow_hot and -2.03 dBm at fast_cold (CI run of 2026-12-21 on commit 0dd04f9).
 
 ## Switch gates
 
@@ -153,6 +153,6 @@ You check the margin with `make drive-margin`. It runs the power bench at typica
 | inv_1 on on_a, on_b, low_on and hold_rst | -1.34 | -13.22 |
 | Change | 0.00 | 0.00 |
 
-The output inverters add about 1 ns to the legs' turn-on. In the start-up bench at typical and 1.62 V (CI run of 2026-12-21 on commit 0dd04f9) t90 is 5.84 ns in the high range and 6.90 ns in the low range, against 4.41 and 2.59 ns with the bench's earlier drive on the earlier core.
+The output inverters add about 1 ns to the legs' turn-on. In the start-up bench at typical and 1.62 V (CI run of 2026-12-21 on commit 0dd04f9) t90 is 5.84 ns in the high range and 6.90 ns in the low range, against 4.41 and 2.59 ns with the bench's earlier drive on the earlier core. With the body on sa the same bench gives 4.36 and 5.47 ns (CI run of 2026-12-21 on commit d98340b).
 
 Extraction holds no gate resistance, so it was estimated from the drawing: about 60 ohm from leg A's capacitor to its switch's channel (the switch's 5 um poly fingers, contacts, the metal 4 run of 84 um and its vias), 40 ohm for leg B, and 15 and 10 ohm in the capacitors' own 1 um fingers. Inserted into the merged extraction, these moved the power bench at slow_hot from -4.26 to -4.20 dBm in the high range, from -15.77 to -15.73 dBm in the low range, and the frequency by -0.08% (signoff sim power at slow_hot, 2026-12-21, branch gates).
