@@ -348,7 +348,7 @@ cases below.
        error; the build goes to a new folder that replaces
        ``build/layout`` only on success; PDK_ROOT defaults to /opt/pdk.
      - ``tests/layout.test`` (kit path ``nokit``, a garbled line in a copy
-       of the drawing script). Passing in CI; ``make`` in a fresh clone of commit 0dd04f9 with PDK_ROOT unset drew the core and printed the typical figures (2026-12-21). Met.
+       of the drawing script). Passing in CI; ``make`` in a fresh clone of commit 5882742 with PDK_ROOT unset and an empty HOME drew the core and printed the typical figures (2026-12-21, 173 s). Met.
    * - H6
      - The deliverable is mahos_core alone: the datasheet's pins belong to
        ``mahos``, which has no drawing or LEF.
@@ -544,7 +544,11 @@ Review of plan revision 5
      - Low
      - The allowance is stated at the macro's pin, from a sweep on the
        extracted macro at slow_cold.
-     - Open, with the macro.
+     - Open, with the macro. With the body on sa the carrier sits lowest
+       at slow_hot, not at slow_cold: 150 fF added at the core's pin took
+       the high range to 2.1920 GHz at slow_hot with iref at 90 uA, and
+       2.2047 GHz at slow_cold (power runs of 2026-12-21, datasheet, the
+       coil), so the macro's sweep needs slow_hot as well.
    * - K4
      - The plan's efficiency paragraph said that the coil takes about half
        the tank's power. At Q = 10 it is about 60%.

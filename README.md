@@ -191,7 +191,7 @@ You need the tools below on your PATH and the SKY130 PDK under `$PDK_ROOT`
 
 | Command | What it does |
 |---|---|
-| `make` | The main job: the synthesis check, the logic netlist, the drawn core (as `make layout`, skipped when it is up to date), then the whole circuit (carrier bench) and the power bench at the typical corner, with iref at 100, 90 and 110 uA, printing their figures (about 10 minutes in a fresh clone) |
+| `make` | The main job: the synthesis check, the logic netlist, the drawn core (as `make layout`, skipped when it is up to date), then the whole circuit (carrier bench) and the power bench at the typical corner, with iref at 100, 90 and 110 uA, printing their figures (173 s in a fresh clone of commit 5882742) |
 | `make layout` | Draws mahos_core in Magic, writes `build/layout/mahos_core.gds`, its merged extraction `build/layout/mahos_core.spice`, the decoupling's feed estimate `build/layout/mahos_core.feed` and the isolated p-well's geometry and resistance estimate `build/layout/mahos_core.well`, and redraws `doc/mahos_core_layout.png`. It builds into a new folder that replaces `build/layout` only when every step has passed, and a Tcl error in either Magic script stops it with that error |
 | `make test` | Continuous integration: builds everything from source, runs the tests, draws the core, routes the control logic in the stock flow, then `signoff run` on `signoff/mahos_core.toml` and `signoff/mahos.toml`, and prints `signoff/pending` |
 | `make synth` | The full embedding synthesis, which rewrites `synth/embedding.report` (about 15 minutes of wall time on four ngspice processes). `make synth-check` holds the netlists to the committed report within 2% |
@@ -216,9 +216,9 @@ extraction. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints.
 
-`make` in a fresh clone of commit 0dd04f9, with PDK_ROOT unset and an empty
-HOME, drew the core and printed the typical figures (exit 0, about
-10 minutes, 2026-12-21).
+`make` in a fresh clone of commit 5882742, with PDK_ROOT unset and an empty
+HOME, drew the core and printed the typical figures (exit 0, 173 s,
+2026-12-21).
 
 ## Tools
 
