@@ -8,10 +8,9 @@
 # signoff sim's --at, STATUS its exit status.
 
 source [file join [file dirname [file normalize [info script]]] power.tcl]
+source [file join [file dirname [file normalize [info script]]] stamp.tcl]
 
 namespace eval sweep {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
-
     # The record measures a range that settles under the bench's 39.8 mV
     # floor too, down to this amplitude, and marks it
     variable recordFloor 0.005
@@ -111,33 +110,12 @@ proc sweep::cell {row range key format scale} {
     return $text
 }
 
-# Write the date, the commit and the files with uncommitted changes
-proc sweep::stamp {file} {
-    variable root
-    set lines [list [clock format [clock seconds] -format %Y-%m-%d -gmt 1] [exec git -C $root rev-parse --short HEAD]]
-    foreach line [split [exec git -C $root status --porcelain --untracked-files=no] \n] {
-        if {$line ne ""} {lappend lines [string range $line 3 end]}
-    }
-    file mkdir [file dirname $file]
-    set channel [open $file w]
-    puts $channel [join $lines \n]
-    close $channel
-    puts "sweep: wrote $file"
-}
-
 proc sweep::write {kind rows output values status stamp} {
     variable kinds
     set settings [dict get $kinds $kind]
     set parameter [dict get $settings parameter]
     set corner [dict get $settings corner]
-    set channel [open $stamp]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $lines] < 2} {
-        error "sweep: $stamp holds no date and commit"
-    }
-    set changed [lassign $lines date commit]
-    set dirty [expr {[llength $changed] ? " with uncommitted changes to [join $changed {, }]" : ""}]
+    lassign [stamp::read $stamp sweep] date commit dirty
 
     set channel [open $output w]
     puts $channel "# [dict get $settings title]"
@@ -187,7 +165,7 @@ proc sweep::write {kind rows output values status stamp} {
 proc sweep::main {arguments} {
     variable kinds
     if {[llength $arguments] == 2 && [lindex $arguments 0] eq "stamp"} {
-        stamp [lindex $arguments 1]
+        stamp::write [lindex $arguments 1] sweep no
         return
     }
     if {[llength $arguments] != 6 || ![dict exists $kinds [lindex $arguments 0]]} {

@@ -12,6 +12,7 @@
 # STATUS is the exit status of the signoff run.
 
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+source [file join [file dirname [file normalize [info script]]] stamp.tcl]
 
 namespace eval stack {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -181,21 +182,6 @@ proc stack::diode_currents {runs} {
     return $result
 }
 
-# Write the date, the commit and the changed files, new ones included
-proc stack::stamp {file output} {
-    variable root
-    set lines [list [clock format [clock seconds] -format %Y-%m-%d -gmt 1] [exec git -C $root rev-parse --short HEAD]]
-    foreach line [split [exec git -C $root status --porcelain --untracked-files=all] \n] {
-        set path [string range $line 3 end]
-        if {$line ne "" && $path ne $output} { lappend lines $path }
-    }
-    file mkdir [file dirname $file]
-    set f [open $file w]
-    puts $f [join $lines \n]
-    close $f
-    puts "stack: wrote $file"
-}
-
 # Overall largest of each junction, with where it was found
 proc stack::worst {measured} {
     variable junctions
@@ -219,12 +205,7 @@ proc stack::worst {measured} {
 proc stack::write {measured currents estimate est limit status stamp output} {
     variable junctions
     variable states
-    set f [open $stamp]
-    set lines [split [string trim [read $f]] \n]
-    close $f
-    if {[llength $lines] < 2} { error "stack: $stamp holds no date and commit" }
-    set changed [lassign $lines date commit]
-    set dirty [expr {[llength $changed] ? " with uncommitted changes to [join $changed {, }]" : ""}]
+    lassign [stamp::read $stamp stack] date commit dirty
     set worst [worst $measured]
     set failed 0
 
@@ -346,7 +327,8 @@ proc stack::main {arguments} {
         return 0
     }
     if {[llength $arguments] == 3 && [lindex $arguments 0] eq "stamp"} {
-        stamp {*}[lrange $arguments 1 end]
+        lassign $arguments - file output
+        stamp::write $file stack all $output
         return 0
     }
     if {[llength $arguments] != 7 || [lindex $arguments 0] ne "record"} {
