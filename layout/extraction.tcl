@@ -16,3 +16,14 @@ proc extraction::core_lines {netlist who} {
     if {$end < 0} { error "$who: $netlist has no .ends after .subckt mahos_core" }
     list $lines $top $end
 }
+
+# Write TEXT to PATH through a temporary name, so that a failed run leaves
+# no half-written netlist; WHO names the caller in the message
+proc extraction::write {path text who} {
+    file mkdir [file dirname $path]
+    set f [open $path.tmp w]
+    puts $f $text
+    close $f
+    file rename -force $path.tmp $path
+    puts "$who: wrote $path"
+}

@@ -281,12 +281,7 @@ proc feed::main {argv} {
     }
     puts [format "feed: %d fingers, %d resistors, rows in parallel %.4f ohm" \
         [dict get $made fingers] [expr {[llength [dict get $net resistors]] / 4}] [expr {1.0 / $sum}]]
-    file mkdir [file dirname $outpath]
-    set f [open $outpath.tmp w]
-    puts $f [dict get $made text]
-    close $f
-    file rename -force $outpath.tmp $outpath
-    puts "feed: wrote $outpath"
+    extraction::write $outpath [dict get $made text] feed
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

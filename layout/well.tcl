@@ -263,14 +263,9 @@ proc well::loopgain {bench est model} {
     return [join $lines \n]
 }
 
-# Write a file through a temporary name
+# Write a file through a temporary name, with one newline at its end
 proc well::write {path text} {
-    file mkdir [file dirname $path]
-    set f [open $path.tmp w]
-    puts $f [string trimright $text \n]
-    close $f
-    file rename -force $path.tmp $path
-    puts "well: wrote $path"
+    extraction::write $path [string trimright $text \n] well
 }
 
 proc well::main {argv} {
