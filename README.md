@@ -156,7 +156,8 @@ The coil is the specification's lumped model with Q = 10 at every corner.
 The datasheet gives both ranges' power at slow_hot for coil Q from 7.5 to
 12 (`make coil-quality`) and the frequency at slow_cold for capacitance
 added at the coil pin (`make coil-pin`) and at slow_hot: the pin may carry
-at most 125 fF beyond the benches' 50 fF estimate.
+at most 100 fF beyond the benches' 50 fF estimate, with the isolated
+p-well's whole junction counted.
 
 The real-number model (`model/mahos_model.sv`) takes its parameters from the
 model bench's runs at the extracted core's ports at each corner: the tank

@@ -118,9 +118,13 @@ power bench's lowest reading (the high range, with iref at 90 uA) is
 2.2162 GHz with 100 fF added, 2.2040 GHz with 125 fF added and 2.1920 GHz,
 under the window, with 150 fF added, while p_high with iref at 90 uA is
 -3.47, -3.55 and -3.64 dBm (`signoff sim signoff/mahos.toml power --corner
-slow_hot --at coil_pin_added=...` of 2026-12-21 on commit a0abd48). The pin
-can therefore carry at most 125 fF beyond the estimate, 175 fF in all, and
-the limit is the frequency window, not the output power.
+slow_hot --at coil_pin_added=...` of 2026-12-21 on commit a0abd48). Those
+runs hold only the part of the isolated p-well's junction that Magic
+extracts; the whole junction lowers the carrier by a further 0.4% at
+slow_hot (Drawn core, The junction run). 2.2162 GHz less 0.4% is
+2.207 GHz, inside the window, while 2.2040 GHz less 0.4% is 2.195 GHz, under
+it. The pin can therefore carry at most 100 fF beyond the estimate, 150 fF
+in all, and the limit is the frequency window, not the output power.
 
 ## Operation
 
