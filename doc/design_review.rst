@@ -409,7 +409,7 @@ Review of plan revision 4
        capacitance that the pin may carry and says that it takes no diode
        to vdd.
      - ``tests/pads.test`` holds the benches to the synthesis input;
-       ``make coil-pin`` and its record ``doc/coil_pin.md``. ``make coil-pin`` of 2026-12-21 on commit a149475 at slow_cold and power runs at slow_hot on commit a0abd48, where the carrier now sits lowest, with the whole p-well junction's further 0.4% at slow_hot (layout notes, The junction run) counted: up to 100 fF beyond the estimate keeps every row (2.2162 GHz at slow_hot with 90 uA, 2.207 GHz less the junction's 0.4%, p_high -3.47 dBm there), and 125 fF takes the high range under 2.2 GHz (2.2040 GHz, 2.195 GHz with the junction). An earlier allowance of 125 fF left the junction out. Done.
+       ``make coil-pin`` and its record ``doc/coil_pin.md``. ``make coil-pin`` of 2026-12-21 on commit a149475 at slow_cold and power runs at slow_hot on commit a0abd48, where the carrier now sits lowest, with the whole p-well junction's further 0.4% at slow_hot (Drawn core, The junction run) counted: up to 100 fF beyond the estimate keeps every row (2.2162 GHz at slow_hot with 90 uA, 2.207 GHz with the junction, p_high -3.47 dBm there), and 125 fF takes the high range under 2.2 GHz (2.2040 GHz, 2.195 GHz with the junction). An earlier allowance of 125 fF left the junction out. Done.
    * - I2
      - No vdd stack fitted in the gaps between decoupling MIM columns, and
        end feeds alone left about 1.2 mA in the supply.
